@@ -1,0 +1,18 @@
+.subckt almos_input RFIN GA GB VMID OUTP OUTN VSS
+* termination
+xrterm RFIN VSS VSS rppd w=10u l=1.67u  ; 50 ohm, wide for rf current
+
+* coupling, gb returned to vss through its own twin
+xcca RFIN GA cap_cmim w=25.8u l=25.8u  ; 1 pf, rb*cc pole above 50 mhz
+xccb VSS GB cap_cmim w=25.8u l=25.8u  ; same parasitics as xcca
+
+* gate bias from the output midpoint
+xrba VMID GA VSS rppd w=1u l=11.4u  ; 3 kohm, short common-mode lag
+xrbb VMID GB VSS rppd w=1u l=11.4u  ; matched to xrba
+
+* output midpoint divider
+xrmp OUTP VMID VSS rppd w=1u l=38.6u  ; 10 kohm, light buffer load
+xrmn OUTN VMID VSS rppd w=1u l=38.6u  ; matched to xrmp
+
+xcmid VMID VSS cap_cmim w=18.3u l=18.3u  ; 0.5 pf, holds rf ripple from xrba
+.ends almos_input
