@@ -1,0 +1,245 @@
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import rfmeas
+from rfmeas import MeasureError, Run
+
+CASES = ROOT / "tests" / "cases"
+
+
+def waveform(stop, step, function):
+    count = int(round(stop / step))
+    lines = [" time vout idd rfin"]
+    for index in range(count + 1):
+        t = index * step
+        lines.append(f" {t:.9e} {function(t):.9e} 7.6e-04 {0.1 * math.sin(2 * math.pi * 2e9 * t):.9e}")
+    return "\n".join(lines) + "\n"
+
+
+# window
+
+def test_window_holds_whole_periods():
+    window = rfmeas.rf_window(200e-9, 0.5e-9, 100)
+    assert window.stop == pytest.approx(200e-9)
+    assert window.start == pytest.approx(150e-9)
+    assert window.middle == pytest.approx(175e-9)
+
+
+@pytest.mark.parametrize("cycles", [0, 101])
+def test_window_rejects_odd_or_empty(cycles):
+    with pytest.raises(MeasureError):
+        rfmeas.rf_window(200e-9, 0.5e-9, cycles)
+
+
+def test_window_longer_than_run_fails():
+    with pytest.raises(MeasureError, match="before the run"):
+        rfmeas.rf_window(40e-9, 0.5e-9, 100)
+
+
+# mean and drift
+
+def test_mean_and_drift_of_known_signal():
+    drift = 2e4
+    ripple = lambda t: 0.05 * math.sin(2 * math.pi * 2e9 * t)
+    text = waveform(200e-9, 12.5e-12, lambda t: 0.1 + drift * (t - 175e-9) + ripple(t))
+    table = rfmeas.read_wrdata(text, ["vout", "idd", "rfin"])
+    run = rfmeas.read_run(table, rfmeas.rf_window(200e-9, 0.5e-9, 100), 200e-9)
+    assert run.mean == pytest.approx(0.1, abs=2e-5)
+    assert run.drift == pytest.approx(drift, rel=0.01)
+
+
+def test_falling_output_gives_negative_drift():
+    text = waveform(200e-9, 25e-12, lambda t: 0.1 - 1e4 * t)
+    table = rfmeas.read_wrdata(text, ["vout"])
+    run = rfmeas.read_run(table, rfmeas.rf_window(200e-9, 0.5e-9, 100), 200e-9)
+    assert run.drift == pytest.approx(-1e4, rel=1e-3)
+
+
+def test_mean_interpolates_between_samples():
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 1.0, 0.0]
+    assert rfmeas.mean_between(time, values, 0.5, 1.5) == pytest.approx(0.75)
+
+
+def test_peak_of_rfin():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.1, -0.3, 0.2, 0.5]
+    assert rfmeas.peak_between(time, values, 0.5, 2.5) == pytest.approx(0.3)
+    assert rfmeas.peak_between(time, list(reversed(values)), 0.5, 2.5) == pytest.approx(0.3)
+
+
+# failed runs
+
+def read_case(name):
+    return rfmeas.read_wrdata((CASES / name).read_text(), ["vout", "idd", "rfin"])
+
+
+def test_run_cut_short_fails():
+    table = read_case("run_cut_short.dat")
+    with pytest.raises(MeasureError, match="ended early"):
+        rfmeas.read_run(table, rfmeas.Window(50e-9, 100e-9, 150e-9), 200e-9)
+
+
+def test_negative_branch_run_fails():
+    table = read_case("run_negative_branch.dat")
+    with pytest.raises(MeasureError, match="negative"):
+        rfmeas.read_run(table, rfmeas.Window(100e-9, 150e-9, 200e-9), 200e-9)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(MeasureError, match="not numeric"):
+        read_case("run_garbled.dat")
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match="lacks column idd"):
+        read_case("run_missing_column.dat")
+
+
+def test_empty_waveform_fails():
+    with pytest.raises(MeasureError, match="empty"):
+        rfmeas.read_wrdata("", ["vout"])
+
+
+def test_short_line_fails():
+    with pytest.raises(MeasureError, match="fields"):
+        rfmeas.read_wrdata(" time vout\n 0 0.1\n 1e-9\n", ["vout"])
+
+
+# zero-input point
+
+def test_zero_input_point():
+    intp, intn, vout = rfmeas.read_zero_input((CASES / "zero_input_positive.txt").read_text())
+    assert intp == pytest.approx(0.27052554601)
+    assert intn == pytest.approx(0.27051463284)
+    assert vout == pytest.approx(1.6253e-5, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("zero_input_negative.txt", "negative branch"),
+    ("zero_input_missing.txt", "lacks intp"),
+    ("zero_input_garbled.txt", "not numeric"),
+])
+def test_zero_input_failures(case, message):
+    with pytest.raises(MeasureError, match=message):
+        rfmeas.read_zero_input((CASES / case).read_text())
+
+
+# secant on the preset
+
+def first_order_loop(final, tau, settle=150e-9, half=25e-9):
+    """Window mean and drift of a first-order loop started at the preset."""
+    calls = []
+
+    def run_at(preset):
+        calls.append(preset)
+        def value(t):
+            return final + (preset - final) * math.exp(-t / tau)
+        def mean(a, b):
+            return final + (preset - final) * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+        first = mean(settle, settle + half)
+        second = mean(settle + half, settle + 2 * half)
+        return Run((first + second) / 2, (second - first) / half, {})
+    return run_at, calls
+
+
+@pytest.mark.parametrize("start", [0.8, 1.2])
+def test_secant_reaches_equilibrium_from_either_side(start):
+    final = 0.0166
+    run_at, calls = first_order_loop(final, 300e-9)
+    reading = rfmeas.settle(run_at, start * final, lambda run: run.mean + run.drift * 100e-9)
+    assert reading.vout == pytest.approx(final, rel=0.002)
+    assert abs(reading.residual_db) <= rfmeas.MAX_RESIDUAL_DB
+    assert len(calls) <= 4
+
+
+def test_secant_residual_sign_follows_drift():
+    run_at, _ = first_order_loop(0.1, 300e-9)
+    low = rfmeas.residual_db(0.09, 1e5, 100e-9)
+    high = rfmeas.residual_db(0.11, -1e5, 100e-9)
+    assert low > 0 > high
+
+
+def test_secant_gives_up_after_its_runs():
+    run_at, calls = first_order_loop(0.0166, 3e-6)
+    with pytest.raises(MeasureError, match="exceeds"):
+        rfmeas.settle(run_at, 0.5 * 0.0166, lambda run: run.mean * 1.001, max_runs=2)
+    assert len(calls) == 2
+
+
+def test_secant_rejects_growing_runs():
+    def run_at(preset):
+        return Run(preset, 1e4 * preset, {})
+    with pytest.raises(MeasureError, match="non-positive"):
+        rfmeas.settle(run_at, 0.1, lambda run: 0.11)
+
+
+# figures that pick a worst
+
+def test_line_fit_finds_the_bent_level_in_either_order():
+    levels = [0.02, 0.0356, 0.0632, 0.1125, 0.2]
+    readings = [0.83 * level for level in levels]
+    readings[0] *= 10 ** (1 / 20)
+    _, _, deviation = rfmeas.line_deviation_db(levels, readings)
+    reversed_deviation = rfmeas.line_deviation_db(list(reversed(levels)), list(reversed(readings)))[2]
+    assert deviation == pytest.approx(reversed_deviation)
+    assert 0.5 < deviation < 1.0
+
+
+def test_line_fit_of_a_straight_line():
+    levels = [0.02, 0.0356, 0.0632, 0.1125, 0.2]
+    slope, offset, deviation = rfmeas.line_deviation_db(levels, [0.83 * level + 0.001 for level in levels])
+    assert slope == pytest.approx(0.83)
+    assert offset == pytest.approx(0.001)
+    assert deviation == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_fit_needs_matching_lists():
+    with pytest.raises(MeasureError):
+        rfmeas.line_deviation_db([0.02, 0.2], [0.01])
+
+
+@pytest.mark.parametrize("readings", [[0.1, 0.2], [0.2, 0.1]])
+def test_spread_in_either_order(readings):
+    assert rfmeas.spread_db(readings) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("values", [[0.3, -0.7, 0.1], [0.1, -0.7, 0.3], [-0.7, 0.3, 0.1]])
+def test_worst_abs_in_any_order(values):
+    assert rfmeas.worst_abs(values) == pytest.approx(0.7)
+
+
+def test_db_of_negative_fails():
+    with pytest.raises(MeasureError):
+        rfmeas.db(-1.0)
+
+
+# two tones read over whole beats
+
+def two_tone_ripple(t):
+    beat = 100e-9
+    return 0.083 * (1 + 0.11 * math.cos(2 * math.pi * t / beat + 0.3))
+
+
+def test_half_beat_shift_does_not_move_the_reading():
+    text = waveform(400e-9, 50e-12, two_tone_ripple)
+    table = rfmeas.read_wrdata(text, ["vout"])
+    time, vout = table["time"], table["vout"]
+    whole = rfmeas.mean_between(time, vout, 150e-9, 350e-9)
+    shifted = rfmeas.mean_between(time, vout, 100e-9, 300e-9)
+    assert abs(rfmeas.db(shifted / whole)) < 0.02
+    assert whole == pytest.approx(0.083, rel=1e-4)
+
+
+def test_half_beat_window_would_move_the_reading():
+    text = waveform(400e-9, 50e-12, two_tone_ripple)
+    table = rfmeas.read_wrdata(text, ["vout"])
+    time, vout = table["time"], table["vout"]
+    half = rfmeas.mean_between(time, vout, 150e-9, 200e-9)
+    assert abs(rfmeas.db(half / 0.083)) > 0.1

@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""RF benches of the ALMOS macro, run by signoff as command benches.
+
+usage: rfbench.py lin|band|twotone|mismatch|supply
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import rfmeas
+from rfmeas import MeasureError
+
+# nominal conversion gain, VOUT per volt of CW peak at RFIN's matched level
+G0 = 0.83
+BUFFER_GAIN = 1.5
+LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
+CARRIER = 2e9
+SETTLE = 150e-9
+STEPS_PER_CYCLE = 20
+TONE_SPACING = 10e6
+RAMP = 2e-9
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class Simulator:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.count = 0
+        self._write_spiceinit()
+
+    def _write_spiceinit(self):
+        models = None
+        for line in self.header.read_text().splitlines():
+            match = re.match(r"\.lib\s+(\S+)", line)
+            if match:
+                models = pathlib.Path(match.group(1)).parent
+                break
+        if models is None:
+            raise MeasureError(f"no .lib line in {self.header}")
+        osdi = sorted((models.parent / "osdi").glob("*.osdi"))
+        if not osdi:
+            raise MeasureError(f"no OSDI models beside {models}")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in osdi]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, title, body, control):
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'cells' / 'almos.spice'}",
+            ".options method=gear reltol=1e-4",
+            "vdd vdd 0 {vdd}",
+            "vtest test 0 0",
+            "xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode=1",
+            "cloadp outp 0 2p",
+            "cloadn outn 0 2p",
+            body,
+            ".control",
+            "set num_threads=1",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def run(self, deck):
+        self.count += 1
+        name = f"run{self.count:02d}"
+        data = self.folder / f"{name}.dat"
+        if data.exists():
+            data.unlink()
+        (self.folder / f"{name}.sp").write_text(deck.replace("@DATA@", str(data)))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice exited with {result.returncode} in {name}")
+        if not data.exists():
+            raise MeasureError(f"{name} wrote no data")
+        return name, data.read_text()
+
+
+def source_line(tones):
+    """50 ohm source, EMF twice the matched peak, ramped on."""
+    terms = " + ".join(f"{2 * amplitude:.6g}*sin(2*pi*{frequency:.9g}*time)" for amplitude, frequency in tones)
+    if not terms:
+        terms = "0"
+    return f"brf src 0 v = min(time/{RAMP:g}, 1)*({terms})\nrsource src rfin 50"
+
+
+class Detector:
+    def __init__(self, simulator):
+        self.sim = simulator
+        self._common = None
+        self._idle_vout = None
+
+    def zero_input(self):
+        """Common mode of the integrator at no input, on the positive branch."""
+        if self._common is not None:
+            return self._common
+        body = source_line([]) + "\n.nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.31 v(xdut.intn)=0.29"
+        control = "\n".join([
+            "op",
+            "let vout = v(outp)-v(outn)",
+            "let intp = v(xdut.intp)",
+            "let intn = v(xdut.intn)",
+            "print vout intp intn > @DATA@",
+        ])
+        name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control))
+        try:
+            intp, intn, vout = rfmeas.read_zero_input(text)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        self._common = (intp + intn) / 2
+        self._idle_vout = vout
+        return self._common
+
+    def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
+        """One run from a preset VOUT; returns the Run and its table."""
+        common = self.zero_input()
+        stop = stop or SETTLE + cycles * period
+        window = rfmeas.rf_window(stop, period, cycles)
+        step = min([1 / frequency for _, frequency in tones] or [period]) / STEPS_PER_CYCLE
+        half = preset / BUFFER_GAIN / 2
+        body = source_line(tones) + f"\n.ic v(xdut.intp)={common + half:.6f} v(xdut.intn)={common - half:.6f}"
+        control = "\n".join([
+            "save outp outn rfin vdd#branch",
+            f"tran {step:.4g} {stop:.6g}",
+            "let vout = v(outp)-v(outn)",
+            "let idd = -i(vdd)",
+            "let rfin = v(rfin)",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata @DATA@ vout idd rfin",
+        ])
+        name, text = self.sim.run(self.sim.deck("almos rf run", body, control))
+        try:
+            table = rfmeas.read_wrdata(text, ["vout", "idd", "rfin"])
+            run = rfmeas.read_run(table, window, stop, check_vout)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        run.extra["idd"] = rfmeas.mean_between(table["time"], table["idd"], window.start, window.stop)
+        run.extra["rfin"] = rfmeas.peak_between(table["time"], table["rfin"], window.start, window.stop)
+        run.extra["table"] = table
+        run.extra["window"] = window
+        return run
+
+    def reading(self, tones, period, cycles, expected, max_runs=4, stop=None):
+        """Settled VOUT by secant steps on the preset."""
+        level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
+        tau_guess = 30e-9 * 0.2 / max(level, 0.01)
+
+        def run_at(preset):
+            return self.transient(tones, preset, period, cycles, stop)
+
+        def next_preset(first):
+            second = first.mean + first.drift * tau_guess
+            if abs(second - expected) < 1e-4 * expected:
+                second = expected * 1.01
+            return second
+
+        return rfmeas.settle(run_at, expected, next_preset, max_runs=max_runs)
+
+
+def cw(level, frequency=CARRIER):
+    return [(level, frequency)]
+
+
+def cycles_for(frequency):
+    cycles = max(rfmeas.MIN_CYCLES, 2 * math.ceil(frequency * 50e-9 / 2))
+    return cycles
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bench_lin(detector):
+    readings = []
+    for level_mv in LEVELS_MV:
+        level = level_mv / 1000
+        reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER), G0 * level)
+        readings.append(reading.vout)
+        tag = f"{level_mv:g}".replace(".", "p")
+        emit(f"vout_mv_{tag}", reading.vout * 1000)
+        emit(f"residual_db_{tag}", reading.residual_db)
+    slope, offset, deviation = rfmeas.line_deviation_db([level / 1000 for level in LEVELS_MV], readings)
+    emit("slope", slope)
+    emit("offset_mv", offset * 1000)
+    emit("dev_db", deviation)
+
+
+def bench_band(detector):
+    level = 0.1
+    readings = {}
+    for frequency in (1e9, 2e9, 3e9):
+        reading = detector.reading(cw(level, frequency), 1 / frequency, cycles_for(frequency), G0 * level)
+        readings[frequency] = reading.vout
+        tag = f"{frequency / 1e9:g}g"
+        emit(f"vout_mv_{tag}", reading.vout * 1000)
+        emit(f"rfin_mv_{tag}", reading.run.extra["rfin"] * 1000)
+        emit(f"residual_db_{tag}", reading.residual_db)
+    emit("gain_db", rfmeas.db(readings[2e9] / (G0 * level)))
+    emit("spread_db", rfmeas.spread_db(list(readings.values())))
+
+
+def bench_twotone(detector):
+    level = 0.1
+    beat = 1 / TONE_SPACING
+    beats = 2
+    stop = SETTLE + (beats + 0.5) * beat
+    carrier = cw(level)
+    tones = [(level / math.sqrt(2), CARRIER - TONE_SPACING / 2), (level / math.sqrt(2), CARRIER + TONE_SPACING / 2)]
+    reference = detector.reading(carrier, beat, beats, G0 * level, stop=stop)
+    twotone = detector.reading(tones, beat, beats, reference.vout, stop=stop)
+    emit("cw_mv", reference.vout * 1000)
+    emit("twotone_mv", twotone.vout * 1000)
+    emit("residual_db_cw", reference.residual_db)
+    emit("residual_db_twotone", twotone.residual_db)
+    emit("error_db", abs(rfmeas.db(twotone.vout / reference.vout)))
+
+    # the same record read half a beat earlier must agree
+    table = twotone.run.extra["table"]
+    window = twotone.run.extra["window"]
+    shifted = rfmeas.mean_between(table["time"], table["vout"], window.start - beat / 2, window.stop - beat / 2)
+    emit("shift_db", abs(rfmeas.db(shifted / twotone.vout)))
+
+
+def bench_mismatch(detector):
+    level = 0.2
+    reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER), G0 * level)
+    emit("vout_mv", reading.vout * 1000)
+    emit("residual_db", reading.residual_db)
+    emit("error_db", abs(rfmeas.db(reading.vout / (G0 * level))))
+
+    # the bottom of the range without trim, printed only
+    low = 0.02
+    try:
+        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER), G0 * low)
+        emit("low_reading_db", rfmeas.db(low_reading.vout / (G0 * low)))
+    except MeasureError as error:
+        print(f"note: no settled reading at 20 mV peak in this sample: {error}")
+
+
+def bench_supply(detector):
+    idle = detector.transient([], 0.0, 1 / CARRIER, 100, stop=SETTLE + 50e-9, check_vout=False)
+    loaded = detector.reading(cw(0.2), 1 / CARRIER, cycles_for(CARRIER), G0 * 0.2)
+    emit("idd_idle_ma", idle.extra["idd"] * 1000)
+    emit("idd_200mv_ma", loaded.run.extra["idd"] * 1000)
+    emit("idd_ma", max(idle.extra["idd"], loaded.run.extra["idd"]) * 1000)
+
+
+BENCHES = {
+    "lin": bench_lin,
+    "band": bench_band,
+    "twotone": bench_twotone,
+    "mismatch": bench_mismatch,
+    "supply": bench_supply,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Detector(Simulator()))
+    except MeasureError as error:
+        print(f"rfbench {argv[1]}: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,231 @@
+"""Readings of the detector output from ngspice waveforms."""
+
+import math
+import re
+from dataclasses import dataclass
+
+MAX_RESIDUAL_DB = 0.02
+MIN_CYCLES = 100
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Window:
+    start: float
+    middle: float
+    stop: float
+
+
+@dataclass
+class Run:
+    mean: float
+    drift: float
+    extra: dict
+
+
+@dataclass
+class Reading:
+    vout: float
+    residual_db: float
+    runs: int
+    run: Run = None
+
+
+def rf_window(stop, period, cycles):
+    """Last whole periods before stop, split into two equal halves."""
+    if cycles < 2 or cycles % 2:
+        raise MeasureError(f"window needs an even number of periods, got {cycles}")
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    start = stop - cycles * period
+    if start <= 0:
+        raise MeasureError("window starts before the run")
+    return Window(start, start + cycles // 2 * period, stop)
+
+
+def read_wrdata(text, columns):
+    """Table written by wrdata with wr_singlescale and wr_vecnames."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError("waveform file is empty")
+    header = lines[0].split()
+    if header[0] != "time":
+        raise MeasureError(f"waveform header does not start with time: {lines[0]!r}")
+    index = {}
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"waveform lacks column {name}")
+        index[name] = header.index(name)
+    table = {name: [] for name in ["time", *columns]}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"waveform line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"waveform line {number} is not numeric: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"waveform line {number} is not finite")
+        table["time"].append(values[0])
+        for name in columns:
+            table[name].append(values[index[name]])
+    time = table["time"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError("waveform time is not monotonic")
+    return table
+
+
+def read_zero_input(text):
+    """INTP, INTN and VOUT printed at the zero-input operating point."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(vout|intp|intn) = (\S+)", line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{line.strip()!r} is not numeric") from None
+    missing = sorted({"vout", "intp", "intn"} - set(values))
+    if missing:
+        raise MeasureError(f"operating point lacks {', '.join(missing)}")
+    if values["vout"] < -1e-3:
+        raise MeasureError(f"zero-input point is on the negative branch (VOUT {values['vout']:g} V)")
+    return values["intp"], values["intn"], values["vout"]
+
+
+def _value_at(time, values, t):
+    for i in range(1, len(time)):
+        if time[i] >= t:
+            span = time[i] - time[i - 1]
+            if span == 0:
+                return values[i]
+            share = (t - time[i - 1]) / span
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise MeasureError(f"no sample at {t:g} s")
+
+
+def mean_between(time, values, start, stop):
+    """Trapezoidal mean over [start, stop], interpolating at both edges."""
+    if not time or start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    stop = min(stop, time[-1])
+    points = [(start, _value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, _value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def peak_between(time, values, start, stop):
+    inside = [abs(v) for t, v in zip(time, values) if start <= t <= stop]
+    if not inside:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return max(inside)
+
+
+def read_run(table, window, stop, check_vout=True):
+    """Mean VOUT over the window and its drift, from a finished run."""
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"run ended early at {time[-1]:g} s of {stop:g} s")
+    vout = table["vout"]
+    first = mean_between(time, vout, window.start, window.middle)
+    second = mean_between(time, vout, window.middle, window.stop)
+    mean = (first + second) / 2
+    if check_vout and mean <= 0:
+        raise MeasureError(f"VOUT is negative ({mean:g} V): the loop is not on its positive branch")
+    drift = (second - first) / (window.middle - window.start)
+    return Run(mean, drift, {})
+
+
+def residual_db(mean, drift, tau):
+    """Distance in dB from the window mean to the extrapolated equilibrium."""
+    final = mean + drift * tau
+    if final <= 0 or mean <= 0:
+        raise MeasureError("extrapolated equilibrium is not positive")
+    return 20 * math.log10(final / mean)
+
+
+def loop_tau(first, second):
+    """First-order time constant from two runs' (mean, drift) pairs."""
+    change = second.drift - first.drift
+    if change == 0:
+        raise MeasureError("two runs gave the same drift")
+    tau = -(second.mean - first.mean) / change
+    if tau <= 0:
+        raise MeasureError(f"runs imply a non-positive loop time constant ({tau:g} s)")
+    return tau
+
+
+def secant_step(preset_a, run_a, preset_b, run_b):
+    change = run_b.drift - run_a.drift
+    if change == 0:
+        raise MeasureError("two runs gave the same drift")
+    return preset_b - run_b.drift * (preset_b - preset_a) / change
+
+
+def settle(run_at, first_preset, next_preset, max_runs=4, target_db=MAX_RESIDUAL_DB / 2):
+    """Secant steps on the preset until the residual drift is small.
+
+    run_at(preset) returns a Run, and next_preset(run) gives the second preset
+    from the first run. The reading is the window mean of the run whose
+    extrapolated residual is smallest, and it fails above MAX_RESIDUAL_DB.
+    """
+    if max_runs < 2:
+        raise MeasureError("the secant needs at least two runs")
+    first = run_at(first_preset)
+    history = [(first_preset, first)]
+    preset = next_preset(first)
+    best = None
+    while len(history) < max_runs:
+        history.append((preset, run_at(preset)))
+        (preset_a, run_a), (preset_b, run_b) = history[-2], history[-1]
+        tau = loop_tau(run_a, run_b)
+        for _, run in history[-2:]:
+            residual = residual_db(run.mean, run.drift, tau)
+            if best is None or abs(residual) < abs(best.residual_db):
+                best = Reading(run.mean, residual, len(history), run)
+        if abs(best.residual_db) <= target_db:
+            break
+        preset = secant_step(preset_a, run_a, preset_b, run_b)
+    best.runs = len(history)
+    if abs(best.residual_db) > MAX_RESIDUAL_DB:
+        raise MeasureError(f"residual drift {best.residual_db:+.3f} dB exceeds {MAX_RESIDUAL_DB} dB after {len(history)} runs")
+    return best
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise MeasureError(f"cannot take dB of {ratio:g}")
+    return 20 * math.log10(ratio)
+
+
+def line_deviation_db(levels, readings):
+    """Least-squares line VOUT = a*V + b, and the largest |dB| from it."""
+    if len(levels) != len(readings) or len(levels) < 3:
+        raise MeasureError("the fit needs at least three levels with one reading each")
+    n = len(levels)
+    mean_x = sum(levels) / n
+    mean_y = sum(readings) / n
+    sxx = sum((x - mean_x) ** 2 for x in levels)
+    sxy = sum((x - mean_x) * (y - mean_y) for x, y in zip(levels, readings))
+    slope = sxy / sxx
+    offset = mean_y - slope * mean_x
+    deviations = [abs(db(y / (slope * x + offset))) for x, y in zip(levels, readings)]
+    return slope, offset, max(deviations)
+
+
+def spread_db(readings):
+    if not readings:
+        raise MeasureError("no readings")
+    return db(max(readings) / min(readings))
+
+
+def worst_abs(values):
+    if not values:
+        raise MeasureError("no values")
+    return max(abs(value) for value in values)
