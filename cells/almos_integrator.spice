@@ -16,8 +16,8 @@ xmsi INTN VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=4  ; four bias units
 xmsr INTP VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=4  ; matched to xmsi
 
 * averaging capacitors
-xcai INTN VSS cap_cmim w=141u l=141u  ; 30 pf, sets both loop crossovers
-xcar INTP VSS cap_cmim w=141u l=141u  ; matched to xcai
+xcai INTN VSS cap_cmim w=200u l=200u  ; 60 pf, 30 pf left the common-mode loop ringing at 12 mhz
+xcar INTP VSS cap_cmim w=200u l=200u  ; matched to xcai
 
 * cascode bias
 * the fold nodes follow a fixed share of vdd, because the headroom window

@@ -15,8 +15,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import rfmeas
 from rfmeas import MeasureError
 
-# nominal conversion gain, VOUT per volt of CW peak at RFIN's matched level
-G0 = 0.83
+# nominal conversion gain, VOUT per volt of CW peak from the 50 ohm source,
+# the typical schematic's value at 100 mV peak and 2 GHz, rounded
+G0 = 0.82
 BUFFER_GAIN = 1.5
 LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
 CARRIER = 2e9
@@ -24,6 +25,11 @@ SETTLE = 150e-9
 STEPS_PER_CYCLE = 20
 TONE_SPACING = 10e6
 RAMP = 2e-9
+
+# the kit's rf model, switched off only to compare with the quasi-static one
+RFMODE = os.environ.get("ALMOS_RFMODE", "1")
+if RFMODE not in ("0", "1"):
+    sys.exit(f"rfbench: ALMOS_RFMODE must be 0 or 1, not {RFMODE!r}")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -61,10 +67,10 @@ class Simulator:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'almos.spice'}",
-            ".options method=gear reltol=1e-4",
+            ".options method=gear reltol=1e-3",
             "vdd vdd 0 {vdd}",
             "vtest test 0 0",
-            "xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode=1",
+            f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={RFMODE}",
             "cloadp outp 0 2p",
             "cloadn outn 0 2p",
             body,
@@ -249,10 +255,10 @@ def bench_mismatch(detector):
     # the bottom of the range without trim, printed only
     low = 0.02
     try:
-        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER), G0 * low)
+        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER), G0 * low, max_runs=3)
         emit("low_reading_db", rfmeas.db(low_reading.vout / (G0 * low)))
     except MeasureError as error:
-        print(f"note: no settled reading at 20 mV peak in this sample: {error}")
+        print(f"note: no settled reading at 20 mV peak in this sample ({error})")
 
 
 def bench_supply(detector):

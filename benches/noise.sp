@@ -1,0 +1,166 @@
+almos input-referred noise at 20 mV peak, level set through the test dac
+
+.include cells/almos.spice
+.options method=gear reltol=1e-4 sparse
+
+.param rfm=1 test_on=0 code=0 unode=0.05
+
+* supply and rf port, 1 V peak into a matched load for the ac run
+vdd vdd 0 {vdd}
+vrf source 0 dc 0 ac 2
+rsource source rfin 50
+
+* test mode and code bits
+vtest test 0 {vdd*test_on}
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+
+xdut rfin outp outn test code0 code1 code2 code3 code4 code5 vdd 0 almos rfmode={rfm}
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* lone rppd, its thermal noise must show in .noise
+xrcheck check 0 0 rppd w=1u l=11.4u
+icheck 0 check dc 0 ac 1
+
+* positive branch
+.nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.3 + unode/1.5} v(xdut.intn)={0.3 - unode/1.5}
+
+.control
+set num_threads=1
+set ok = 1
+
+* vectors die with their plot, so state that outlives an analysis is kept in variables
+
+* rppd noise check at 100 kHz, against 4kTR at 300 K
+ac lin 1 100k 100k
+let rcheck = real(v(check))
+set rcheck = "$&rcheck"
+noise v(check) icheck lin 1 100k 100k
+setplot noise1
+let ratio = onoise_spectrum/sqrt(4*1.380649e-23*300*$rcheck)
+echo "rppd_noise_ratio = $&ratio"
+if ratio lt 0.8
+  echo "error: rppd gives $&ratio of its thermal noise, .noise would read low"
+  set ok = 0
+end
+if ratio gt 1.25
+  echo "error: rppd gives $&ratio of its thermal noise"
+  set ok = 0
+end
+
+* gate drive per volt of source level at 2 GHz, rfmode=1
+op
+ac lin 1 2g 2g
+let k = mag(v(xdut.ga) - v(xdut.gb))
+echo "k = $&k"
+set gain = "$&k"
+let target = $gain*20e-3
+set target = "$&target"
+
+* dc and noise with the quasi-static card, as in the op bench
+alterparam rfm=0
+alterparam test_on=1
+alterparam unode=$target
+
+* secant on the code from the nominal 5
+set code_now = 5
+set done = 0
+foreach pass 1 2 3 4
+  if $done eq 0
+    alterparam code=$code_now
+    reset
+    op
+    let vd_run = v(xdut.ga) - v(xdut.gb)
+    let code_next = $code_now + floor(($target - vd_run)/(vd_run/$code_now) + 0.5)
+    if code_next gt 62
+      let code_next = 62
+    end
+    if code_next lt 2
+      let code_next = 2
+    end
+    if code_next eq $code_now
+      set done = 1
+    end
+    set code_now = "$&code_next"
+  end
+end
+echo "code = $code_now"
+
+* output slope from the codes either side
+let code_below = $code_now - 1
+let code_above = $code_now + 1
+set code_below = "$&code_below"
+set code_above = "$&code_above"
+alterparam code=$code_below
+reset
+op
+let vd = v(xdut.ga) - v(xdut.gb)
+let vout = v(outp) - v(outn)
+set vd_below = "$&vd"
+set vout_below = "$&vout"
+alterparam code=$code_above
+reset
+op
+let vd = v(xdut.ga) - v(xdut.gb)
+let vout = v(outp) - v(outn)
+let slope = (vout - $vout_below)/((vd - $vd_below)/($gain*sqrt(2)))
+echo "slope = $&slope"
+set slope = "$&slope"
+if slope le 0
+  echo "error: output slope is not positive"
+  set ok = 0
+end
+
+* operating point of the noise run
+alterparam code=$code_now
+reset
+op
+let vd = v(xdut.ga) - v(xdut.gb)
+let vout = v(outp) - v(outn)
+let level_mv = vd/$gain*1e3
+let level_u_mv = vout/$gain*1e3
+let vd_mv = vd*1e3
+let u_mv = vout/2*1e3
+echo "vd_mv = $&vd_mv"
+echo "u_mv = $&u_mv"
+echo "level_mv = $&level_mv"
+echo "level_u_mv = $&level_u_mv"
+set vout_op = "$&vout"
+if abs(level_mv/20 - 1) gt 0.1
+  echo "error: level reached is $&level_mv mV peak, more than 10% from 20 mV peak"
+  set ok = 0
+end
+if vout le 0
+  echo "error: the loop sits on the negative branch"
+  set ok = 0
+end
+
+* output noise over 1 kHz to 1 MHz
+noise v(outp,outn) vrf dec 50 1k 1meg
+let onoise_uv = onoise_total*1e6
+echo "onoise_uv = $&onoise_uv"
+set onoise = "$&onoise_total"
+
+* the noise run solves its own operating point, it must be the one measured
+op
+let vout = v(outp) - v(outn)
+if abs(vout - $vout_op) gt 1e-6
+  echo "error: operating point moved between the measurement and the noise run"
+  set ok = 0
+end
+
+* figure
+let vin_rms_mv = $onoise/$slope*1e3
+if $ok eq 1
+  echo "vin_rms_mv = $&vin_rms_mv"
+else
+  echo "error: vin_rms_mv not printed, a check failed"
+end
+.endc
+
+.end
