@@ -12,9 +12,9 @@ vblock vdd vdd_block 0
 vblock_fast vdd_fast vdd_block_fast 0
 vblock_slow vdd_slow vdd_block_slow 0
 
-xbias vdd_block 0 vbn vbp vcmref pg almos_bias
-xbias_fast vdd_block_fast 0 vbn_fast vbp_fast vcmref_fast pg_fast almos_bias
-xbias_slow vdd_block_slow 0 vbn_slow vbp_slow vcmref_slow pg_slow almos_bias
+xbias vdd_block 0 vbn vbp vbq vcmref pg almos_bias
+xbias_fast vdd_block_fast 0 vbn_fast vbp_fast vbq_fast vcmref_fast pg_fast almos_bias
+xbias_slow vdd_block_slow 0 vbn_slow vbp_slow vbq_slow vcmref_slow pg_slow almos_bias
 
 * unit mirrors
 vn1 drain dn1 0

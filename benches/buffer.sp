@@ -20,12 +20,23 @@ xdut vddbuf 0 inp inn fb out vbn vbp almos_buffer
 vbreak inn fb dc 0 ac 1
 ibreak 0 fb dc 0 ac 0
 
-* next stage
-cpin out 0 2p
-xsquarer sqd out 0 0 sg13_lv_nmos w=15u l=0.9u ng=4 rfmode=1
-vsqd sqd 0 0.65
-rmid out mid 10k
-vmid mid 0 0.45
+* next stage as in the macro: pins, wires, reference squarer, midpoint divider
+cpinp out 0 2p
+cpinn outn 0 2p
+cwirep out 0 40f
+cwiren outn 0 40f
+xsquarer fold out outn 0 almos_squarer rfmode=1
+vfold fold 0 0.72
+xinput rfin ga gb vmid out outn 0 almos_input
+vrf source 0 0
+rsource source rfin 50
+cwirega ga 0 20f
+cwiregb gb 0 20f
+cwiremid vmid 0 20f
+
+* the other follower holds the far end of the divider
+vinn intn 0 0.27
+xother vdd 0 intn fbn fbn outn vbn vbp almos_buffer
 
 .control
 set num_threads=1

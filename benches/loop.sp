@@ -16,12 +16,14 @@ vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
 * macro blocks, followers on their own nodes
-xbias vdd 0 vbn vbp vcmref pg almos_bias
+* The squarers stay quasi-static (rfmode=0), because the loops close at a few
+* MHz and the rfmode=1 operating point fails to converge at ss_cold.
+xbias vdd 0 vbn vbp vbq vcmref pg almos_bias
 xinput rfin ga gb vmid outp outn 0 almos_input
-xsqi foldi ga gb 0 almos_squarer rfmode=1
-xsqr foldr outp outn 0 almos_squarer rfmode=1
-xint vdd 0 foldi foldr intp intn vgp vbn vbp pg outp outn almos_integrator
-xcmfb vdd 0 vmid vcmref vgp vbn almos_cmfb
+xsqi foldi ga gb 0 almos_squarer
+xsqr foldr outp outn 0 almos_squarer
+xint vdd 0 foldi foldr intp intn vgp vbq vbp pg outp outn almos_integrator
+xcmfb vdd 0 vmid vcmref vgp vbq almos_cmfb
 xbufp vdd 0 intp fbp fbp bufp vbn vbp almos_buffer
 xbufn vdd 0 intn fbn fbn bufn vbn vbp almos_buffer
 xdac vdd 0 test code0 code1 code2 code3 code4 code5 ga gb vmid vbn vbp almos_testdac

@@ -1,9 +1,10 @@
-almos input-referred noise at 20 mV peak, level set through the test dac
+almos input-referred noise at 20 mV peak, level set by a dc drive at the gates
 
 .include cells/almos.spice
+* klu breaks .noise, so the sparse solver is named
 .options method=gear reltol=1e-4 sparse
 
-.param rfm=1 test_on=0 code=0 unode=0.05
+.param rfm=1 test_on=0 code=0 unode=0.05 idrive=0
 
 * supply and rf port, 1 V peak into a matched load for the ac run
 vdd vdd 0 {vdd}
@@ -23,12 +24,21 @@ xdut rfin outp outn test code0 code1 code2 code3 code4 code5 vdd 0 almos rfmode=
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* level drive
+* The test DAC's servo adds about 3 mV rms at the output while TEST is high,
+* noise that is absent in operation, so the level comes from a noiseless
+* current into GA and out of GB with TEST low.
+idrivea 0 xdut.ga {idrive}
+idriveb xdut.gb 0 {idrive}
+
 * lone rppd, its thermal noise must show in .noise
 xrcheck check 0 0 rppd w=1u l=11.4u
 icheck 0 check dc 0 ac 1
 
 * positive branch
 .nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.3 + unode/1.5} v(xdut.intn)={0.3 - unode/1.5}
+.nodeset v(xdut.vbn)=0.37 v(xdut.vbp)={vdd - 0.565} v(xdut.vcmref)=0.44 v(xdut.pg)={vdd}
+.nodeset v(xdut.foldi)={0.6*vdd} v(xdut.foldr)={0.6*vdd} v(xdut.vgp)={vdd - 0.57} v(xdut.xint.vbcp)={0.6*vdd - 0.59}
 
 .control
 set num_threads=1
@@ -54,7 +64,7 @@ if ratio gt 1.25
 end
 
 * gate drive per volt of source level at 2 GHz, rfmode=1
-op
+* no separate op here, the ac run solves its own
 ac lin 1 2g 2g
 let k = mag(v(xdut.ga) - v(xdut.gb))
 echo "k = $&k"
@@ -64,46 +74,33 @@ set target = "$&target"
 
 * dc and noise with the quasi-static card, as in the op bench
 alterparam rfm=0
-alterparam test_on=1
 alterparam unode=$target
 
-* secant on the code from the nominal 5
-set code_now = 5
-set done = 0
-foreach pass 1 2 3 4
-  if $done eq 0
-    alterparam code=$code_now
-    reset
-    op
-    let vd_run = v(xdut.ga) - v(xdut.gb)
-    let code_next = $code_now + floor(($target - vd_run)/(vd_run/$code_now) + 0.5)
-    if code_next gt 62
-      let code_next = 62
-    end
-    if code_next lt 2
-      let code_next = 2
-    end
-    if code_next eq $code_now
-      set done = 1
-    end
-    set code_now = "$&code_next"
-  end
+* drive search, three steps on the gate voltage
+let i_next = $target/6e3
+set i_now = "$&i_next"
+foreach pass 1 2 3
+  alterparam idrive=$i_now
+  reset
+  op
+  let vd_run = v(xdut.ga) - v(xdut.gb)
+  let i_next = $i_now*$target/vd_run
+  set i_now = "$&i_next"
 end
-echo "code = $code_now"
 
-* output slope from the codes either side
-let code_below = $code_now - 1
-let code_above = $code_now + 1
-set code_below = "$&code_below"
-set code_above = "$&code_above"
-alterparam code=$code_below
+* output slope from drives 4 mV either side
+let i_below = $i_now*($target - 4e-3)/$target
+let i_above = $i_now*($target + 4e-3)/$target
+set i_below = "$&i_below"
+set i_above = "$&i_above"
+alterparam idrive=$i_below
 reset
 op
 let vd = v(xdut.ga) - v(xdut.gb)
 let vout = v(outp) - v(outn)
 set vd_below = "$&vd"
 set vout_below = "$&vout"
-alterparam code=$code_above
+alterparam idrive=$i_above
 reset
 op
 let vd = v(xdut.ga) - v(xdut.gb)
@@ -117,7 +114,7 @@ if slope le 0
 end
 
 * operating point of the noise run
-alterparam code=$code_now
+alterparam idrive=$i_now
 reset
 op
 let vd = v(xdut.ga) - v(xdut.gb)
@@ -150,7 +147,7 @@ set onoise = "$&onoise_total"
 op
 let vout = v(outp) - v(outn)
 if abs(vout - $vout_op) gt 1e-6
-  echo "error: operating point moved between the measurement and the noise run"
+  echo "error: operating point moved between the measurement and the noise run, vout $vout_op V before and $&vout V after"
   set ok = 0
 end
 

@@ -1,4 +1,4 @@
-almos operating point, branch currents and saturation margins at no input, 200 mV peak and 0 dBm
+almos operating point, branch currents and saturation margins at 200 mV peak and 0 dBm
 
 .include cells/almos.spice
 .options method=gear reltol=1e-4
@@ -29,14 +29,16 @@ idriveb xdut.gb 0 {idrive}
 
 * positive branch
 .nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.3 + unode/1.5} v(xdut.intn)={0.3 - unode/1.5}
+.nodeset v(xdut.vbn)=0.37 v(xdut.vbp)={vdd - 0.565} v(xdut.vcmref)=0.44 v(xdut.pg)={vdd}
+.nodeset v(xdut.foldi)={0.6*vdd} v(xdut.foldr)={0.6*vdd} v(xdut.vgp)={vdd - 0.57} v(xdut.xint.vbcp)={0.6*vdd - 0.59}
 
 .control
 set num_threads=1
 set ok = 1
 
 * devices held in saturation in normal operation, and the test dac's own
-set nmos = ( xbias.xn1 xbias.xn2 xbias.xn5 xsqi.xma xsqi.xmb xsqr.xma xsqr.xmb xint.xmsi xint.xmsr xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbufp.xsink xbufp.xdiode xbufp.xmirror xbufp.xdrive xbufn.xsink xbufn.xdiode xbufn.xmirror xbufn.xdrive )
-set pmos = ( xbias.xp1 xbias.xp2 xbias.xp4 xint.xmpi xint.xmpr xint.xmci xint.xmcr xint.xmbr xcmfb.xmda xcmfb.xmdb xbufp.xpdiode xbufp.xtail xbufp.xinp xbufp.xinn xbufp.xsource xbufn.xpdiode xbufn.xtail xbufn.xinp xbufn.xinn xbufn.xsource )
+set nmos = ( xbias.xn1 xbias.xn2 xbias.xn5 xbias.xn8 xsqi.xma xsqi.xmb xsqr.xma xsqr.xmb xint.xmsi xint.xmsr xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbufp.xsink xbufp.xdiode xbufp.xmirror xbufp.xdrive xbufn.xsink xbufn.xdiode xbufn.xmirror xbufn.xdrive )
+set pmos = ( xbias.xp1 xbias.xp2 xbias.xp4 xbias.xp8 xint.xmpi xint.xmpr xint.xmci xint.xmcr xint.xmbr xcmfb.xmda xcmfb.xmdb xbufp.xpdiode xbufp.xtail xbufp.xinp xbufp.xinn xbufp.xsource xbufn.xpdiode xbufn.xtail xbufn.xinp xbufn.xinn xbufn.xsource )
 set dac_nmos = ( xdac.xpushref xdac.xpulldio xdac.xpull0 xdac.xpull1 xdac.xpull2 xdac.xpull3 xdac.xpull4 xdac.xpull5 xdac.xservomir1 xdac.xservomir2 xdac.xservoref xdac.xservoamp xdac.xtrimtail xdac.xtrimpush xdac.xtrimdump )
 set dac_pmos = ( xdac.xpullref xdac.xpushdio xdac.xpush0 xdac.xpush1 xdac.xpush2 xdac.xpush3 xdac.xpush4 xdac.xpush5 xdac.xservotail xdac.xservoinp xdac.xservoinn xdac.xservorefload xdac.xservoload )
 set nsuffix = .nsg13_lv_nmos
@@ -50,7 +52,7 @@ set ua = _ua
 * vectors die with their plot, so state that outlives an analysis is kept in variables
 
 * gate drive per volt of source level at 2 GHz, rfmode=1
-op
+* no separate op here, the ac run solves its own
 ac lin 1 2g 2g
 let k = mag(v(xdut.ga) - v(xdut.gb))
 let k_rfin = k/mag(v(rfin))
@@ -61,74 +63,65 @@ set gain = "$&k"
 * dc from here on, the nqs card stalls the test-mode op at ss_cold
 alterparam rfm=0
 
-foreach level 0 200 316
+foreach level 200 316
   let target = $gain*$level*1e-3
   set target = "$&target"
   set code_used = -1
   set idrive_used = 0
 
-  if $level eq 0
-    alterparam test_on=0
-    alterparam code=0
-    alterparam idrive=0
-    alterparam unode=0.05
-    reset
-    op
-  else
-    alterparam unode=$target
-    alterparam idrive=0
-    alterparam test_on=1
-    alterparam code=63
-    reset
-    op
-    let reach = v(xdut.ga) - v(xdut.gb)
-    if reach ge $target
-      * secant on the code, the step shrinks towards full scale
-      let code_next = floor(63*$target/reach + 0.5)
-      set code_now = "$&code_next"
-      set code_run = -1
-      set done = 0
-      foreach pass 1 2 3 4
-        if $done eq 0
-          alterparam code=$code_now
-          reset
-          op
-          set code_run = $code_now
-          let vd_run = v(xdut.ga) - v(xdut.gb)
-          let code_next = $code_now + floor(($target - vd_run)/(vd_run/$code_now) + 0.5)
-          if code_next gt 63
-            let code_next = 63
-          end
-          if code_next lt 1
-            let code_next = 1
-          end
-          if code_next eq $code_now
-            set done = 1
-          end
-          set code_now = "$&code_next"
-        end
-      end
-      if $code_run ne $code_now
+  alterparam unode=$target
+  alterparam idrive=0
+  alterparam test_on=1
+  alterparam code=63
+  reset
+  op
+  let reach = v(xdut.ga) - v(xdut.gb)
+  if reach ge $target
+    * secant on the code, the step shrinks towards full scale
+    let code_next = floor(63*$target/reach + 0.5)
+    set code_now = "$&code_next"
+    set code_run = -1
+    set done = 0
+    foreach pass 1 2 3 4
+      if $done eq 0
         alterparam code=$code_now
         reset
         op
-      end
-      set code_used = $code_now
-    else
-      * bench current into GA and out of GB, scaled on the measured drive
-      alterparam test_on=0
-      alterparam code=0
-      let idrive_next = $target/6e3
-      set idrive_now = "$&idrive_next"
-      foreach pass 1 2 3
-        alterparam idrive=$idrive_now
-        reset
-        op
-        set idrive_used = $idrive_now
+        set code_run = $code_now
         let vd_run = v(xdut.ga) - v(xdut.gb)
-        let idrive_next = $idrive_now*$target/vd_run
-        set idrive_now = "$&idrive_next"
+        let code_next = $code_now + floor(($target - vd_run)/(vd_run/$code_now) + 0.5)
+        if code_next gt 63
+          let code_next = 63
+        end
+        if code_next lt 1
+          let code_next = 1
+        end
+        if code_next eq $code_now
+          set done = 1
+        end
+        set code_now = "$&code_next"
       end
+    end
+    if $code_run ne $code_now
+      alterparam code=$code_now
+      reset
+      op
+    end
+    set code_used = $code_now
+  else
+    * bench current into GA and out of GB, scaled on the measured drive
+    alterparam test_on=0
+    alterparam code=0
+    let idrive_next = $target/6e3
+    set idrive_now = "$&idrive_next"
+    foreach pass 1 2 3
+      alterparam idrive=$idrive_now
+      reset
+      op
+      set idrive_used = $idrive_now
+      let vd_run = v(xdut.ga) - v(xdut.gb)
+      let idrive_next = $idrive_now*$target/vd_run
+      set idrive_now = "$&idrive_next"
     end
   end
 
@@ -136,15 +129,13 @@ foreach level 0 200 316
   let vd = v(xdut.ga) - v(xdut.gb)
   let vout = v(outp) - v(outn)
   let reached = vd/$gain
-  if $level gt 0
-    if vout lt 0.5*vd
-      echo "error: level $level mV peak is off the positive branch, vout $&vout V for vd $&vd V"
-      set ok = 0
-    end
-    if abs(reached/($level*1e-3) - 1) gt 0.05
-      echo "error: level $level mV peak reached only $&reached V peak"
-      set ok = 0
-    end
+  if vout lt 0.5*vd
+    echo "error: level $level mV peak is off the positive branch, vout $&vout V for vd $&vd V"
+    set ok = 0
+  end
+  if abs(reached/($level*1e-3) - 1) gt 0.05
+    echo "error: level $level mV peak reached only $&reached V peak"
+    set ok = 0
   end
   let reached_mv = floor(reached*1e4 + 0.5)/10
   let vd_mv = floor(vd*1e4 + 0.5)/10

@@ -1,4 +1,4 @@
-.subckt almos_bias VDD VSS VBN VBP VCMREF PG
+.subckt almos_bias VDD VSS VBN VBP VBQ VCMREF PG
 
 * beta multiplier
 xn1 VBN VBN VSS VSS sg13_lv_nmos w=5u l=2u  ; unit nmos, 10 ua
@@ -13,6 +13,12 @@ xp2 VBN VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 1:1 with xp1
 xp3 kick VSS VDD VDD sg13_lv_pmos w=0.5u l=30u  ; weak pull-up, sub-ua static
 xn3 kick VBN VSS VSS sg13_lv_nmos w=5u l=2u  ; unit sink overpowers the pull-up
 xn4 VBP kick VSS VSS sg13_lv_nmos w=0.5u l=1u  ; injector, off once running
+
+* quarter-density line
+* Sinks and tails biased from VBQ run at a quarter of the unit's current
+* density, so their vdsat fits under the low integrator and CMFB nodes.
+xp8 VBQ VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
+xn8 VBQ VBQ VSS VSS sg13_lv_nmos w=20u l=2u ng=4  ; four units at 2.5 ua
 
 * common-mode reference
 xp4 VCMREF VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4  ; 2.4 units, 25 ua at the higher vsd

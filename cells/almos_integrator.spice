@@ -1,4 +1,4 @@
-.subckt almos_integrator VDD VSS FOLDI FOLDR INTP INTN VGP VBN VBP PG OUTP OUTN
+.subckt almos_integrator VDD VSS FOLDI FOLDR INTP INTN VGP VBQ VBP PG OUTP OUTN
 * pmos sources, steered by the cmfb
 xmpi FOLDI VGP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12  ; 240 uA nominal, 480 uA at full cmfb steer
 xmpr FOLDR VGP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12  ; matched to xmpi
@@ -12,8 +12,8 @@ xmci INTN VBCP FOLDI VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; 40 uA at a low vsg
 xmcr INTP VBCP FOLDR VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; matched to xmci
 
 * nmos sinks at a fixed 40 uA
-xmsi INTN VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=4  ; four bias units
-xmsr INTP VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=4  ; matched to xmsi
+xmsi INTN VBQ VSS VSS sg13_lv_nmos w=80u l=2u ng=16  ; 16 units at quarter density, low vdsat
+xmsr INTP VBQ VSS VSS sg13_lv_nmos w=80u l=2u ng=16  ; matched to xmsi
 
 * averaging capacitors
 xcai INTN VSS cap_cmim w=200u l=200u  ; 60 pf, 30 pf left the common-mode loop ringing at 12 mhz
@@ -22,10 +22,10 @@ xcar INTP VSS cap_cmim w=200u l=200u  ; matched to xcai
 * cascode bias
 * the fold nodes follow a fixed share of vdd, because the headroom window
 * moves with the supply more than with the thresholds
-xrft VDD SREP VSS rppd w=0.5u l=63u  ; 33 kohm, with xrfb puts srep near 0.6 vdd
+xrft VDD SREP VSS rppd w=0.5u l=37u  ; 19 kohm, with xrfb puts srep near 0.72 vdd
 xrfb SREP VSS VSS rppd w=0.5u l=95u  ; 50 kohm
 xmbr VBCP VBCP SREP VDD sg13_lv_pmos w=1.25u l=0.5u  ; cascode replica at 1/16 density match
-xmbn VBCP VBN VSS VSS sg13_lv_nmos w=1.25u l=2u  ; 2.5 uA sink, quarter bias unit
+xmbn VBCP VBQ VSS VSS sg13_lv_nmos w=5u l=2u  ; 2.5 ua sink, one unit
 
 * start-up hold: shorts intp to intn until power-good
 xmhi PGB PG VSS VSS sg13_lv_nmos w=1u l=0.13u  ; pg inverter
@@ -34,7 +34,7 @@ xmhn INTP PGB INTN VSS sg13_lv_nmos w=4u l=0.13u  ; about 1 kohm, 30 ns on 30 pf
 xmhq INTP PG INTN VDD sg13_lv_pmos w=8u l=0.13u  ; helps once the supply is up
 
 * sign guard: comparator trips when outp < outn - 6 mV
-xmgt GTAIL VBN VSS VSS sg13_lv_nmos w=2.5u l=2u  ; 5 uA tail
+xmgt GTAIL VBQ VSS VSS sg13_lv_nmos w=10u l=2u ng=2  ; 5 ua tail
 xmga GDA OUTP GTAIL VSS sg13_lv_nmos w=12u l=1u ng=6  ; wider side holds gx high at u = 0
 xmgb GX OUTN GTAIL VSS sg13_lv_nmos w=10u l=1u ng=5  ; 1.2 times narrower, about 6 mV offset
 xmgd GDA GDA VDD VDD sg13_lv_pmos w=4u l=1u  ; mirror diode

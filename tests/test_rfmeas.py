@@ -121,6 +121,12 @@ def test_zero_input_point():
     assert vout == pytest.approx(1.6253e-5, rel=1e-3)
 
 
+def test_zero_input_point_held_by_the_guard():
+    intp, intn, vout = rfmeas.read_zero_input((CASES / "zero_input_guard.txt").read_text())
+    assert vout == pytest.approx(-8.42838e-3)
+    assert intp < intn
+
+
 @pytest.mark.parametrize("case, message", [
     ("zero_input_negative.txt", "negative branch"),
     ("zero_input_missing.txt", "lacks intp"),

@@ -7,6 +7,10 @@ from dataclasses import dataclass
 MAX_RESIDUAL_DB = 0.02
 MIN_CYCLES = 100
 
+# A part with a negative offset rests at the sign guard's threshold at no
+# input (u near -3 mV); the negative branch proper sits at a rail.
+GUARD_FLOOR = -0.05
+
 
 class MeasureError(Exception):
     pass
@@ -92,7 +96,7 @@ def read_zero_input(text):
     missing = sorted({"vout", "intp", "intn"} - set(values))
     if missing:
         raise MeasureError(f"operating point lacks {', '.join(missing)}")
-    if values["vout"] < -1e-3:
+    if values["vout"] < GUARD_FLOOR:
         raise MeasureError(f"zero-input point is on the negative branch (VOUT {values['vout']:g} V)")
     return values["intp"], values["intn"], values["vout"]
 

@@ -1,0 +1,257 @@
+almos common-mode loop: phase margin at no input and at the 200 mV peak operating point
+
+.include cells/almos.spice
+.param code=0 test=0
+
+* supply, terminated input, test mode
+vsupply vdd 0 {vdd}
+vrf source 0 dc 0 ac 0
+rsource source rfin 50
+vtest test 0 {vdd*test}
+vcode0 code0 0 {vdd*(floor(code) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+
+* macro blocks, followers on their own nodes
+* The squarers stay quasi-static (rfmode=0), because the loops close at a few
+* MHz and the rfmode=1 operating point fails to converge at ss_cold.
+xbias vdd 0 vbn vbp vbq vcmref pg almos_bias
+xinput rfin ga gb vmid outp outn 0 almos_input
+xsqi foldi ga gb 0 almos_squarer
+xsqr foldr outp outn 0 almos_squarer
+xint vdd 0 foldi foldr intp intn vgp vbq vbp pg outp outn almos_integrator
+xcmfb vdd 0 vmid vcmref vgp vbq almos_cmfb
+xbufp vdd 0 intp fbp fbp bufp vbn vbp almos_buffer
+xbufn vdd 0 intn fbn fbn bufn vbn vbp almos_buffer
+xdac vdd 0 test code0 code1 code2 code3 code4 code5 ga gb vmid vbn vbp almos_testdac
+
+* estimated wire loads
+cwga ga 0 20f
+cwgb gb 0 20f
+cwfi foldi 0 30f
+cwfr foldr 0 30f
+cwip intp 0 30f
+cwin intn 0 30f
+cwop outp 0 40f
+cwon outn 0 40f
+cwmid vmid 0 20f
+cwgp vgp 0 30f
+
+* loop probes
+* Each output is broken once, between its follower and everything it drives
+* (pins, reference squarer, midpoint divider, sign guard).
+vprobep outp bufp dc 0 ac 0
+vproben outn bufn dc 0 ac 0
+iprobep 0 outp dc 0 ac 0
+iproben 0 outn dc 0 ac 0
+
+* output pins
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.nodeset v(bufp)={0.42 + 0.04*test} v(bufn)={0.41 - 0.04*test} v(intp)={0.28 + 0.027*test} v(intn)={0.273 - 0.027*test}
+
+.control
+set num_threads=1
+let target_mv = 200
+let tolerance = 0.1
+set valid = 1
+
+* Both points are measured first and pm_deg is printed for both or for
+* neither, so that a missing point can never leave the other to pass alone.
+foreach point 0 1
+
+  * no input: test mode off
+  if $point = 0
+    set tag = idle
+    alterparam test = 0
+    alterparam code = 0
+    set best_code = 0
+  end
+
+  * 200 mV peak: code search in test mode
+  * The dac step moves with the corner, so the code is scaled towards the
+  * target level, six codes at most. k is the rfin-to-gate divider at 2 GHz,
+  * taken from a matched 1 V peak level (50 ohm source, 2 V emf).
+  if $point = 1
+    set tag = level
+    alterparam test = 1
+    setplot const
+    let tried = vector(64)*0
+    let best_error = 1e9
+    set code = 45
+    set best_code = 0
+    let count = 0
+    while count lt 6
+      alterparam code = $code
+      reset
+      op
+      let vd_now = v(ga) - v(gb)
+      set vd = $&vd_now
+      alter vrf acmag = 2
+      ac lin 1 2g 2g
+      let k_now = mag(v(ga))
+      let share_now = $vd/k_now/(target_mv*1e-3)
+      let error_now = abs(share_now - 1)
+      echo "search: code $code, gate drive $vd V, share of target $&share_now"
+      let count = count + 1
+      let tried[$code] = 1
+      if error_now lt best_error
+        let best_error = error_now
+        set best_code = $code
+      end
+      if $vd le 0
+        break
+      end
+      let next = floor($code/share_now + 0.5)
+      if next gt 63
+        let next = 63
+      end
+      if next lt 1
+        let next = 1
+      end
+      if tried[next] gt 0
+        break
+      end
+      set code = $&next
+    end
+    alterparam code = $best_code
+  end
+
+  * operating point
+  * With no input the dc equations also hold an unstable point, the sign guard
+  * half on at u = -4 mV, and Newton lands on it at ss_cold. That point is
+  * therefore taken from a 20 us power-up transient (optran) instead.
+  reset
+  if $point = 0
+    optran 0 0 0 50n 20u 0
+  end
+  op
+  let vd_now = v(ga) - v(gb)
+  let u_now = (v(outp) - v(outn))/2
+  let cm_now = (v(outp) + v(outn))/2
+  set vd = $&vd_now
+  set u = $&u_now
+  set cm = $&cm_now
+  set vmid = $&v(vmid)
+  alter vrf acmag = 2
+  ac lin 1 2g 2g
+  let k = mag(v(ga))
+  alter vrf acmag = 0
+  let level_mv = $vd/k*1e3
+  let level_share = level_mv/target_mv
+  let u_mv = $u*1e3
+  echo "code_$tag = $best_code"
+  echo "u_mv_$tag = $&u_mv"
+  echo "cm_$tag = $cm"
+  echo "vmid_$tag = $vmid"
+  if $point = 0
+    * no input: u near zero, above the sign guard's threshold
+    let point_ok = ($u gt -0.002) & ($u lt 0.01)
+    if point_ok = 0
+      echo "no-input operating point has left u = 0"
+    end
+  else
+    let vd_mv = $vd*1e3
+    echo "k = $&k"
+    echo "vd_mv = $&vd_mv"
+    echo "level_mv = $&level_mv"
+    echo "level_share = $&level_share"
+    let point_ok = ($vd gt 0) & ($u gt 0.25*$vd) & (abs(level_share - 1) le tolerance)
+    if point_ok = 0
+      echo "operating point is off the positive branch or more than 10 % from 200 mV peak"
+    end
+  end
+  if point_ok = 0
+    set valid = 0
+  end
+
+  * common-mode voltage injection
+  alter vprobep acmag = 0.5
+  alter vproben acmag = 0.5
+  ac dec 25 100 10g
+  let tv = -(v(bufp) + v(bufn))/(v(outp) + v(outn))
+  set voltage_plot = $curplot
+
+  * common-mode current injection
+  alter vprobep acmag = 0
+  alter vproben acmag = 0
+  alter iprobep acmag = 1
+  alter iproben acmag = 1
+  ac dec 25 100 10g
+  alter iprobep acmag = 0
+  alter iproben acmag = 0
+  let returned = i(vprobep) + i(vproben)
+  let ti = returned/(2 - returned)
+  let tv = {$voltage_plot}.tv
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+
+  * margins
+  * Every unity-gain crossing is checked and the smallest margin is kept.
+  let tdb = db(tloop)
+  let tph = cph(tloop)*180/pi
+  let f = frequency
+  let points = length(f)
+  let pm = 1e9
+  let gm = 1e9
+  let crossover = 0
+  let crossings = 0
+  let i = 1
+  while i lt points
+    let a = tdb[i - 1]
+    let b = tdb[i]
+    if ((a ge 0) & (b lt 0)) | ((a lt 0) & (b ge 0))
+      let frac = a/(a - b)
+      let ph = tph[i - 1] + frac*(tph[i] - tph[i - 1])
+      let crossings = crossings + 1
+      if 180 + ph lt pm
+        let pm = 180 + ph
+        let crossover = exp(ln(real(f[i - 1])) + frac*(ln(real(f[i])) - ln(real(f[i - 1]))))
+      end
+    end
+    let a = tph[i - 1] + 180
+    let b = tph[i] + 180
+    if ((a gt 0) & (b le 0)) | ((a le 0) & (b gt 0))
+      let frac = a/(a - b)
+      let g = -(tdb[i - 1] + frac*(tdb[i] - tdb[i - 1]))
+      if g lt gm
+        let gm = g
+      end
+    end
+    let i = i + 1
+  end
+  let dc_gain_db = tdb[0]
+  let dc_phase = tph[0]
+  echo "dc_gain_db_$tag = $&dc_gain_db"
+  let negative_feedback = (dc_gain_db gt 0) & (abs(dc_phase) lt 30)
+  if negative_feedback = 0
+    echo "loop gain is not a negative feedback at low frequency"
+    set valid = 0
+  end
+  if gm lt 1e9
+    echo "gm_db_$tag = $&gm"
+  end
+  if crossings gt 0
+    let crossover_mhz = real(crossover)/1e6
+    echo "crossover_mhz_$tag = $&crossover_mhz"
+    echo "pm_deg_$tag = $&pm"
+    if $point = 0
+      set pm_idle = $&pm
+    else
+      set pm_level = $&pm
+    end
+  else
+    set valid = 0
+  end
+end
+
+if $valid = 1
+  echo "pm_deg = $pm_idle"
+  echo "pm_deg = $pm_level"
+end
+.endc
+
+.end

@@ -1,0 +1,60 @@
+# ALMOS
+
+ALMOS is a true-RMS RF power detector macro for IHP SG13G2 (sg13_lv devices, 1.2 V). It takes a 50 ohm input at 1 to 3 GHz, from 20 to 200 mV peak, and gives a differential DC output proportional to the input's RMS voltage, whatever the signal's crest factor. It is meant for the power-control loop of a transmitter.
+
+The input drives one gate of a tail-less NMOS pair. A matched pair, driven symmetrically by the output, feeds back. Both pairs sink their drain currents into the fold nodes of a fully differential folded-cascode integrator, which charges the averaging capacitors until the two mean currents are equal. The loop then holds the reference pair's gate voltage difference at the input's RMS value times √2, so VOUT = OUTP − OUTN = G0 · V_peak for a CW tone. Two two-stage Miller buffers with a gain of 1.5 copy the integrator outputs to OUTP and OUTN. The pairs' common current is taken up by a common-mode feedback that steers the PMOS sources.
+
+```
+             C_C                     FOLDI  +----------------------+  INTN   +--------+
+ RFIN --+---||---+-- GA --+         +------>|                      |-------->| buffer |--+---- OUTN
+        |        |        |  input  |       |   folded-cascode     |         +--------+  |
+      50 ohm    R_B       +--pair---+       |   integrator         |                     |
+        |        |        |  (GA,GB)        |   60 pF per side,    |  INTP   +--------+  |
+       VSS     VMID  GB --+                 |   hold switch,       |-------->| buffer |--|--+- OUTP
+                 ^                  +------>|   sign guard         |         +--------+  |  |
+                 |         FOLDR    |       +----------------------+                     |  |
+                 |                  |              ^ VGP                                 |  |
+                 |       reference pair            |                                     |  |
+                 |       (OUTP, OUTN) <------------|-------------------------------------+--+
+                 |                              +------+
+                 +--- midpoint of OUTP, OUTN -->| CMFB |<-- VCMREF (bias)
+                                                +------+
+ TEST, CODE[5:0] --> test DAC --> GA, GB (isolated while TEST is low)
+```
+
+## Results
+
+The first cut is simulated on its schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. G0, the nominal conversion gain, is 0.82 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
+
+RESULTS_TABLE
+
+Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
+
+## Use
+
+Simulate the detector at the typical corner and print its transfer (VOUT at the five levels, 2 GHz):
+
+    make transfer
+
+Run the tests (the measurement code's unit tests, then the whole sign-off):
+
+    make test
+
+`.ci/run` installs what is missing and runs the same command.
+
+## Requirements
+
+- `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- Python 3 with pytest.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block; almos.spice is the top level |
+| benches/ | ngspice decks for the benches without RF |
+| tools/ | RF benches with secant presets (rfbench.py) and the measurement code (rfmeas.py) |
+| tests/ | unit tests of the measurement code, test cases, planted faults |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, operating point, design notes and run records |
