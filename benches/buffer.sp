@@ -26,7 +26,7 @@ cpinn outn 0 2p
 cwirep out 0 40f
 cwiren outn 0 40f
 xsquarer fold out outn 0 almos_squarer rfmode=1
-vfold fold 0 0.72
+vfold fold 0 {0.7*vdd}
 xinput rfin ga gb vmid out outn 0 almos_input
 vrf source 0 0
 rsource source rfin 50

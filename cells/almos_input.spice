@@ -15,4 +15,8 @@ xrmp OUTP VMID VSS rppd w=1u l=38.6u  ; 10 kohm, light buffer load
 xrmn OUTN VMID VSS rppd w=1u l=38.6u  ; matched to xrmp
 
 xcmid VMID VSS cap_cmim w=18.3u l=18.3u  ; 0.5 pf, holds rf ripple from xrba
+
+* feed-forward across the divider, cancels the vmid pole near 12 mhz
+xcffp OUTP VMID cap_cmim w=25.8u l=25.8u  ; 1 pf
+xcffn OUTN VMID cap_cmim w=25.8u l=25.8u  ; matched to xcffp
 .ends almos_input

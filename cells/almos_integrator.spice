@@ -16,8 +16,8 @@ xmsi INTN VBQ VSS VSS sg13_lv_nmos w=80u l=2u ng=16  ; 16 units at quarter densi
 xmsr INTP VBQ VSS VSS sg13_lv_nmos w=80u l=2u ng=16  ; matched to xmsi
 
 * averaging capacitors
-xcai INTN VSS cap_cmim w=200u l=200u  ; 60 pf, 30 pf left the common-mode loop ringing at 12 mhz
-xcar INTP VSS cap_cmim w=200u l=200u  ; matched to xcai
+xcai INTN VSS cap_cmim w=231u l=231u  ; 80 pf, sets the common-mode crossover near 8 mhz
+xcar INTP VSS cap_cmim w=231u l=231u  ; matched to xcai
 
 * cascode bias
 * the fold nodes follow a fixed share of vdd, because the headroom window

@@ -19,13 +19,13 @@ xcode5n CODEB5 CODE5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; logic
 * push reference, 8.8 uA plus the servo trim
 xpushref PUSHEN VBN VSS VSS sg13_lv_nmos w=4.4u l=2u  ; 8.8 uA, centres the trim at tt
 xpushen PG TEST PUSHEN VSS sg13_lv_nmos w=2u l=0.13u  ; enable, small drop
-xpushdio PG PG VDD VDD sg13_lv_pmos w=2u l=2u m=15  ; 15 units, 0.67 uA each
+xpushdio PG PG VDD VDD sg13_lv_pmos w=2u l=2u m=12  ; 12 units, code 63 reaches 200 mv peak at ss_cold
 xpushoff PG TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; parks the units off
 
 * pull reference, 15 nmos units at 10 uA
 xpullref PULLEN VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 uA copy of the bias
 xpullen NG TESTB PULLEN VDD sg13_lv_pmos w=2u l=0.13u  ; enable, small drop
-xpulldio NG NG VSS VSS sg13_lv_nmos w=1u l=2u m=15  ; 15 units, 0.67 uA each
+xpulldio NG NG VSS VSS sg13_lv_nmos w=1u l=2u m=12  ; 12 units, matched to the push side
 xpulloff NG TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the units off
 
 * push array, binary weighted
