@@ -12,8 +12,15 @@ xmci INTN VBCP FOLDI VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; 40 uA at a low vsg
 xmcr INTP VBCP FOLDR VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; matched to xmci
 
 * nmos sinks at a fixed 40 uA
-xmsi INTN VBQ VSS VSS sg13_lv_nmos w=80u l=2u ng=16  ; 16 units at quarter density, low vdsat
-xmsr INTP VBQ VSS VSS sg13_lv_nmos w=80u l=2u ng=16  ; matched to xmsi
+* The sinks' own output conductance (about 26 uS) turned the INTP to INTN
+* voltage into a differential error current, so each is degenerated.
+xmsi INTN VBS SSI VSS sg13_lv_nmos w=80u l=2u ng=16  ; 16 units at quarter density, low vdsat
+xmsr INTP VBS SSR VSS sg13_lv_nmos w=80u l=2u ng=16  ; matched to xmsi
+xrsi SSI VSS VSS rppd w=1u l=9.6u  ; 2.5 kohm, 0.1 V drop
+xrsr SSR VSS VSS rppd w=1u l=9.6u  ; matched to xrsi
+xmsp VBS VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
+xmsd VBS VBS SSD VSS sg13_lv_nmos w=20u l=2u ng=4  ; sink replica, a quarter of one sink
+xrsd SSD VSS VSS rppd w=1u l=38.6u  ; 10 kohm, same drop as xrsi
 
 * averaging capacitors
 xcai INTN VSS cap_cmim w=231u l=231u  ; 80 pf, sets the common-mode crossover near 8 mhz

@@ -165,6 +165,20 @@ def test_secant_reaches_equilibrium_from_either_side(start):
     assert len(calls) <= 4
 
 
+def test_drift_line_of_known_loop():
+    runs = [Run(0.09, (0.1 - 0.09) / 300e-9, {}), Run(0.105, (0.1 - 0.105) / 300e-9, {}), Run(0.0995, (0.1 - 0.0995) / 300e-9, {})]
+    final, tau = rfmeas.drift_line(runs)
+    assert final == pytest.approx(0.1)
+    assert tau == pytest.approx(300e-9)
+    final, tau = rfmeas.drift_line(list(reversed(runs)))
+    assert final == pytest.approx(0.1)
+
+
+def test_drift_line_rejects_one_run():
+    with pytest.raises(MeasureError, match="two runs"):
+        rfmeas.drift_line([Run(0.1, 0.0, {})])
+
+
 def test_secant_residual_sign_follows_drift():
     run_at, _ = first_order_loop(0.1, 300e-9)
     low = rfmeas.residual_db(0.09, 1e5, 100e-9)

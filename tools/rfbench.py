@@ -112,6 +112,7 @@ class Detector:
         self.sim = simulator
         self._common = None
         self._idle_vout = None
+        self.last_run = None
 
     def zero_input(self):
         """Common mode of the integrator at no input, on the positive branch."""
@@ -162,15 +163,16 @@ class Detector:
         run.extra["rfin"] = rfmeas.peak_between(table["time"], table["rfin"], window.start, window.stop)
         run.extra["table"] = table
         run.extra["window"] = window
+        self.last_run = run
         return run
 
-    def reading(self, tones, period, cycles, expected, max_runs=4, stop=None):
+    def reading(self, tones, period, cycles, expected, max_runs=4, stop=None, check_vout=True):
         """Settled VOUT by secant steps on the preset."""
         level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
         tau_guess = 30e-9 * 0.2 / max(level, 0.01)
 
         def run_at(preset):
-            return self.transient(tones, preset, period, cycles, stop)
+            return self.transient(tones, preset, period, cycles, stop, check_vout)
 
         def next_preset(first):
             second = first.mean + first.drift * tau_guess
@@ -253,12 +255,19 @@ def bench_mismatch(detector):
     emit("error_db", abs(rfmeas.db(reading.vout / (G0 * level))))
 
     # the bottom of the range without trim, printed only
+    # Many samples have no positive equilibrium at 20 mV peak and rest at the
+    # sign guard, so the last window mean is printed whether or not it settled.
     low = 0.02
     try:
-        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER), G0 * low, max_runs=3)
-        emit("low_reading_db", rfmeas.db(low_reading.vout / (G0 * low)))
+        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER), G0 * low,
+                                       max_runs=2, check_vout=False)
+        emit("low_vout_mv", low_reading.vout * 1000)
+        emit("low_settled", 1)
     except MeasureError as error:
         print(f"note: no settled reading at 20 mV peak in this sample ({error})")
+        if detector.last_run is not None:
+            emit("low_vout_mv", detector.last_run.mean * 1000)
+        emit("low_settled", 0)
 
 
 def bench_supply(detector):

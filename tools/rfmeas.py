@@ -154,52 +154,47 @@ def residual_db(mean, drift, tau):
     return 20 * math.log10(final / mean)
 
 
-def loop_tau(first, second):
-    """First-order time constant from two runs' (mean, drift) pairs."""
-    change = second.drift - first.drift
-    if change == 0:
-        raise MeasureError("two runs gave the same drift")
-    tau = -(second.mean - first.mean) / change
-    if tau <= 0:
-        raise MeasureError(f"runs imply a non-positive loop time constant ({tau:g} s)")
-    return tau
-
-
-def secant_step(preset_a, run_a, preset_b, run_b):
-    change = run_b.drift - run_a.drift
-    if change == 0:
-        raise MeasureError("two runs gave the same drift")
-    return preset_b - run_b.drift * (preset_b - preset_a) / change
+def drift_line(runs):
+    """Least-squares line drift = (final - mean) / tau through the runs."""
+    if len(runs) < 2:
+        raise MeasureError("the drift line needs at least two runs")
+    n = len(runs)
+    mean_m = sum(run.mean for run in runs) / n
+    mean_d = sum(run.drift for run in runs) / n
+    smm = sum((run.mean - mean_m) ** 2 for run in runs)
+    if smm == 0:
+        raise MeasureError("the runs gave the same window mean")
+    slope = sum((run.mean - mean_m) * (run.drift - mean_d) for run in runs) / smm
+    if slope >= 0:
+        raise MeasureError(f"runs imply a non-positive loop time constant (slope {slope:g} per s)")
+    tau = -1 / slope
+    final = mean_m + mean_d * tau
+    return final, tau
 
 
 def settle(run_at, first_preset, next_preset, max_runs=4, target_db=MAX_RESIDUAL_DB / 2):
-    """Secant steps on the preset until the residual drift is small.
+    """Presets stepped onto the equilibrium until the residual drift is small.
 
     run_at(preset) returns a Run, and next_preset(run) gives the second preset
-    from the first run. The reading is the window mean of the run whose
-    extrapolated residual is smallest, and it fails above MAX_RESIDUAL_DB.
+    from the first run. Later presets are the equilibrium of a least-squares
+    line through all runs' (mean, drift). The reading is the window mean of
+    the run closest to that equilibrium, and it fails above MAX_RESIDUAL_DB.
     """
     if max_runs < 2:
         raise MeasureError("the secant needs at least two runs")
-    first = run_at(first_preset)
-    history = [(first_preset, first)]
-    preset = next_preset(first)
-    best = None
-    while len(history) < max_runs:
-        history.append((preset, run_at(preset)))
-        (preset_a, run_a), (preset_b, run_b) = history[-2], history[-1]
-        tau = loop_tau(run_a, run_b)
-        for _, run in history[-2:]:
-            residual = residual_db(run.mean, run.drift, tau)
-            if best is None or abs(residual) < abs(best.residual_db):
-                best = Reading(run.mean, residual, len(history), run)
-        if abs(best.residual_db) <= target_db:
+    runs = [run_at(first_preset)]
+    preset = next_preset(runs[0])
+    while True:
+        runs.append(run_at(preset))
+        final, tau = drift_line(runs)
+        best = min(runs, key=lambda run: abs(residual_db(run.mean, run.drift, tau)))
+        residual = residual_db(best.mean, best.drift, tau)
+        if abs(residual) <= target_db or len(runs) >= max_runs:
             break
-        preset = secant_step(preset_a, run_a, preset_b, run_b)
-    best.runs = len(history)
-    if abs(best.residual_db) > MAX_RESIDUAL_DB:
-        raise MeasureError(f"residual drift {best.residual_db:+.3f} dB exceeds {MAX_RESIDUAL_DB} dB after {len(history)} runs")
-    return best
+        preset = final
+    if abs(residual) > MAX_RESIDUAL_DB:
+        raise MeasureError(f"residual drift {residual:+.3f} dB exceeds {MAX_RESIDUAL_DB} dB after {len(runs)} runs")
+    return Reading(best.mean, residual, len(runs), best)
 
 
 def db(ratio):

@@ -1,0 +1,79 @@
+RF measurement
+==============
+
+The RF benches (lin, band, twotone, mismatch and supply) are command benches
+in ``tools/rfbench.py``. Each reading is one or more ngspice transient runs
+of the whole macro, with the squarers at rfmode=1, a 50 ohm source whose
+amplitude ramps up over 2 ns, and 2 pF on OUTP and OUTN. The measurement
+code is ``tools/rfmeas.py``, tested by ``tests/test_rfmeas.py``.
+
+Level and gain
+--------------
+
+A level is the peak voltage that the source delivers into a matched load, so
+the source EMF is twice the level. The five linearity levels are 20.0, 35.6,
+63.2, 112.5 and 200.0 mV peak at 2 GHz. The nominal conversion gain G0 is
+0.785, the typical schematic's VOUT per volt of level at 100 mV peak and
+2 GHz, rounded. The band bench prints the RFIN amplitude at each frequency,
+which shows the termination's share of any gain error.
+
+Reading
+-------
+
+1. A zero-input operating point is solved from a ``.nodeset`` on the
+   positive branch. Its INTP and INTN set the common mode of every preset. A
+   zero-input point with VOUT below −50 mV is on the negative branch and
+   fails the bench. A part with a negative offset rests at the sign guard's
+   threshold, a few mV below zero, which is accepted.
+2. Each run starts from ``.ic`` on INTP and INTN, with the differential part
+   equal to the preset VOUT over the buffer gain of 1.5. The first preset is
+   G0 times the level.
+3. The window is the last whole RF periods of the run, at least 100 and
+   about 50 ns, or two whole beats for two tones, and starts 150 ns after the
+   preset. Times are absolute. The mean of VOUT over the window is the
+   reading, and the difference between the means of its two halves gives the
+   drift.
+4. The second preset is the first run's mean plus its drift times a guessed
+   loop time constant. Later presets are secant steps that bring the drift to
+   zero, with at most four runs.
+5. Two runs give the loop's time constant, and with it the residual: the
+   distance from the window mean to the equilibrium extrapolated from the
+   drift. The run with the smallest residual is kept.
+
+A reading fails when a run ends before its stop time, a waveform column is
+missing or not numeric, VOUT is not positive, or the best residual exceeds
+0.02 dB. The bench then exits with an error and prints no figure.
+
+Figures
+-------
+
+====================  ====================================================
+figure                definition
+====================  ====================================================
+lin.dev_db            largest abs(20·log10(VOUT/(a·V + b))) after a least-
+                      squares line over the five levels
+band.gain_db          20·log10(VOUT/(G0·V)) at 100 mV peak, 2 GHz
+band.spread_db        20·log10(max/min) of VOUT at 1, 2 and 3 GHz, 100 mV
+                      peak
+twotone.error_db      abs(20·log10) of two tones 10 MHz apart (each at 100
+                      mV/√2) against CW at 100 mV peak, both over the same
+                      two beats
+twotone.shift_db      the same two-tone record read half a beat earlier,
+                      against the reading; it gates nothing
+mismatch.error_db     abs(20·log10(VOUT/(G0·V))) at 200 mV peak, each
+                      sample
+mismatch.low_vout_mv  VOUT at 20 mV peak in each sample, with low_settled
+                      set to 0 where the loop did not settle; it gates
+                      nothing
+supply.idd_ma         mean supply current over the window, the larger of
+                      no input and 200 mV peak
+====================  ====================================================
+
+Time step
+---------
+
+The step is held at 1/20 of the shortest RF period, with gear integration
+and reltol = 1e-3. A 200 mV peak run at tt read 167.53 mV with these
+settings and 167.56 mV with a step of 1/40 of the period and reltol = 1e-4,
+at half the cost. Both were ``signoff sim`` runs of a development deck that
+is not kept, on an earlier revision with 30 pF averaging capacitors.
