@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/almos.toml
 
-.PHONY: test unit signoff transfer sweep-rfmode clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode clean
 
 test: unit signoff
 
@@ -14,7 +14,23 @@ signoff:
 transfer:
 	signoff sim $(CONFIG) lin --corner tt
 
+op:
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(CONFIG) op --corner $$corner --out build/op/$$corner || exit 1; \
+		mkdir -p build/op/logs/$$corner; \
+		cp build/op/$$corner/spec/op/$$corner/run.log build/op/logs/$$corner/run.log; \
+	done
+	$(PYTHON) tools/op_tables.py build/op/logs > doc/operating_point_tables.rst
+
+blocks:
+	for bench in bias testdac; do \
+		for corner in tt ss_cold ff_hot; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench-$$corner || exit 1; \
+		done; \
+	done
+
 sweep-rfmode:
+	mkdir -p doc/runs
 	for corner in tt ff_hot; do \
 		ALMOS_RFMODE=0 signoff sim $(CONFIG) band --corner $$corner; \
 		signoff sim $(CONFIG) band --corner $$corner; \

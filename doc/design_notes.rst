@@ -40,26 +40,53 @@ With 30 pF on each integrator output, a 10 mV common-mode step at INTP and
 INTN rang at about 12 MHz with a damping near 0.25, and the ringing reached
 the differential output through the lag of the input pair's gate bias
 (R_B times C_C). A 200 mV peak run still moved by about 0.5 mV (0.03 dB)
-150 ns after its preset. The pairs' common-mode transconductance and the CMFB act in
-parallel on the same capacitors, so the common-mode crossover sat close to
-the fold, buffer and VMID poles. Doubling each averaging capacitor to 60 pF
-brought the damping of the same step near 0.4. Degenerating the CMFB pair further
-(6 kohm) was tried and made it worse, since VMID then moved 28 mV from
-VCMREF.
+150 ns after its preset. The pairs' common-mode transconductance and the
+CMFB act in parallel on the same capacitors, so the common-mode crossover
+sat close to the fold, buffer and VMID poles. The common-mode margin bench
+then showed two poles near the crossover: VMID near 12 MHz (the 5 kohm
+divider into the 0.5 pF decoupling and the coupling capacitors seen through
+R_B) and VGP near 29 MHz. Three changes together brought the common-mode
+margin to 54 degrees at no input and 59 degrees at 200 mV peak (tt): 2 kohm
+degeneration in the CMFB pair, a 1 pF feed-forward capacitor across each
+half of the midpoint divider, and 80 pF on each integrator output. No one of
+them alone gave more than 40 degrees.
+
+Starved sinks and tails
+-----------------------
+
+The NMOS sinks, the CMFB tail, the cascode-bias sink and the guard tail were
+biased at the unit's current density from VBN, with a VDSsat of 115 to
+230 mV, on nodes between 110 and 330 mV. The CMFB tail was in triode at
+every corner and carried 31 uA instead of 40 uA at tt. A quarter-density
+line (VBQ) from the bias block now biases them, and SREP was raised from
+0.6 to 0.72 of VDD to lift VBCP above the cascode-bias sink's VDSsat. The
+CMFB tail and the INTN sink still miss the 50 mV margin at 200 mV peak (see
+the operating-point page).
 
 Sink output conductance
 -----------------------
 
-At low levels the differential output reads less than the square law
-predicts, as if about 3 to 5 mV were subtracted from VOUT (tt, DC drive of
-the input gates: 2.8 mV for 6 mV of drive, 192 mV for 198 mV). The NMOS sinks
-run at 0.19 to 0.33 V, and their currents differ by about 16 uS times the
-voltage between INTP and INTN, which equals VOUT over 1.5. The error
-current grows with u, so it acts as an offset of VOUT and the straight-line
-fit of the linearity row absorbs most of it (0.16 dB at tt). Sinks four
-times longer (w = 40 um, l = 4 um) did not change it. This is open: a
-higher buffer gain (a smaller INTP to INTN voltage for the same VOUT) or a
-cascoded sink are the candidates.
+At low levels the differential output read less than the square law
+predicts, as if 3 to 6 mV were subtracted from VOUT. The NMOS sinks showed
+about 26 uS of output conductance at 40 uA in weak inversion, even at
+l = 4 um, so their currents differed by 26 uS times the voltage between INTP
+and INTN, which is VOUT over 1.5. That error current grows with u and acts
+as an offset of VOUT. A 2.5 kohm degeneration resistor under each sink, with
+a matched replica for its gate, cut the sink current difference from 0.70 to
+0.28 uA at 48 mV of gate drive (tt, DC drive) and moved the transfer at
+ff_hot from −1.10 to −0.97 dB. The remaining offset and the sink margin at
+200 mV peak are open.
+
+Test DAC reach and noise
+------------------------
+
+The DAC's step follows the bias current, and at ss_cold code 63 reached
+only 169 mV peak equivalent, so the loop margin could not be measured at
+200 mV peak there. The push and pull references now feed 12 diode units
+instead of 15, which raises the step by a quarter. With TEST high the DAC's
+servo adds about 3.1 mV rms of output noise, which is absent in operation,
+so the noise bench sets its 20 mV peak level with a bench current into GA
+and out of GB with TEST low.
 
 Bias start-up and power-good
 ----------------------------

@@ -28,17 +28,24 @@ Reading
 2. Each run starts from ``.ic`` on INTP and INTN, with the differential part
    equal to the preset VOUT over the buffer gain of 1.5. The first preset is
    G0 times the level.
-3. The window is the last whole RF periods of the run, at least 100 and
-   about 50 ns, or two whole beats for two tones, and starts 150 ns after the
-   preset. Times are absolute. The mean of VOUT over the window is the
-   reading, and the difference between the means of its two halves gives the
-   drift.
+3. The window is the last whole RF periods of the run, and starts 150 ns
+   after the preset. It is about 50 ns long at 100 mV peak and above, and
+   grows to 200 ns at 20 mV peak, where the loop's time constant reaches
+   about 1.3 us and the drift must be read to a few uV. Times are absolute,
+   and two tones are read over two whole beats. The mean of VOUT over the
+   window is the reading, and the difference between the means of its two
+   halves gives the drift.
 4. The second preset is the first run's mean plus its drift times a guessed
-   loop time constant. Later presets are secant steps that bring the drift to
-   zero, with at most four runs.
-5. Two runs give the loop's time constant, and with it the residual: the
-   distance from the window mean to the equilibrium extrapolated from the
-   drift. The run with the smallest residual is kept.
+   loop time constant (1 us at 20 mV peak, scaled as 1/level). Each later
+   preset moves by the distance from the last window mean to the equilibrium
+   of the line through the last two runs' mean and drift, divided by how far
+   the last two window means followed their presets. At most five runs are
+   made. Four, as in the measurement methods of the ALMOS architecture, did
+   not settle 20 mV peak at ff_hot,
+   where the first preset is 4 dB above the reading.
+5. The same line gives the loop's time constant, and with it the residual:
+   the distance from the window mean to the equilibrium extrapolated from
+   the drift. The run with the smallest residual is kept.
 
 A reading fails when a run ends before its stop time, a waveform column is
 missing or not numeric, VOUT is not positive, or the best residual exceeds

@@ -159,7 +159,7 @@ def first_order_loop(final, tau, settle=150e-9, half=25e-9):
 def test_secant_reaches_equilibrium_from_either_side(start):
     final = 0.0166
     run_at, calls = first_order_loop(final, 300e-9)
-    reading = rfmeas.settle(run_at, start * final, lambda run: run.mean + run.drift * 100e-9)
+    reading = rfmeas.settle(run_at, start * final, 100e-9)
     assert reading.vout == pytest.approx(final, rel=0.002)
     assert abs(reading.residual_db) <= rfmeas.MAX_RESIDUAL_DB
     assert len(calls) <= 4
@@ -189,7 +189,7 @@ def test_secant_residual_sign_follows_drift():
 def test_secant_gives_up_after_its_runs():
     run_at, calls = first_order_loop(0.0166, 3e-6)
     with pytest.raises(MeasureError, match="exceeds"):
-        rfmeas.settle(run_at, 0.5 * 0.0166, lambda run: run.mean * 1.001, max_runs=2)
+        rfmeas.settle(run_at, 0.5 * 0.0166, 1e-9, max_runs=2)
     assert len(calls) == 2
 
 
@@ -197,7 +197,7 @@ def test_secant_rejects_growing_runs():
     def run_at(preset):
         return Run(preset, 1e4 * preset, {})
     with pytest.raises(MeasureError, match="non-positive"):
-        rfmeas.settle(run_at, 0.1, lambda run: 0.11)
+        rfmeas.settle(run_at, 0.1, 100e-9)
 
 
 # figures that pick a worst

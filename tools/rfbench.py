@@ -166,30 +166,30 @@ class Detector:
         self.last_run = run
         return run
 
-    def reading(self, tones, period, cycles, expected, max_runs=4, stop=None, check_vout=True):
+    def reading(self, tones, period, cycles, expected, max_runs=5, stop=None, check_vout=True):
         """Settled VOUT by secant steps on the preset."""
         level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
-        tau_guess = 30e-9 * 0.2 / max(level, 0.01)
+        tau_guess = 100e-9 * 0.2 / max(level, 0.01)
 
         def run_at(preset):
             return self.transient(tones, preset, period, cycles, stop, check_vout)
 
-        def next_preset(first):
-            second = first.mean + first.drift * tau_guess
-            if abs(second - expected) < 1e-4 * expected:
-                second = expected * 1.01
-            return second
-
-        return rfmeas.settle(run_at, expected, next_preset, max_runs=max_runs)
+        return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
 
 
 def cw(level, frequency=CARRIER):
     return [(level, frequency)]
 
 
-def cycles_for(frequency):
-    cycles = max(rfmeas.MIN_CYCLES, 2 * math.ceil(frequency * 50e-9 / 2))
-    return cycles
+def cycles_for(frequency, level=0.1):
+    """Whole periods in the window: about 50 ns, longer at low levels.
+
+    The loop's time constant reaches about 1.3 us at 20 mV peak, so the drift
+    between the window's halves must be read to a few uV to resolve a
+    residual of 0.02 dB.
+    """
+    window = 50e-9 * max(1.0, min(4.0, 0.08 / level))
+    return max(rfmeas.MIN_CYCLES, 2 * math.ceil(frequency * window / 2))
 
 
 def emit(name, value):
@@ -200,7 +200,7 @@ def bench_lin(detector):
     readings = []
     for level_mv in LEVELS_MV:
         level = level_mv / 1000
-        reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER), G0 * level)
+        reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER, level), G0 * level)
         readings.append(reading.vout)
         tag = f"{level_mv:g}".replace(".", "p")
         emit(f"vout_mv_{tag}", reading.vout * 1000)
@@ -259,7 +259,7 @@ def bench_mismatch(detector):
     # sign guard, so the last window mean is printed whether or not it settled.
     low = 0.02
     try:
-        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER), G0 * low,
+        low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER, low), G0 * low,
                                        max_runs=2, check_vout=False)
         emit("low_vout_mv", low_reading.vout * 1000)
         emit("low_settled", 1)

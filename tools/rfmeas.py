@@ -172,26 +172,43 @@ def drift_line(runs):
     return final, tau
 
 
-def settle(run_at, first_preset, next_preset, max_runs=4, target_db=MAX_RESIDUAL_DB / 2):
+def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_DB / 2):
     """Presets stepped onto the equilibrium until the residual drift is small.
 
-    run_at(preset) returns a Run, and next_preset(run) gives the second preset
-    from the first run. Later presets are the equilibrium of a least-squares
-    line through all runs' (mean, drift). The reading is the window mean of
-    the run closest to that equilibrium, and it fails above MAX_RESIDUAL_DB.
+    run_at(preset) returns a Run. The second preset is the first run's mean
+    plus its drift times tau_guess. Each later step moves the preset by the
+    distance from the last window mean to the equilibrium of the line through
+    the last two runs' (mean, drift), scaled by how far the last two
+    window means followed their presets. The
+    reading is the window mean of the run closest to that equilibrium, and
+    it fails above MAX_RESIDUAL_DB.
     """
     if max_runs < 2:
         raise MeasureError("the secant needs at least two runs")
+    presets = [first_preset]
     runs = [run_at(first_preset)]
-    preset = next_preset(runs[0])
+    preset = runs[0].mean + runs[0].drift * tau_guess
+    if preset == first_preset:
+        preset = 1.01 * first_preset
     while True:
+        presets.append(preset)
         runs.append(run_at(preset))
-        final, tau = drift_line(runs)
+        # the drift is not linear in the mean far from equilibrium, so the
+        # last two runs set the line once there are more
+        try:
+            final, tau = drift_line(runs[-2:])
+        except MeasureError:
+            final, tau = drift_line(runs)
         best = min(runs, key=lambda run: abs(residual_db(run.mean, run.drift, tau)))
         residual = residual_db(best.mean, best.drift, tau)
         if abs(residual) <= target_db or len(runs) >= max_runs:
             break
-        preset = final
+        # the window mean follows the preset only in part where the loop is fast
+        follow = 1.0
+        if presets[-1] != presets[-2]:
+            follow = (runs[-1].mean - runs[-2].mean) / (presets[-1] - presets[-2])
+        follow = min(max(follow, 0.05), 1.5)
+        preset = presets[-1] + (final - runs[-1].mean) / follow
     if abs(residual) > MAX_RESIDUAL_DB:
         raise MeasureError(f"residual drift {residual:+.3f} dB exceeds {MAX_RESIDUAL_DB} dB after {len(runs)} runs")
     return Reading(best.mean, residual, len(runs), best)
