@@ -37,7 +37,7 @@ xmbn VBCP VBQ VSS VSS sg13_lv_nmos w=5u l=2u  ; 2.5 ua sink, one unit
 * start-up hold: shorts intp to intn until power-good
 xmhi PGB PG VSS VSS sg13_lv_nmos w=1u l=0.13u  ; pg inverter
 xmhp PGB PG VDD VDD sg13_lv_pmos w=2u l=0.13u  ; pg inverter
-xmhn INTP PGB INTN VSS sg13_lv_nmos w=4u l=0.13u  ; about 1 kohm, 30 ns on 30 pf
+xmhn INTP PGB INTN VSS sg13_lv_nmos w=4u l=0.13u  ; about 1 kohm, 80 ns on 80 pf
 xmhq INTP PG INTN VDD sg13_lv_pmos w=8u l=0.13u  ; helps once the supply is up
 
 * sign guard: comparator trips when outp < outn - 6 mV

@@ -13,7 +13,7 @@ Level and gain
 A level is the peak voltage that the source delivers into a matched load, so
 the source EMF is twice the level. The five linearity levels are 20.0, 35.6,
 63.2, 112.5 and 200.0 mV peak at 2 GHz. The nominal conversion gain G0 is
-0.785, the typical schematic's VOUT per volt of level at 100 mV peak and
+0.83, the typical schematic's VOUT per volt of level at 100 mV peak and
 2 GHz, rounded. The band bench prints the RFIN amplitude at each frequency,
 which shows the termination's share of any gain error.
 
@@ -41,8 +41,8 @@ Reading
    of the line through the last two runs' mean and drift, divided by how far
    the last two window means followed their presets. At most five runs are
    made. Four, as in the measurement methods of the ALMOS architecture, did
-   not settle 20 mV peak at ff_hot,
-   where the first preset is 4 dB above the reading.
+   not settle 20 mV peak at ff_hot, where the first preset is 4 dB above the
+   reading.
 5. The same line gives the loop's time constant, and with it the residual:
    the distance from the window mean to the equilibrium extrapolated from
    the drift. The run with the smallest residual is kept.

@@ -24,7 +24,7 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 ## Results
 
-The first cut is simulated on its schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. G0, the nominal conversion gain, is 0.785 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
+The first cut is simulated on its schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
 RESULTS_TABLE
 
