@@ -31,161 +31,350 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-save outp outn xdut.intp xdut.intn vdd
+save outp outn rfin xdut.intp xdut.intn vdd
 let band_low = 10^(-1/20)
 let band_high = 10^(1/20)
-let confirm = 200n
-set power_up_ok = 0
-set rail_low_ok = 0
-set rail_high_ok = 0
-set overload_ok = 0
-set have_reference = 0
+set failed = 0
+
+* Every case runs in steps of 0.5 us until its output has stayed within 1 dB
+* of its own settled value for the last three 100-cycle windows, or until
+* 20.3 us past its start, where the row has failed anyway. The settled value
+* is the limit of the geometric series that the window means form on the
+* final time constant, and the run goes on while that limit is more than
+* 0.5 dB from the last window. The cases settle to different values at the
+* cold and hot corners, so none borrows another's.
 
 * power-up with no input, 20 mV peak from the end of the ramp
-set stop = 16.5e-6
-set event = 0
-tran 40p $stop 0 20n
-let tstop = $stop
-let vout = v(outp) - v(outn)
-let last = length(time) - 1
-let tend = time[last]
-
-* settled value from the last three 100-cycle windows
-* Near the end the loop closes in from below on one time constant, so the
-* window means form a geometric series, which is extrapolated to its limit.
-let mean1 = -1
-let mean2 = -1
-let mean3 = -1
-let w1 = tstop - 300n
-let w2 = tstop - 200n
-let w3 = tstop - 100n
-meas tran mean1 avg vout from=$&w1 to=$&w2
-meas tran mean2 avg vout from=$&w2 to=$&w3
-meas tran mean3 avg vout from=$&w3 to=$&tstop
-let step1 = mean2 - mean1
-let step2 = mean3 - mean2
-let reference = 0
-let valid = 0
-if (tend > tstop - 1p) & (mean1 > 0) & (mean2 > 0) & (mean3 > 0)
-  if abs(step2) < 1e-6*mean3
-    let reference = mean3
-    let valid = 1
-  else
-    if abs(step1) > abs(step2)
-      let ratio = step2/step1
-      if (ratio > 0) & (ratio < 0.9)
-        let reference = mean3 + step2*ratio/(1 - ratio)
+if $failed = 0
+  set event = 0
+  set cap = 20.3e-6
+  let check = 11e-6
+  set settled = 0
+  delete all
+  stop when time > $&check
+  tran 40p $cap 0 20n
+  let chunk = 0
+  while chunk < 40
+    let tend = time[length(time) - 1]
+    if (tend < check) & (tend < $cap - 1p)
+      break
+    end
+    let vout = v(outp) - v(outn)
+    let w1 = tend - 300n
+    let w2 = tend - 200n
+    let w3 = tend - 100n
+    let mean1 = -1
+    let mean2 = -1
+    let mean3 = -1
+    meas tran mean1 avg vout from=$&w1 to=$&w2
+    meas tran mean2 avg vout from=$&w2 to=$&w3
+    meas tran mean3 avg vout from=$&w3 to=$&tend
+    let input_rms = -1
+    meas tran input_rms rms v(rfin) from=$&w3 to=$&tend
+    let step1 = mean2 - mean1
+    let step2 = mean3 - mean2
+    let valid = 0
+    let input_mv = input_rms*sqrt(2)*1e3
+    if (mean1 > 0) & (mean2 > 0) & (mean3 > 0) & (abs(input_mv/20 - 1) < 0.1)
+      if abs(step2) < 1e-6*mean3
+        let reference = mean3
         let valid = 1
+      else
+        if abs(step1) > abs(step2)
+          let ratio = step2/step1
+          if (ratio > 0) & (ratio < 0.97)
+            let reference = mean3 + step2*ratio/(1 - ratio)
+            let valid = 1
+          end
+        end
       end
     end
+    if valid = 1
+      let drift = 20*log10(reference/mean3)
+      let low = reference*band_low
+      let high = reference*band_high
+      let outside = ((vout lt low) + (vout gt high))*(time ge $event)
+      let last_out = vecmax(outside*time)
+      if (last_out < w1) & (abs(drift) <= 0.5)
+        set settled = 1
+        break
+      end
+    end
+    if tend > $cap - 1p
+      break
+    end
+    let check = check + 0.5u
+    delete all
+    stop when time > $&check
+    resume
+    let chunk = chunk + 1
   end
-end
-if valid = 1
-  let settle_ref_mv = reference*1e3
-  let settle_drift_db = 20*log10(reference/mean3)
-  print settle_ref_mv settle_drift_db
-  if abs(settle_drift_db) > 0.5
-    let valid = 0
-  end
-end
-if valid = 1
-  set have_reference = 1
-  set reference = "$&reference"
-  let low = reference*band_low
-  let high = reference*band_high
-  let outside = ((vout lt low) + (vout gt high))*(time ge $event)
-  let last_out = vecmax(outside*time)
-  if last_out < w1
+  if $settled = 1
     let power_up_us = (last_out - $event)*1e6
-    print power_up_us
+    let power_up_ref_mv = reference*1e3
+    let power_up_drift_db = drift
+    print power_up_us power_up_ref_mv power_up_drift_db
     set power_up = "$&power_up_us"
-    set power_up_ok = 1
+  else
+    set failed = 1
   end
 end
 
-* supply and settled integrator state for the later cases
-let supply = v(vdd)[last]
-let end_p = v(xdut.intp)[last]
-let end_n = v(xdut.intn)[last]
-set supply = "$&supply"
-set end_p = "$&end_p"
-set end_n = "$&end_n"
-alterparam supply_dc=1
-alterparam rf_on=0
+* later cases at dc supply, the high rail 50 mV inside vdd
+* A start exactly at vdd stops with "timestep too small" at ff_hot.
+if $failed = 0
+  let last = length(time) - 1
+  let rail_high = v(vdd)[last] - 0.05
+  let end_p = v(xdut.intp)[last]
+  let end_n = v(xdut.intn)[last]
+  set rail_high = "$&rail_high"
+  set end_p = "$&end_p"
+  set end_n = "$&end_n"
+  alterparam supply_dc=1
+  alterparam rf_on=0
+end
 
 * outp at the low rail, outn at the high rail, 20 mV peak
-if $have_reference = 1
+if $failed = 0
   alterparam ic_p=0
-  alterparam ic_n=$supply
+  alterparam ic_n=$rail_high
   reset
-  set stop = 3.5e-6
   set event = 0
-  tran 40p $stop 0 20n
-  let tstop = $stop
-  let vout = v(outp) - v(outn)
-  let tend = time[length(time) - 1]
-  let low = $reference*band_low
-  let high = $reference*band_high
-  let outside = ((vout lt low) + (vout gt high))*(time ge $event)
-  let last_out = vecmax(outside*time)
-  if (tend > tstop - 1p) & (last_out < tstop - confirm)
+  set cap = 20.3e-6
+  let check = 1e-6
+  set settled = 0
+  delete all
+  stop when time > $&check
+  tran 40p $cap 0 20n
+  let chunk = 0
+  while chunk < 40
+    let tend = time[length(time) - 1]
+    if (tend < check) & (tend < $cap - 1p)
+      break
+    end
+    let vout = v(outp) - v(outn)
+    let w1 = tend - 300n
+    let w2 = tend - 200n
+    let w3 = tend - 100n
+    let mean1 = -1
+    let mean2 = -1
+    let mean3 = -1
+    meas tran mean1 avg vout from=$&w1 to=$&w2
+    meas tran mean2 avg vout from=$&w2 to=$&w3
+    meas tran mean3 avg vout from=$&w3 to=$&tend
+    let input_rms = -1
+    meas tran input_rms rms v(rfin) from=$&w3 to=$&tend
+    let step1 = mean2 - mean1
+    let step2 = mean3 - mean2
+    let valid = 0
+    let input_mv = input_rms*sqrt(2)*1e3
+    if (mean1 > 0) & (mean2 > 0) & (mean3 > 0) & (abs(input_mv/20 - 1) < 0.1)
+      if abs(step2) < 1e-6*mean3
+        let reference = mean3
+        let valid = 1
+      else
+        if abs(step1) > abs(step2)
+          let ratio = step2/step1
+          if (ratio > 0) & (ratio < 0.97)
+            let reference = mean3 + step2*ratio/(1 - ratio)
+            let valid = 1
+          end
+        end
+      end
+    end
+    if valid = 1
+      let drift = 20*log10(reference/mean3)
+      let low = reference*band_low
+      let high = reference*band_high
+      let outside = ((vout lt low) + (vout gt high))*(time ge $event)
+      let last_out = vecmax(outside*time)
+      if (last_out < w1) & (abs(drift) <= 0.5)
+        set settled = 1
+        break
+      end
+    end
+    if tend > $cap - 1p
+      break
+    end
+    let check = check + 0.5u
+    delete all
+    stop when time > $&check
+    resume
+    let chunk = chunk + 1
+  end
+  if $settled = 1
     let rail_low_us = (last_out - $event)*1e6
-    print rail_low_us
+    let rail_low_ref_mv = reference*1e3
+    let rail_low_drift_db = drift
+    print rail_low_us rail_low_ref_mv rail_low_drift_db
     set rail_low = "$&rail_low_us"
-    set rail_low_ok = 1
+  else
+    set failed = 1
   end
 end
 
 * outp at the high rail, outn at the low rail
-if $have_reference = 1
-  alterparam ic_p=$supply
+if $failed = 0
+  alterparam ic_p=$rail_high
   alterparam ic_n=0
   reset
-  set stop = 4.5e-6
   set event = 0
-  tran 40p $stop 0 20n
-  let tstop = $stop
-  let vout = v(outp) - v(outn)
-  let tend = time[length(time) - 1]
-  let low = $reference*band_low
-  let high = $reference*band_high
-  let outside = ((vout lt low) + (vout gt high))*(time ge $event)
-  let last_out = vecmax(outside*time)
-  if (tend > tstop - 1p) & (last_out < tstop - confirm)
+  set cap = 20.3e-6
+  let check = 1e-6
+  set settled = 0
+  delete all
+  stop when time > $&check
+  tran 40p $cap 0 20n
+  let chunk = 0
+  while chunk < 40
+    let tend = time[length(time) - 1]
+    if (tend < check) & (tend < $cap - 1p)
+      break
+    end
+    let vout = v(outp) - v(outn)
+    let w1 = tend - 300n
+    let w2 = tend - 200n
+    let w3 = tend - 100n
+    let mean1 = -1
+    let mean2 = -1
+    let mean3 = -1
+    meas tran mean1 avg vout from=$&w1 to=$&w2
+    meas tran mean2 avg vout from=$&w2 to=$&w3
+    meas tran mean3 avg vout from=$&w3 to=$&tend
+    let input_rms = -1
+    meas tran input_rms rms v(rfin) from=$&w3 to=$&tend
+    let step1 = mean2 - mean1
+    let step2 = mean3 - mean2
+    let valid = 0
+    let input_mv = input_rms*sqrt(2)*1e3
+    if (mean1 > 0) & (mean2 > 0) & (mean3 > 0) & (abs(input_mv/20 - 1) < 0.1)
+      if abs(step2) < 1e-6*mean3
+        let reference = mean3
+        let valid = 1
+      else
+        if abs(step1) > abs(step2)
+          let ratio = step2/step1
+          if (ratio > 0) & (ratio < 0.97)
+            let reference = mean3 + step2*ratio/(1 - ratio)
+            let valid = 1
+          end
+        end
+      end
+    end
+    if valid = 1
+      let drift = 20*log10(reference/mean3)
+      let low = reference*band_low
+      let high = reference*band_high
+      let outside = ((vout lt low) + (vout gt high))*(time ge $event)
+      let last_out = vecmax(outside*time)
+      if (last_out < w1) & (abs(drift) <= 0.5)
+        set settled = 1
+        break
+      end
+    end
+    if tend > $cap - 1p
+      break
+    end
+    let check = check + 0.5u
+    delete all
+    stop when time > $&check
+    resume
+    let chunk = chunk + 1
+  end
+  if $settled = 1
     let rail_high_us = (last_out - $event)*1e6
-    print rail_high_us
+    let rail_high_ref_mv = reference*1e3
+    let rail_high_drift_db = drift
+    print rail_high_us rail_high_ref_mv rail_high_drift_db
     set rail_high = "$&rail_high_us"
-    set rail_high_ok = 1
+  else
+    set failed = 1
   end
 end
 
-* 0 dBm for 2 us from the settled state, then 20 mV peak
-if $have_reference = 1
+* 0 dBm for 2 us from the settled power-up state, then 20 mV peak
+if $failed = 0
   alterparam ic_p=$end_p
   alterparam ic_n=$end_n
   alterparam first_level=0.316
   alterparam burst=2u
   reset
-  set stop = 5.5e-6
   set event = 2e-6
-  tran 40p $stop 0 20n
-  let tstop = $stop
-  let vout = v(outp) - v(outn)
-  let tend = time[length(time) - 1]
-  let low = $reference*band_low
-  let high = $reference*band_high
-  let outside = ((vout lt low) + (vout gt high))*(time ge $event)
-  let last_out = vecmax(outside*time)
-  if (tend > tstop - 1p) & (last_out < tstop - confirm)
+  set cap = 22.3e-6
+  let check = 3e-6
+  set settled = 0
+  delete all
+  stop when time > $&check
+  tran 40p $cap 0 20n
+  let chunk = 0
+  while chunk < 40
+    let tend = time[length(time) - 1]
+    if (tend < check) & (tend < $cap - 1p)
+      break
+    end
+    let vout = v(outp) - v(outn)
+    let w1 = tend - 300n
+    let w2 = tend - 200n
+    let w3 = tend - 100n
+    let mean1 = -1
+    let mean2 = -1
+    let mean3 = -1
+    meas tran mean1 avg vout from=$&w1 to=$&w2
+    meas tran mean2 avg vout from=$&w2 to=$&w3
+    meas tran mean3 avg vout from=$&w3 to=$&tend
+    let input_rms = -1
+    meas tran input_rms rms v(rfin) from=$&w3 to=$&tend
+    let step1 = mean2 - mean1
+    let step2 = mean3 - mean2
+    let valid = 0
+    let input_mv = input_rms*sqrt(2)*1e3
+    if (mean1 > 0) & (mean2 > 0) & (mean3 > 0) & (abs(input_mv/20 - 1) < 0.1)
+      if abs(step2) < 1e-6*mean3
+        let reference = mean3
+        let valid = 1
+      else
+        if abs(step1) > abs(step2)
+          let ratio = step2/step1
+          if (ratio > 0) & (ratio < 0.97)
+            let reference = mean3 + step2*ratio/(1 - ratio)
+            let valid = 1
+          end
+        end
+      end
+    end
+    if valid = 1
+      let drift = 20*log10(reference/mean3)
+      let low = reference*band_low
+      let high = reference*band_high
+      let outside = ((vout lt low) + (vout gt high))*(time ge $event)
+      let last_out = vecmax(outside*time)
+      if (last_out < w1) & (abs(drift) <= 0.5)
+        set settled = 1
+        break
+      end
+    end
+    if tend > $cap - 1p
+      break
+    end
+    let check = check + 0.5u
+    delete all
+    stop when time > $&check
+    resume
+    let chunk = chunk + 1
+  end
+  if $settled = 1
     let overload_us = (last_out - $event)*1e6
-    print overload_us
+    let overload_ref_mv = reference*1e3
+    let overload_drift_db = drift
+    print overload_us overload_ref_mv overload_drift_db
     set overload = "$&overload_us"
-    set overload_ok = 1
+  else
+    set failed = 1
   end
 end
 
-* worst case, only when every case settled
-if ($power_up_ok = 1) & ($rail_low_ok = 1) & ($rail_high_ok = 1) & ($overload_ok = 1)
+* worst case
+if $failed = 0
   compose settle values $power_up $rail_low $rail_high $overload
   let settle_us = vecmax(settle)
   print settle_us

@@ -25,7 +25,8 @@ The state is that of the first cut on the schematic.
      - Hold switch across INTP and INTN until power-good; sign guard that
        injects current into INTP while OUTP is below OUTN by about 3 mV.
      - startup row at every corner; planted fault without the hold switch
-     - Built. Start-up figures in the table of results.
+     - Built. The start-up bench runs its cases but does not yet print
+       settle_us, so the startup row and the fault are open.
    * - R2
      - The pairs' mean current rises by β·X with level and starves the fold
        branches at the top of the range.
@@ -34,7 +35,8 @@ The state is that of the first cut on the schematic.
        40 uA.
      - op bench at three corners, 200 mV peak and 0 dBm; loop margin;
        linearity at ss_cold
-     - Built. Margins in the operating-point page.
+     - Built. The PMOS sources keep over 170 mV of margin at 0 dBm; the loop
+       margin is 83 degrees at ss_cold and linearity 0.13 dB there.
    * - R3
      - The headroom table used a threshold the kit does not have; at ff_hot
        the sinks leave saturation.
@@ -42,7 +44,8 @@ The state is that of the first cut on the schematic.
      - One long NMOS sink per side, VCMREF from a replica, table at all three
        corners.
      - op bench, failing figure under 50 mV of margin
-     - Built. Margins in the operating-point page.
+     - Open. The CMFB tail and the INTN sink are under 50 mV at 200 mV peak
+       (operating-point page).
    * - R4
      - The common-mode loop is faster than the differential one and had
        about 41° of margin.
@@ -50,15 +53,18 @@ The state is that of the first cut on the schematic.
      - R_B near 3 kohm, fold poles above 50 MHz, C_AVG sized for the
        common-mode crossover.
      - cmfb row at no input and at 200 mV peak
-     - Built. With 30 pF the common mode rang at 12 MHz, so C_AVG is 60 pF.
+     - Met: 54 to 59 degrees at the three corners, after CMFB degeneration,
+       feed-forward across the midpoint divider and 80 pF of C_AVG.
    * - R5
      - The rppd termination moves the reading by −0.42 dB at ff_hot before
        any mismatch.
      - serious
      - The termination is a budget line of its own; squarers at VGT = 0.2 V
        and 100 uA per device.
-     - mismatch row at ff_hot; band bench prints the RFIN amplitude
-     - Built.
+     - mismatch row; band bench prints the RFIN amplitude
+     - Partly open. Mismatch is run at tt, as the locked row states. The
+       transfer row misses at ff_hot, where RFIN is 0.4 dB low and the gate
+       factor k falls to 0.79.
    * - R6
      - A 50 ns window covers half of the 100 ns beat, so the two-tone
        reading is off by 0.41 dB.

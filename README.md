@@ -26,7 +26,23 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The first cut is simulated on its schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-RESULTS_TABLE
+All figures come from one `signoff run` of commit a580b3e (the CI run, schematic view with estimated wire loads). Worst is over the corners that the row names.
+
+| row | limit | worst | corner | state |
+|---|---|---|---|---|
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.68 dB | ff_hot | met (tt 0.04 dB) |
+| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.14 dB | ss_cold | met |
+| transfer against G0, tt | within 0.5 dB | 0.00 dB | tt | met |
+| transfer against G0, every corner | within 1 dB | −1.46 dB | ff_hot | missed (ss_cold +0.60 dB) |
+| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.04 dB | tt | met |
+| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.62 mV rms | tt | met |
+| mismatch at 200 mV peak, 20 samples | at most 1 dB | 0.93 dB | tt, sample 16 | met |
+| supply current | at most 1.2 mA | 0.84 mA | tt | met |
+| loop phase margin at 200 mV peak | at least 50° | 82° | ss_cold | met |
+| buffer phase margin | at least 60° | 66° | ff_hot | met |
+| common-mode phase margin, no input and 200 mV peak | at least 50° | 54° | ss_cold | met |
+| start-up settling | at most 20 us | not measured | | open |
+| model agreement, sequencer, flow | | not built | | open |
 
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
