@@ -111,7 +111,6 @@ class Detector:
     def __init__(self, simulator):
         self.sim = simulator
         self._common = None
-        self._idle_vout = None
         self.last_run = None
 
     def zero_input(self):
@@ -128,11 +127,10 @@ class Detector:
         ])
         name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control))
         try:
-            intp, intn, vout = rfmeas.read_zero_input(text)
+            intp, intn, _ = rfmeas.read_zero_input(text)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
         self._common = (intp + intn) / 2
-        self._idle_vout = vout
         return self._common
 
     def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):

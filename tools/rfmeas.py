@@ -178,10 +178,9 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
     run_at(preset) returns a Run. The second preset is the first run's mean
     plus its drift times tau_guess. Each later step moves the preset by the
     distance from the last window mean to the equilibrium of the line through
-    the last two runs' (mean, drift), scaled by how far the last two
-    window means followed their presets. The
-    reading is the window mean of the run closest to that equilibrium, and
-    it fails above MAX_RESIDUAL_DB.
+    the last two runs' (mean, drift), scaled by how far the last two window
+    means followed their presets. The reading is the window mean of the run
+    closest to that equilibrium, and it fails above MAX_RESIDUAL_DB.
     """
     if max_runs < 2:
         raise MeasureError("the secant needs at least two runs")
@@ -199,8 +198,8 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
             final, tau = drift_line(runs[-2:])
         except MeasureError:
             final, tau = drift_line(runs)
-        best = min(runs, key=lambda run: abs(residual_db(run.mean, run.drift, tau)))
-        residual = residual_db(best.mean, best.drift, tau)
+        residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
+                             key=lambda pair: abs(pair[0]))
         if abs(residual) <= target_db or len(runs) >= max_runs:
             break
         # the window mean follows the preset only in part where the loop is fast
