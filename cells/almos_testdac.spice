@@ -22,7 +22,7 @@ xpushen PG TEST PUSHEN VSS sg13_lv_nmos w=2u l=0.13u  ; enable, small drop
 xpushdio PG PG VDD VDD sg13_lv_pmos w=2u l=2u m=12  ; 12 units, code 63 reaches 200 mv peak at ss_cold
 xpushoff PG TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; parks the units off
 
-* pull reference, 15 nmos units at 10 uA
+* pull reference, 12 nmos units at 10 uA
 xpullref PULLEN VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 uA copy of the bias
 xpullen NG TESTB PULLEN VDD sg13_lv_pmos w=2u l=0.13u  ; enable, small drop
 xpulldio NG NG VSS VSS sg13_lv_nmos w=1u l=2u m=12  ; 12 units, matched to the push side

@@ -88,6 +88,25 @@ servo adds about 3.1 mV rms of output noise, which is absent in operation,
 so the noise bench sets its 20 mV peak level with a bench current into GA
 and out of GB with TEST low.
 
+Bench failures
+--------------
+
+A plain ``.op`` at no input can land on an unstable solution at ss_cold,
+with u near −4 mV and the sign guard half on, where the common-mode margin
+read −107 degrees. The common-mode bench now takes its no-input point from a
+20 us power-up transient, from which the loop settles at u near 0.
+
+The RF benches first rejected any zero-input point with VOUT below −1 mV as
+the negative branch. At ss_cold the schematic rests at VOUT = −8.4 mV, held
+by the sign guard, which is normal operation. The limit is now −50 mV, far
+from the −0.7 V at which the negative branch rests (tt).
+
+With four runs and a 50 ns window the preset search did not settle 20 mV
+peak at ff_hot (residual −0.033 dB), because the loop's time constant there
+is about 1.3 us and the drift between window halves was read too coarsely.
+The window now grows to 200 ns at 20 mV peak, the steps use the line through
+the last two runs, and up to five runs are made.
+
 Bias start-up and power-good
 ----------------------------
 

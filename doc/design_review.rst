@@ -35,8 +35,9 @@ The state is that of the first cut on the schematic.
        40 uA.
      - op bench at three corners, 200 mV peak and 0 dBm; loop margin;
        linearity at ss_cold
-     - Built. The PMOS sources keep over 170 mV of margin at 0 dBm; the loop
-       margin is 83 degrees at ss_cold and linearity 0.13 dB there.
+     - Built. The loop margin is 82 degrees and linearity 0.12 dB at
+       ss_cold (CI run of a580b3e). The PMOS sources' margins are in the
+       operating-point page.
    * - R3
      - The headroom table used a threshold the kit does not have; at ff_hot
        the sinks leave saturation.
@@ -53,8 +54,9 @@ The state is that of the first cut on the schematic.
      - R_B near 3 kohm, fold poles above 50 MHz, C_AVG sized for the
        common-mode crossover.
      - cmfb row at no input and at 200 mV peak
-     - Met: 54 to 59 degrees at the three corners, after CMFB degeneration,
-       feed-forward across the midpoint divider and 80 pF of C_AVG.
+     - Met: 53.9 to 59.7 degrees at the three corners (CI run of a580b3e),
+       after CMFB degeneration, feed-forward across the midpoint divider and
+       80 pF of C_AVG.
    * - R5
      - The rppd termination moves the reading by −0.42 dB at ff_hot before
        any mismatch.
@@ -62,9 +64,10 @@ The state is that of the first cut on the schematic.
      - The termination is a budget line of its own; squarers at VGT = 0.2 V
        and 100 uA per device.
      - mismatch row; band bench prints the RFIN amplitude
-     - Partly open. Mismatch is run at tt, as the locked row states. The
-       transfer row misses at ff_hot, where RFIN is 0.4 dB low and the gate
-       factor k falls to 0.79.
+     - Partly open. Mismatch is run at tt, as the locked row states, and
+       meets it (0.93 dB worst of 20). The transfer row misses at ff_hot
+       (−1.46 dB), where RFIN is 0.4 dB low and the gate factor k falls to
+       0.79 (CI run of a580b3e; k from the loop bench).
    * - R6
      - A 50 ns window covers half of the 100 ns beat, so the two-tone
        reading is off by 0.41 dB.
