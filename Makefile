@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/almos.toml
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low clean
 
 test: unit signoff
 
@@ -35,6 +35,12 @@ sweep-rfmode:
 		ALMOS_RFMODE=0 signoff sim $(CONFIG) band --corner $$corner; \
 		signoff sim $(CONFIG) band --corner $$corner; \
 	done 2>&1 | tee doc/runs/rfmode.log
+
+mismatch-low:
+	mkdir -p doc/runs
+	for corner in tt ss_cold ff_hot; do \
+		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
+	done 2>&1 | tee doc/runs/mismatch_low.log
 
 clean:
 	rm -rf build build-ci.log

@@ -1,8 +1,8 @@
 RF measurement
 ==============
 
-The RF benches (lin, band, twotone, mismatch and supply) are command benches
-in ``tools/rfbench.py``. Each reading is one or more ngspice transient runs
+The RF benches (lin, band, twotone, mismatch, supply and startup) are
+command benches in ``tools/rfbench.py``. Each reading is one or more ngspice transient runs
 of the whole macro, with the squarers at rfmode=1, a 50 ohm source whose
 amplitude ramps up over 2 ns, and 2 pF on OUTP and OUTN. The measurement
 code is ``tools/rfmeas.py``, tested by ``tests/test_rfmeas.py``.
@@ -51,30 +51,75 @@ A reading fails when a run ends before its stop time, a waveform column is
 missing or not numeric, VOUT is not positive, or the best residual exceeds
 0.02 dB. The bench then exits with an error and prints no figure.
 
+Start-up
+--------
+
+The startup bench runs four cases of the whole macro at 20 mV peak, each a
+single transient from time zero. The carrier is 100 MHz instead of 2 GHz.
+The loop settles at MHz rates, and 100 MHz lies well above the loop and
+above the gates' coupling corner near 40 MHz, so the settled mean is of the
+same kind with a twentieth of the time points. The step is held at 1/20 of
+the carrier period.
+
+==========  ====================================================  ==========
+case        start                                                 time from
+==========  ====================================================  ==========
+power_up    supply ramps from 0 V to VDD in 1 us, no input until  start of
+            the ramp ends, then 20 mV peak with a 10 ns edge      the ramp
+rail_low    supply at VDD, INTP at 0 V and INTN 50 mV below VDD   start
+rail_high   supply at VDD, INTP 50 mV below VDD and INTN at 0 V   start
+overload    power_up's last INTP and INTN, 0 dBm (316 mV peak)    end of the
+            for 2 us, then 20 mV peak with a 10 ns edge           burst
+==========  ====================================================  ==========
+
+The rail starts use ``.ic``, so the operating point is solved with INTP and
+INTN held there. The high rail sits 50 mV inside VDD, because an exact VDD
+start stopped with "timestep too small" at ff_hot.
+
+Each case reads its own settled value, the mean of VOUT over the last 0.5 us
+of the run. The means of the three last 0.5 us windows must step towards the
+value with one sign and shrinking steps, unless the last step is under 1e-4
+of the value, and the tail that their geometric series still adds must be
+within 0.1 dB. A settled value that is not positive means the loop is not on
+its positive branch, and fails the case. The settling time is the last time
+at which VOUT, averaged over the preceding carrier period, lies outside
+±1 dB of the settled value, less the case's start time. It must fall before
+the last three windows. A failed case prints no figure and fails the bench.
+The runs are 18 us (power_up), 14 us (rail cases) and 13 us after the burst
+(overload) long, which leaves the tail under 0.1 dB at ff_hot, where the
+loop is slowest at 20 mV peak.
+
 Figures
 -------
 
-====================  ====================================================
-figure                definition
-====================  ====================================================
-lin.dev_db            largest abs(20·log10(VOUT/(a·V + b))) after a least-
-                      squares line over the five levels
-band.gain_db          20·log10(VOUT/(G0·V)) at 100 mV peak, 2 GHz
-band.spread_db        20·log10(max/min) of VOUT at 1, 2 and 3 GHz, 100 mV
-                      peak
-twotone.error_db      abs(20·log10) of two tones 10 MHz apart (each at 100
-                      mV/√2) against CW at 100 mV peak, both over the same
-                      two beats
-twotone.shift_db      the same two-tone record read half a beat earlier,
-                      against the reading; it gates nothing
-mismatch.error_db     abs(20·log10(VOUT/(G0·V))) at 200 mV peak, each
-                      sample
-mismatch.low_vout_mv  VOUT at 20 mV peak in each sample, with low_settled
-                      set to 0 where the loop did not settle; it gates
-                      nothing
-supply.idd_ma         mean supply current over the window, the larger of
-                      no input and 200 mV peak
-====================  ====================================================
+==========================  ====================================================
+figure                      definition
+==========================  ====================================================
+lin.dev_db                  largest abs(20·log10(VOUT/(a·V + b))) after a least-
+                            squares line over the five levels
+band.gain_db                20·log10(VOUT/(G0·V)) at 100 mV peak, 2 GHz
+band.spread_db              20·log10(max/min) of VOUT at 1, 2 and 3 GHz, 100 mV
+                            peak
+twotone.error_db            abs(20·log10) of two tones 10 MHz apart (each at 100
+                            mV/√2) against CW at 100 mV peak, both over the same
+                            two beats
+twotone.shift_db            the same two-tone record read half a beat earlier,
+                            against the reading; it gates nothing
+mismatch.error_db           abs(20·log10(VOUT/(G0·V))) at 200 mV peak, each
+                            sample
+mismatch.low_vout_mv        VOUT at 20 mV peak in each sample, with low_settled
+                            set to 0 where the loop did not settle; it gates
+                            nothing and is read only by ``make mismatch-low``
+supply.idd_ma               mean supply current over the window, the larger of
+                            no input and 200 mV peak
+startup.settle_us           largest settling time of the four start-up cases;
+                            each case also prints its settling time, settled
+                            VOUT, tail and RFIN peak
+startup.power_up_lowest_mv  lowest one-period mean of VOUT in the power_up case,
+                            which shows the hold switch's effect; it gates
+                            nothing
+==========================  ====================================================
+
 
 Time step
 ---------

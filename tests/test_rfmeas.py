@@ -263,3 +263,78 @@ def test_half_beat_window_would_move_the_reading():
     time, vout = table["time"], table["vout"]
     half = rfmeas.mean_between(time, vout, 150e-9, 200e-9)
     assert abs(rfmeas.db(half / 0.083)) > 0.1
+
+
+# start-up settling
+
+CARRIER = 100e6
+
+
+def startup_table(function, stop=12e-6, step=0.5e-9):
+    count = int(round(stop / step))
+    time = [index * step for index in range(count + 1)]
+    ripple = lambda t: 2e-3 * math.sin(2 * math.pi * 2 * CARRIER * t)
+    return {"time": time, "vout": [function(t) + ripple(t) for t in time]}
+
+
+def test_cycle_means_remove_the_ripple():
+    table = startup_table(lambda t: 0.0116, stop=1e-6)
+    times, means = rfmeas.cycle_means(table["time"], table["vout"], 1 / CARRIER)
+    assert times[0] == pytest.approx(1 / CARRIER)
+    assert max(abs(mean - 0.0116) for mean in means) < 1e-6
+
+
+def test_cycle_means_follow_a_ramp_one_half_period_late():
+    table = startup_table(lambda t: 1e3 * t, stop=1e-6)
+    times, means = rfmeas.cycle_means(table["time"], table["vout"], 1 / CARRIER)
+    assert means[-1] == pytest.approx(1e3 * (times[-1] - 0.5 / CARRIER), abs=1e-5)
+
+
+def test_settling_of_a_first_order_rise():
+    tau, final = 1e-6, 0.0116
+    table = startup_table(lambda t: final * (1 - math.exp(-t / tau)))
+    result = rfmeas.settling(table, 1 / CARRIER, 0.0, 12e-6, 0.5e-6)
+    expected = tau * math.log(1 / (1 - 10 ** (-1 / 20))) + 0.5 / CARRIER
+    assert result.settle == pytest.approx(expected, rel=0.01)
+    assert result.value == pytest.approx(final, rel=1e-3)
+    assert abs(result.extrapolation_db) < 0.01
+
+
+def test_settling_from_above_and_from_a_later_event():
+    tau, final, event = 1e-6, 0.0116, 2e-6
+    def fall(t):
+        return 0.26 if t < event else final * (1 + 2 * math.exp(-(t - event) / tau))
+    result = rfmeas.settling(startup_table(fall), 1 / CARRIER, event, 12e-6, 0.5e-6)
+    expected = tau * math.log(2 / (10 ** (1 / 20) - 1))
+    assert result.settle == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_reports_the_lowest_cycle_mean():
+    def dip(t):
+        return -0.01 * math.exp(-t / 0.2e-6) + 0.0116 * (1 - math.exp(-t / 1e-6))
+    result = rfmeas.settling(startup_table(dip), 1 / CARRIER, 0.0, 12e-6, 0.5e-6)
+    assert -0.01 < result.lowest < -0.005
+
+
+def test_settling_on_the_negative_branch_fails():
+    table = startup_table(lambda t: -0.7)
+    with pytest.raises(MeasureError, match="positive branch"):
+        rfmeas.settling(table, 1 / CARRIER, 0.0, 12e-6, 0.5e-6)
+
+
+def test_settling_of_a_ramp_fails():
+    table = startup_table(lambda t: 1e3 * t)
+    with pytest.raises(MeasureError, match="not settled"):
+        rfmeas.settling(table, 1 / CARRIER, 0.0, 12e-6, 0.5e-6)
+
+
+def test_settling_too_far_from_the_end_fails():
+    table = startup_table(lambda t: 0.0116 * (1 - math.exp(-t / 3e-6)))
+    with pytest.raises(MeasureError, match="beyond the last window"):
+        rfmeas.settling(table, 1 / CARRIER, 0.0, 12e-6, 0.5e-6)
+
+
+def test_settling_of_a_run_cut_short_fails():
+    table = startup_table(lambda t: 0.0116, stop=8e-6)
+    with pytest.raises(MeasureError, match="ended early"):
+        rfmeas.settling(table, 1 / CARRIER, 0.0, 12e-6, 0.5e-6)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """RF benches of the ALMOS macro, run by signoff as command benches.
 
-usage: rfbench.py lin|band|twotone|mismatch|supply
+usage: rfbench.py lin|band|twotone|mismatch|supply|startup
 """
 
 import math
@@ -30,6 +30,12 @@ RAMP = 2e-9
 RFMODE = os.environ.get("ALMOS_RFMODE", "1")
 if RFMODE not in ("0", "1"):
     sys.exit(f"rfbench: ALMOS_RFMODE must be 0 or 1, not {RFMODE!r}")
+
+# the mismatch samples' 20 mV peak reading, outside CI
+MISMATCH_LOW = os.environ.get("ALMOS_MISMATCH_LOW", "0")
+if MISMATCH_LOW not in ("0", "1"):
+    sys.exit(f"rfbench: ALMOS_MISMATCH_LOW must be 0 or 1, not {MISMATCH_LOW!r}")
+MISMATCH_LOW = MISMATCH_LOW == "1"
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -61,14 +67,14 @@ class Simulator:
         lines += [f"osdi {path}" for path in osdi]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, title, body, control):
+    def deck(self, title, body, control, supply="{vdd}"):
         return "\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'almos.spice'}",
             ".options method=gear reltol=1e-3",
-            "vdd vdd 0 {vdd}",
+            f"vdd vdd 0 {supply}",
             "vtest test 0 0",
             f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={RFMODE}",
             "cloadp outp 0 2p",
@@ -252,9 +258,11 @@ def bench_mismatch(detector):
     emit("residual_db", reading.residual_db)
     emit("error_db", abs(rfmeas.db(reading.vout / (G0 * level))))
 
-    # the bottom of the range without trim, printed only
+    # the bottom of the range without trim, printed only, by make mismatch-low
     # Many samples have no positive equilibrium at 20 mV peak and rest at the
     # sign guard, so the last window mean is printed whether or not it settled.
+    if not MISMATCH_LOW:
+        return
     low = 0.02
     try:
         low_reading = detector.reading(cw(low), 1 / CARRIER, cycles_for(CARRIER, low), G0 * low,
@@ -276,12 +284,99 @@ def bench_supply(detector):
     emit("idd_ma", max(idle.extra["idd"], loaded.run.extra["idd"]) * 1000)
 
 
+# start-up cases at a reduced carrier
+# The loop settles at MHz rates, so 100 MHz, well above the loop and the
+# gates' coupling corner, settles the same way as 2 GHz with a twentieth of
+# the time points.
+STARTUP_CARRIER = 100e6
+STARTUP_LEVEL = 0.02
+OVERLOAD_LEVEL = 0.316
+OVERLOAD_TIME = 2e-6
+SUPPLY_RAMP = 1e-6
+STARTUP_EDGE = 10e-9
+STARTUP_WINDOW = 0.5e-6
+# the high rail sits 50 mV inside VDD, where an exact VDD start stopped with
+# "timestep too small" at ff_hot
+RAIL_MARGIN = 0.05
+
+
+def envelope_line(points):
+    """Source EMF envelope, twice the matched peak, as a PWL of (time, level)."""
+    pairs = " ".join(f"{t:.6g} {2 * level:.6g}" for t, level in points)
+    return (f"venvelope envelope 0 pwl({pairs})\n"
+            f"brf src 0 v = v(envelope)*sin(2*pi*{STARTUP_CARRIER:.9g}*time)\n"
+            "rsource src rfin 50")
+
+
+def startup_case(sim, name, supply, envelope, start, stop):
+    """One start-up run; returns its table of vout, intp, intn and rfin."""
+    period = 1 / STARTUP_CARRIER
+    step = period / STEPS_PER_CYCLE
+    body = envelope_line(envelope)
+    if start is not None:
+        body += f"\n.ic v(xdut.intp)={start[0]:.6f} v(xdut.intn)={start[1]:.6f}"
+    control = "\n".join([
+        "save outp outn rfin xdut.intp xdut.intn",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "let vout = v(outp)-v(outn)",
+        "let intp = v(xdut.intp)",
+        "let intn = v(xdut.intn)",
+        "let rfin = v(rfin)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata @DATA@ vout intp intn rfin",
+    ])
+    run, text = sim.run(sim.deck(f"almos start-up, {name.replace('_', ' ')}", body, control, supply))
+    try:
+        return rfmeas.read_wrdata(text, ["vout", "intp", "intn", "rfin"])
+    except MeasureError as error:
+        raise MeasureError(f"{run}: {error}") from None
+
+
+def bench_startup(detector):
+    sim = detector.sim
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    period = 1 / STARTUP_CARRIER
+    high = vdd - RAIL_MARGIN
+    on = [(0, 0), (STARTUP_EDGE, STARTUP_LEVEL)]
+    burst_end = OVERLOAD_TIME + STARTUP_EDGE
+    overload = [(0, 0), (STARTUP_EDGE, OVERLOAD_LEVEL), (OVERLOAD_TIME, OVERLOAD_LEVEL), (burst_end, STARTUP_LEVEL)]
+
+    # name, supply, envelope, start of INTP and INTN, event, stop
+    cases = [
+        ("power_up", f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
+         [(0, 0), (SUPPLY_RAMP, 0), (SUPPLY_RAMP + STARTUP_EDGE, STARTUP_LEVEL)], None, 0.0, 18e-6),
+        ("rail_low", "{vdd}", on, (0.0, high), 0.0, 14e-6),
+        ("rail_high", "{vdd}", on, (high, 0.0), 0.0, 14e-6),
+        ("overload", "{vdd}", overload, "power_up", burst_end, burst_end + 13e-6),
+    ]
+    ends = {}
+    worst = 0.0
+    for name, supply, envelope, start, event, stop in cases:
+        if isinstance(start, str):
+            start = ends[start]
+        table = startup_case(sim, name, supply, envelope, start, stop)
+        ends[name] = (table["intp"][-1], table["intn"][-1])
+        result = rfmeas.settling(table, period, event, stop, STARTUP_WINDOW)
+        emit(f"{name}_us", result.settle * 1e6)
+        emit(f"{name}_mv", result.value * 1000)
+        emit(f"{name}_extrapolation_db", result.extrapolation_db)
+        emit(f"{name}_rfin_mv", rfmeas.peak_between(table["time"], table["rfin"], stop - STARTUP_WINDOW, stop) * 1000)
+        if name == "power_up":
+            emit("power_up_lowest_mv", result.lowest * 1000)
+        worst = max(worst, result.settle)
+    emit("settle_us", worst * 1e6)
+
+
 BENCHES = {
     "lin": bench_lin,
     "band": bench_band,
     "twotone": bench_twotone,
     "mismatch": bench_mismatch,
     "supply": bench_supply,
+    "startup": bench_startup,
 }
 
 

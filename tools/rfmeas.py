@@ -244,3 +244,87 @@ def worst_abs(values):
     if not values:
         raise MeasureError("no values")
     return max(abs(value) for value in values)
+
+
+# start-up
+
+STARTUP_BAND_DB = 1.0
+MAX_EXTRAPOLATION_DB = 0.1
+# window means closer than this share of the value are taken as equal
+STILL = 1e-4
+
+
+@dataclass
+class Settling:
+    value: float
+    extrapolation_db: float
+    settle: float
+    lowest: float
+
+
+def cycle_means(time, values, period):
+    """Mean over the preceding period, at every sample from time[0] + period on."""
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    if not time or time[-1] - time[0] < period:
+        raise MeasureError("run is shorter than one period")
+    area = [0.0]
+    for i in range(1, len(time)):
+        area.append(area[-1] + (time[i] - time[i - 1]) * (values[i] + values[i - 1]) / 2)
+
+    def area_at(t, hint):
+        while time[hint + 1] < t:
+            hint += 1
+        span = time[hint + 1] - time[hint]
+        share = (t - time[hint]) / span if span else 0.0
+        value = values[hint] + share * (values[hint + 1] - values[hint])
+        return area[hint] + (t - time[hint]) * (values[hint] + value) / 2, hint
+
+    times, means = [], []
+    hint = 0
+    for i, t in enumerate(time):
+        if t < time[0] + period:
+            continue
+        earlier, hint = area_at(t - period, hint)
+        times.append(t)
+        means.append((area[i] - earlier) / period)
+    return times, means
+
+
+def settled_value(time, values, stop, window):
+    """Mean of the last window, and the dB still to come on a geometric tail.
+
+    Three windows end at stop. Their steps must shrink with one sign, and
+    what the series still adds must stay within MAX_EXTRAPOLATION_DB.
+    """
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"run ended early at {time[-1]:g} s of {stop:g} s")
+    means = [mean_between(time, values, stop - (3 - k) * window, stop - (2 - k) * window) for k in range(3)]
+    value = means[2]
+    if value <= 0:
+        raise MeasureError(f"settled VOUT is not positive ({value:g} V): the loop is not on its positive branch")
+    first, second = means[1] - means[0], means[2] - means[1]
+    if abs(second) <= STILL * value:
+        return value, 0.0
+    ratio = second / first if first else math.inf
+    if not 0 < ratio < 1:
+        raise MeasureError(f"output has not settled: window means {means[0]:g}, {means[1]:g}, {means[2]:g} V")
+    extrapolation = db((value + second * ratio / (1 - ratio)) / value)
+    if abs(extrapolation) > MAX_EXTRAPOLATION_DB:
+        raise MeasureError(f"settled value lies {extrapolation:+.3f} dB beyond the last window, more than "
+                           f"{MAX_EXTRAPOLATION_DB} dB")
+    return value, extrapolation
+
+
+def settling(table, period, event, stop, window):
+    """Time from the event until VOUT, averaged over one period, stays within
+    STARTUP_BAND_DB of its settled value."""
+    time, vout = table["time"], table["vout"]
+    value, extrapolation = settled_value(time, vout, stop, window)
+    low, high = value * 10 ** (-STARTUP_BAND_DB / 20), value * 10 ** (STARTUP_BAND_DB / 20)
+    times, means = cycle_means(time, vout, period)
+    outside = [t for t, mean in zip(times, means) if t >= event and not low <= mean <= high]
+    last = max(outside, default=event)
+    if last > stop - 3 * window:
+        raise MeasureError(f"output leaves the {STARTUP_BAND_DB:g} dB band at {last:g} s, inside the settled windows")
+    return Settling(value, extrapolation, last - event, min(means))
