@@ -107,6 +107,39 @@ is about 1.3 us and the drift between window halves was read too coarsely.
 The window now grows to 200 ns at 20 mV peak, the steps use the line through
 the last two runs, and up to five runs are made.
 
+Start-up bench
+--------------
+
+The first start-up bench ran each case at a 1 GHz carrier in 0.5 us pieces
+up to 20.3 us, and judged settling against a value extrapolated from three
+window means. In the clean-clone run of 23decc2 it reached signoff's
+30 minute limit at tt and ff_hot, and at ss_cold its power-up case was
+judged against a reference 0.49 dB away from its last window. The bench is
+now one case loop at a 100 MHz carrier, each case a single run to a fixed
+stop, with the settled value read from the last window and its remaining
+tail checked (see the RF measurement page). A corner takes 3.4 to
+4.9 minutes.
+
+With runs of 16 us (power-up), 12 us (rail cases) and 10 us after the burst
+(overload), the overload case at ff_hot still had a tail of −0.104 dB, over
+the 0.1 dB allowed. At 20 mV peak and ff_hot the loop's time constant is
+near 1.9 us, because the low static loop gain there leaves VOUT at 6.5 mV
+(R12). The runs are now 18, 14 and 13 us, which leaves tails under
+0.06 dB at every corner (``signoff sim`` of the startup bench at each
+corner, commit 0fe1745).
+
+Hold switch and the start-up row
+--------------------------------
+
+The planted fault without the hold switch passes the startup row. Without
+the switch the loop is free from the start of the ramp, so the power-up
+case settles sooner, 5.14 us against 6.88 us with the switch at tt, and the
+sign guard lifts the loop from the kicked state. The switch shows only in
+the lowest VOUT during power-up, −36.3 mV without it and −10.4 mV with it.
+Both runs are ``signoff sim`` of the startup bench at tt on commit
+0fe1745, the fault patch applied to a copy. The fault stays planted and is
+listed as a miss.
+
 Bias start-up and power-good
 ----------------------------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before the first circuit was drawn, by reviewers who
 had only the specification and the plan, and again by a second reading of
 the plan (cases S1 to S3). Each finding below was worked as a concrete case.
-The state is that of the first cut on the schematic.
+The first cut was then reviewed in turn (cases R12 to R23). The state is
+that of the first cut on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,8 @@ The state is that of the first cut on the schematic.
      - Hold switch across INTP and INTN until power-good; sign guard that
        injects current into INTP while OUTP is below OUTN by about 3 mV.
      - startup row at every corner; planted fault without the hold switch
-     - Built. The start-up bench runs its cases but does not yet print
-       settle_us, so the startup row and the fault are open.
+     - Built. The startup row is met at the three corners. The planted
+       fault without the hold switch is not caught (see R22).
    * - R2
      - The pairs' mean current rises by β·X with level and starves the fold
        branches at the top of the range.
@@ -64,10 +65,12 @@ The state is that of the first cut on the schematic.
      - The termination is a budget line of its own; squarers at VGT = 0.2 V
        and 100 uA per device.
      - mismatch row; band bench prints the RFIN amplitude
-     - Partly open. Mismatch is run at tt, as the locked row states, and
-       meets it (0.93 dB worst of 20). The transfer row misses at ff_hot
-       (−1.46 dB), where RFIN is 0.4 dB low and the gate factor k falls to
-       0.79 (CI run of a580b3e; k from the loop bench).
+     - Open. The mismatch row now samples three corners and misses at
+       ff_hot, 3.49 dB in sample 16 with 8 of 20 samples over 1 dB
+       (``signoff sim`` of the mismatch bench at ff_hot, commit 0fe1745). The
+       transfer row misses at ff_hot (−1.46 dB), where RFIN is 0.4 dB low
+       and the gate factor k falls to 0.79 (CI run of a580b3e; k from the
+       loop bench).
    * - R6
      - A 50 ns window covers half of the 100 ns beat, so the two-tone
        reading is off by 0.41 dB.
@@ -116,7 +119,8 @@ The state is that of the first cut on the schematic.
      - serious, accepted
      - None within the specification. An offset trim is the first addition.
      - mismatch bench prints each sample's 20 mV reading, gating nothing
-     - Built.
+     - Built. The 20 mV reading is made by ``make mismatch-low`` outside
+       CI (R16), and was not run on this revision.
    * - S1
      - The loop follows envelopes slower than a few MHz, so a two-tone
        signal 1 MHz apart reads low and ripples.
@@ -142,3 +146,99 @@ The state is that of the first cut on the schematic.
        strobes 1 to 6 give codes 5 to 63 and strobe 7 raises DONE.
      - the sequencer's bench
      - Not built yet (sequencer).
+   * - R12
+     - The sinks under INTN sit below VDSsat at 200 mV peak, so the loop's
+       DC gain falls to 17.9 dB at ff_hot and 20 mV peak reads 5.1 dB below
+       G0 times its level there.
+     - fatal
+     - One feedback network shared by both buffers, with a differential
+       gain near 3 and a common-mode gain near 1.2, and every sink
+       saturated.
+     - loop bench DC gain at 20 and 200 mV peak; lin.offset_mv within
+       ±1 mV; op bench
+     - Open. The start-up bench shows it too: 20 mV peak at 100 MHz
+       settles at 6.5 mV at ff_hot against 11.6 mV at tt.
+   * - R13
+     - The PMOS fold sources, not the squarers, set the mismatch.
+     - serious
+     - Fold sources with far more area; squarers wider near L = 1 um.
+     - mismatch row at three corners; per-sample branch currents
+     - Open.
+   * - R14
+     - The locked mismatch row ran at tt only.
+     - serious
+     - The lock names tt, ss_cold and ff_hot; the project copies it again.
+     - signoff run, 20 samples at each corner
+     - Built. The row misses (R5).
+   * - R15
+     - The start-up bench printed no figure, judged against extrapolated
+       values, and was written out four times.
+     - serious
+     - One case loop at a 100 MHz carrier, each case long enough that its
+       settled value is read with a tail under 0.1 dB, time from the start
+       of the supply ramp.
+     - startup row at every corner
+     - Built and met. The longest case takes 6.99 us at ss_cold, 6.88 us
+       at tt and 6.63 us at ff_hot (``signoff sim`` of the startup bench,
+       commit 0fe1745).
+   * - R16
+     - CI took 38.5 minutes and more.
+     - moderate
+     - Start-up at a reduced carrier; the per-sample 20 mV reading moved to
+       a make target; presets from a DC-drive estimate.
+     - the CI record
+     - Partly built. The first two are done; the presets still start from
+       G0 times the level. The CI record gives the time.
+   * - R17
+     - The CMFB tail is in triode at ss_cold, and the test DAC's arrays use
+       m=, which shares one mismatch draw.
+     - moderate
+     - CMFB re-biased; DAC units as repeated instances.
+     - op bench; cmfb row; test-mode bench under mismatch
+     - Open.
+   * - R18
+     - The gate factor k spreads from 0.79 to 0.92 over the corners.
+     - moderate
+     - A larger coupling capacitor, so that the divider moves by less than
+       0.15 dB.
+     - transfer row at every corner
+     - Open.
+   * - R19
+     - The sign guard's strength and its leakage pull against each other.
+     - serious
+     - A comparator that switches a 60 uA source through a supply-side
+       switch.
+     - start-up rail cases; the guard's off-state current at ff_hot
+     - Built. The rail cases recover at every corner. The off-state
+       current is not printed yet.
+   * - R20
+     - The larger fold sources load VGP and cost the common-mode margin.
+     - serious
+     - A large fixed part of each fold source mirrored from the replica,
+       a small part steered by the CMFB.
+     - cmfb row at no input and at 200 mV peak at every corner
+     - Open.
+   * - R21
+     - The mismatch budget does not close at ff_hot.
+     - serious
+     - One sigma at most 0.165 dB at ff_hot.
+     - mismatch row at three corners
+     - Open.
+   * - R22
+     - The hold-switch fault may pass the startup row.
+     - moderate
+     - The bench prints the lowest VOUT during power-up; a sign-guard fault
+       is planted as well.
+     - two faults against the startup row
+     - Confirmed. Without the switch the power-up case settles sooner,
+       5.14 us against 6.88 us at tt, because nothing holds the loop until
+       power-good. The lowest VOUT falls from −10.4 to −36.3 mV. The fault
+       is a listed miss, and the sign-guard fault is not planted yet.
+   * - R23
+     - The loop and cmfb benches' operating points converged only through
+       the transient fallback.
+     - serious
+     - A .nodeset on every loop node from a settled transient, and checks
+       of the guard and PG before a margin is printed.
+     - loop and cmfb rows with no fallback note
+     - Open.
