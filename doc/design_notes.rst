@@ -107,6 +107,19 @@ is about 1.3 us and the drift between window halves was read too coarsely.
 The window now grows to 200 ns at 20 mV peak, the steps use the line through
 the last two runs, and up to five runs are made.
 
+Zero-input point under mismatch
+-------------------------------
+
+In the clean-clone CI run of fc14e07, mismatch sample 15 at ss_cold gave no
+value, because the RF benches' zero-input ``.op`` failed in gmin and source
+stepping and in the transient fallback ("timestep too small" at FOLDI). The
+same point with rfmode=0 converged at once, with VOUT = 28.7 mV. The point
+only sets the common mode of the presets, and at tt it agrees to 1 uV with
+and without the kit's rf card, so the zero-input point is now solved with
+rfmode=0 and every transient keeps rfmode=1. The sample then read 0.75 dB
+(``tools/rfbench.py mismatch`` run by hand on that sample's header and
+netlist).
+
 Start-up bench
 --------------
 

@@ -2,9 +2,10 @@ RF measurement
 ==============
 
 The RF benches (lin, band, twotone, mismatch, supply and startup) are
-command benches in ``tools/rfbench.py``. Each reading is one or more ngspice transient runs
-of the whole macro, with the squarers at rfmode=1, a 50 ohm source whose
-amplitude ramps up over 2 ns, and 2 pF on OUTP and OUTN. The measurement
+command benches in ``tools/rfbench.py``. Each reading is one or more
+ngspice transient runs of the whole macro, with the squarers at rfmode=1,
+a 50 ohm source whose amplitude ramps up over 2 ns, and 2 pF on OUTP and
+OUTN. The measurement
 code is ``tools/rfmeas.py``, tested by ``tests/test_rfmeas.py``.
 
 Level and gain
@@ -21,10 +22,12 @@ Reading
 -------
 
 1. A zero-input operating point is solved from a ``.nodeset`` on the
-   positive branch. Its INTP and INTN set the common mode of every preset. A
-   zero-input point with VOUT below −50 mV is on the negative branch and
-   fails the bench. A part with a negative offset rests at the sign guard's
-   threshold, a few mV below zero, which is accepted.
+   positive branch, with rfmode=0, because the kit's rf card stopped it at
+   ss_cold in a mismatch sample and does not move the DC point. Its INTP
+   and INTN set the common mode of every preset. A zero-input point with
+   VOUT below −50 mV is on the negative branch and fails the bench. A part
+   with a negative offset rests at the sign guard's threshold, a few mV
+   below zero, which is accepted.
 2. Each run starts from ``.ic`` on INTP and INTN, with the differential part
    equal to the preset VOUT over the buffer gain of 1.5. The first preset is
    G0 times the level.

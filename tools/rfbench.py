@@ -67,7 +67,7 @@ class Simulator:
         lines += [f"osdi {path}" for path in osdi]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, title, body, control, supply="{vdd}"):
+    def deck(self, title, body, control, supply="{vdd}", rfmode=RFMODE):
         return "\n".join([
             title,
             f".include {self.header}",
@@ -76,7 +76,7 @@ class Simulator:
             ".options method=gear reltol=1e-3",
             f"vdd vdd 0 {supply}",
             "vtest test 0 0",
-            f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={RFMODE}",
+            f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={rfmode}",
             "cloadp outp 0 2p",
             "cloadn outn 0 2p",
             body,
@@ -131,7 +131,9 @@ class Detector:
             "let intn = v(xdut.intn)",
             "print vout intp intn > @DATA@",
         ])
-        name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control))
+        # The kit's rf card stopped this solution at ss_cold in a mismatch
+        # sample, and leaves the dc point unchanged, so it is off here.
+        name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control, rfmode="0"))
         try:
             intp, intn, _ = rfmeas.read_zero_input(text)
         except MeasureError as error:
