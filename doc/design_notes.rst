@@ -113,11 +113,20 @@ Zero-input point under mismatch
 In the clean-clone CI run of fc14e07, mismatch sample 15 at ss_cold gave no
 value, because the RF benches' zero-input ``.op`` failed in gmin and source
 stepping and in the transient fallback ("timestep too small" at FOLDI). The
-same point with rfmode=0 converged at once, with VOUT = 28.7 mV. The point
-only sets the common mode of the presets, and at tt it agrees to 1 uV with
-and without the kit's rf card, so the zero-input point is now solved with
-rfmode=0 and every transient keeps rfmode=1. The sample then read 0.75 dB
-(``tools/rfbench.py mismatch`` run by hand on that sample's header and
+same point with rfmode=0 converged. With rfmode=0 alone, the CI run of
+7a1b769 lost sample 3 at tt in the same way, at VBN.
+
+The 60 samples' zero-input points were then solved by hand in four ways.
+With the first nodeset (OUTP, OUTN, INTP and INTN only) one sample failed
+with each rfmode. With a nodeset that also holds the bias lines, the fold
+nodes, VMID, the gates, power-good and the guard near their tt values, no
+sample failed with rfmode=0 and three failed with rfmode=1. The op now uses
+that nodeset with rfmode=0, and tries rfmode=1 if it fails. The point only
+sets the common mode of the presets. Several zero-input solutions exist in
+a sample (VOUT of +53 mV and −21 mV in ff_hot sample 1), but their common
+modes agree within 1 mV, and at tt the kit's rf card moves the point by
+under 1 uV. Samples 3 (tt) and 15 (ss_cold) then read 0.32 and 0.75 dB
+(``tools/rfbench.py mismatch`` run by hand on each sample's header and
 netlist).
 
 Start-up bench

@@ -22,9 +22,11 @@ Reading
 -------
 
 1. A zero-input operating point is solved from a ``.nodeset`` on the
-   positive branch, with rfmode=0, because the kit's rf card stopped it at
-   ss_cold in a mismatch sample and does not move the DC point. Its INTP
-   and INTN set the common mode of every preset. A zero-input point with
+   positive branch that also holds the bias lines, fold nodes, gates,
+   power-good and the sign guard near their tt values. It is solved with
+   rfmode=0, and with rfmode=1 if that fails, because either alone failed
+   to converge in a mismatch sample and the kit's rf card does not move
+   the DC point. Its INTP and INTN set the common mode of every preset. A zero-input point with
    VOUT below −50 mV is on the negative branch and fails the bench. A part
    with a negative offset rests at the sign guard's threshold, a few mV
    below zero, which is accepted.

@@ -113,6 +113,18 @@ def source_line(tones):
     return f"brf src 0 v = min(time/{RAMP:g}, 1)*({terms})\nrsource src rfin 50"
 
 
+# positive branch, with the bias, power-good and guard nodes near their tt
+# values; several zero-input solutions exist, and their common modes agree
+# within 1 mV
+ZERO_INPUT_NODESET = "\n".join([
+    ".nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.31 v(xdut.intn)=0.29",
+    ".nodeset v(xdut.vbn)=0.36 v(xdut.vbp)={vdd-0.56} v(xdut.vbq)=0.27 v(xdut.vcmref)=0.43 v(xdut.vgp)={vdd-0.58}",
+    ".nodeset v(xdut.foldi)={0.69*vdd} v(xdut.foldr)={0.69*vdd} v(xdut.vmid)=0.42 v(xdut.ga)=0.42 v(xdut.gb)=0.42",
+    ".nodeset v(xdut.pg)={vdd} v(xdut.xint.pgb)=0 v(xdut.xint.gx)={vdd} v(xdut.xint.gy)=0 v(xdut.xint.gz)={vdd}",
+    ".nodeset v(xdut.xbias.timer)={vdd} v(xdut.xbias.timer_n)=0 v(xdut.xbias.kick)=0",
+])
+
+
 class Detector:
     def __init__(self, simulator):
         self.sim = simulator
@@ -120,9 +132,32 @@ class Detector:
         self.last_run = None
 
     def zero_input(self):
-        """Common mode of the integrator at no input, on the positive branch."""
+        """Common mode of the integrator at no input, solved from the positive branch."""
         if self._common is not None:
             return self._common
+        body = "\n".join([source_line([]), ZERO_INPUT_NODESET])
+        control = "\n".join([
+            "op",
+            "let vout = v(outp)-v(outn)",
+            "let intp = v(xdut.intp)",
+            "let intn = v(xdut.intn)",
+            "print vout intp intn > @DATA@",
+        ])
+
+        # The kit's rf card does not move the dc point, and each card alone
+        # failed to converge in one of 60 mismatch samples, so the other is
+        # tried when the first fails.
+        failures = []
+        for rfmode in ("0", "1"):
+            try:
+                name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control, rfmode=rfmode))
+                intp, intn, _ = rfmeas.read_zero_input(text)
+            except MeasureError as error:
+                failures.append(f"rfmode={rfmode}: {error}")
+                continue
+            self._common = (intp + intn) / 2
+            return self._common
+        raise MeasureError(f"no zero-input point ({'; '.join(failures)})")
         body = source_line([]) + "\n.nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.31 v(xdut.intn)=0.29"
         control = "\n".join([
             "op",
