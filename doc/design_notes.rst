@@ -120,7 +120,9 @@ The 60 samples' zero-input points were then solved by hand in four ways.
 With the first nodeset (OUTP, OUTN, INTP and INTN only) one sample failed
 with each rfmode. With a nodeset that also holds the bias lines, the fold
 nodes, VMID, the gates, power-good and the guard near their tt values, no
-sample failed with rfmode=0 and three failed with rfmode=1. The op now uses
+sample failed with rfmode=0 and three failed with rfmode=1. With rfmode=0,
+17 samples converged at once, 38 through gmin or source stepping and 5
+only through the transient fallback. The op now uses
 that nodeset with rfmode=0, and tries rfmode=1 if it fails. The point only
 sets the common mode of the presets. Several zero-input solutions exist in
 a sample (VOUT of +53 mV and −21 mV in ff_hot sample 1), but their common
@@ -154,13 +156,13 @@ Hold switch and the start-up row
 --------------------------------
 
 The planted fault without the hold switch passes the startup row. Without
-the switch the loop is free from the start of the ramp, so the power-up
-case settles sooner, 5.14 us against 6.88 us with the switch at tt, and the
-sign guard lifts the loop from the kicked state. The switch shows only in
-the lowest VOUT during power-up, −36.3 mV without it and −10.4 mV with it.
-Both runs are ``signoff sim`` of the startup bench at tt on commit
-0fe1745, the fault patch applied to a copy. The fault stays planted and is
-listed as a miss.
+the switch the loop is free from the start of the ramp, and the sign guard
+lifts it from the kicked state. The power-up case then settles in 5.14 us
+at tt, against 6.88 us with the switch, in 1.50 us at ss_cold and in
+9.47 us at ff_hot, all inside the 20 us of the row. The switch shows only in
+the lowest VOUT during power-up, −36.3 mV without it and −10.4 mV with it
+at tt. These are the CI run of 659cb2f, where signoff plants the fault in a
+copy. The fault stays planted and is listed as a miss.
 
 Bias start-up and power-good
 ----------------------------

@@ -65,11 +65,11 @@ that of the first cut on the schematic.
      - The termination is a budget line of its own; squarers at VGT = 0.2 V
        and 100 uA per device.
      - mismatch row; band bench prints the RFIN amplitude
-     - Open. The mismatch row now samples three corners and misses at
-       ff_hot, 3.49 dB in sample 16 with 8 of 20 samples over 1 dB
-       (``signoff sim`` of the mismatch bench at ff_hot, commit 0fe1745). The
+     - Open. The mismatch row now samples three corners. It misses at
+       ff_hot, 3.49 dB in sample 16 with 8 of 20 samples over 1 dB, and at
+       ss_cold, 1.04 dB in sample 17, and meets it at tt with 0.93 dB. The
        transfer row misses at ff_hot (−1.46 dB), where RFIN is 0.4 dB low
-       and the gate factor k falls to 0.79 (CI run of a580b3e; k from the
+       and the gate factor k falls to 0.79 (CI run of 659cb2f; k from the
        loop bench).
    * - R6
      - A 50 ns window covers half of the 100 ns beat, so the two-tone
@@ -179,16 +179,15 @@ that of the first cut on the schematic.
        of the supply ramp.
      - startup row at every corner
      - Built and met. The longest case takes 6.99 us at ss_cold, 6.88 us
-       at tt and 6.63 us at ff_hot (``signoff sim`` of the startup bench,
-       commit 0fe1745).
+       at tt and 6.63 us at ff_hot (CI run of 659cb2f).
    * - R16
      - CI took 38.5 minutes and more.
      - moderate
      - Start-up at a reduced carrier; the per-sample 20 mV reading moved to
        a make target; presets from a DC-drive estimate.
      - the CI record
-     - Partly built. The first two are done; the presets still start from
-       G0 times the level. The CI record gives the time.
+     - Partly built. The first two are done, and the presets still start
+       from G0 times the level. The CI run of 659cb2f took 23 minutes.
    * - R17
      - The CMFB tail is in triode at ss_cold, and the test DAC's arrays use
        m=, which shares one mismatch draw.
@@ -230,10 +229,11 @@ that of the first cut on the schematic.
      - The bench prints the lowest VOUT during power-up; a sign-guard fault
        is planted as well.
      - two faults against the startup row
-     - Confirmed. Without the switch the power-up case settles sooner,
-       5.14 us against 6.88 us at tt, because nothing holds the loop until
-       power-good. The lowest VOUT falls from −10.4 to −36.3 mV. The fault
-       is a listed miss, and the sign-guard fault is not planted yet.
+     - Confirmed. Without the switch the power-up case settles in 5.14 us
+       at tt (6.88 us with it), 1.50 us at ss_cold and 9.47 us at ff_hot,
+       all inside the row. The lowest VOUT at tt falls from −10.4 to
+       −36.3 mV (CI run of 659cb2f). The fault is a listed miss, and the
+       sign-guard fault is not planted yet.
    * - R23
      - The loop and cmfb benches' operating points converged only through
        the transient fallback.
@@ -241,4 +241,6 @@ that of the first cut on the schematic.
      - A .nodeset on every loop node from a settled transient, and checks
        of the guard and PG before a margin is printed.
      - loop and cmfb rows with no fallback note
-     - Open.
+     - Open. signoff still notes the fallback for both benches (CI run of
+       659cb2f). The RF benches' zero-input point converged without it in
+       55 of the 60 mismatch samples (design notes).

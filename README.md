@@ -26,7 +26,7 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The first cut is simulated on its schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-All figures come from one `signoff run` of commit a580b3e (the CI run, schematic view with estimated wire loads). Worst is over the corners that the row names.
+All figures come from one `signoff run` of commit 659cb2f (the CI run in a clean clone, schematic view with estimated wire loads). Worst is over the corners that the row names.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
@@ -36,13 +36,15 @@ All figures come from one `signoff run` of commit a580b3e (the CI run, schematic
 | transfer against G0, every corner | within 1 dB | −1.46 dB | ff_hot | missed (ss_cold +0.60 dB) |
 | two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.04 dB | tt | met |
 | noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.62 mV rms | tt | met |
-| mismatch at 200 mV peak, 20 samples | at most 1 dB | 0.93 dB | tt, sample 16 | met |
+| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 3.49 dB | ff_hot, sample 16 | missed (ss_cold 1.04 dB, tt 0.93 dB) |
 | supply current | at most 1.2 mA | 0.84 mA | tt | met |
 | loop phase margin at 200 mV peak | at least 50° | 82° | ss_cold | met |
 | buffer phase margin | at least 60° | 66° | ff_hot | met |
 | common-mode phase margin, no input and 200 mV peak | at least 50° | 54° | ss_cold | met |
-| start-up settling | at most 20 us | not measured | | open |
+| start-up settling, worst of four cases | at most 20 us | 6.99 us | ss_cold | met (tt 6.88 us, ff_hot 6.63 us) |
 | model agreement, sequencer, flow | | not built | | open |
+
+The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak. From both rails the loop returns to the positive branch at every corner, and at tt it settles at 11.47 and 11.48 mV against 11.61 mV after power-up (20 mV peak at a 100 MHz carrier). The planted fault that removes the start-up hold switch is not caught by that row and is listed as a miss.
 
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
