@@ -144,37 +144,20 @@ class Detector:
             "print vout intp intn > @DATA@",
         ])
 
-        # The kit's rf card does not move the dc point, and each card alone
-        # failed to converge in one of 60 mismatch samples, so the other is
-        # tried when the first fails.
+        # The kit's rf card does not move the dc point. The point failed to
+        # converge in a few mismatch samples with one card or the other, so
+        # the second is tried when the first fails.
         failures = []
         for rfmode in ("0", "1"):
             try:
-                name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control, rfmode=rfmode))
+                _, text = self.sim.run(self.sim.deck("almos zero-input point", body, control, rfmode=rfmode))
                 intp, intn, _ = rfmeas.read_zero_input(text)
             except MeasureError as error:
-                failures.append(f"rfmode={rfmode}: {error}")
+                failures.append(f"run{self.sim.count:02d} with rfmode={rfmode}: {error}")
                 continue
             self._common = (intp + intn) / 2
             return self._common
         raise MeasureError(f"no zero-input point ({'; '.join(failures)})")
-        body = source_line([]) + "\n.nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.31 v(xdut.intn)=0.29"
-        control = "\n".join([
-            "op",
-            "let vout = v(outp)-v(outn)",
-            "let intp = v(xdut.intp)",
-            "let intn = v(xdut.intn)",
-            "print vout intp intn > @DATA@",
-        ])
-        # The kit's rf card stopped this solution at ss_cold in a mismatch
-        # sample, and leaves the dc point unchanged, so it is off here.
-        name, text = self.sim.run(self.sim.deck("almos zero-input point", body, control, rfmode="0"))
-        try:
-            intp, intn, _ = rfmeas.read_zero_input(text)
-        except MeasureError as error:
-            raise MeasureError(f"{name}: {error}") from None
-        self._common = (intp + intn) / 2
-        return self._common
 
     def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
         """One run from a preset VOUT; returns the Run and its table."""

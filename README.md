@@ -72,7 +72,7 @@ Run the tests (the measurement code's unit tests, then the whole sign-off):
 |---|---|
 | cells/ | one SPICE subcircuit per block; almos.spice is the top level |
 | benches/ | ngspice decks for the benches without RF |
-| tools/ | RF benches with secant presets (rfbench.py) and the measurement code (rfmeas.py) |
+| tools/ | RF benches, with secant presets and the start-up cases (rfbench.py), and the measurement code (rfmeas.py) |
 | tests/ | unit tests of the measurement code, test cases, planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, operating point, design notes and run records |
