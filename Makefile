@@ -31,16 +31,18 @@ blocks:
 
 sweep-rfmode:
 	mkdir -p doc/runs
+	{ echo "written by make sweep-rfmode on commit $$(git rev-parse --short HEAD), rfmode 0 then 1 at each corner"; \
 	for corner in tt ff_hot; do \
 		ALMOS_RFMODE=0 signoff sim $(CONFIG) band --corner $$corner; \
 		signoff sim $(CONFIG) band --corner $$corner; \
-	done 2>&1 | tee doc/runs/rfmode.log
+	done; } 2>&1 | tee doc/runs/rfmode.log
 
 mismatch-low:
 	mkdir -p doc/runs
+	{ echo "written by make mismatch-low on commit $$(git rev-parse --short HEAD)"; \
 	for corner in tt ss_cold ff_hot; do \
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
-	done 2>&1 | tee doc/runs/mismatch_low.log
+	done; } 2>&1 | tee doc/runs/mismatch_low.log
 
 clean:
 	rm -rf build build-ci.log

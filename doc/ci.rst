@@ -41,5 +41,6 @@ three corners, writes the tables of the operating-point page),
 ``make blocks`` (bias and test-DAC benches at three corners),
 ``make sweep-rfmode`` (rfmode 1 against 0) and ``make mismatch-low`` (the
 20 mV peak reading of every mismatch sample at three corners).
-``make sweep-rfmode`` and ``make mismatch-low`` were not run on this
-revision.
+``make sweep-rfmode`` and ``make mismatch-low`` were run on commit
+45cb468 and keep their logs under ``doc/runs``. ``make mismatch-low`` took
+21 minutes on 8 cores, and ``make sweep-rfmode`` 13.5 minutes on one.

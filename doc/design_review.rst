@@ -102,7 +102,11 @@ that of the first cut on the schematic.
      - serious
      - rfmode=1 on the squarers in every RF bench.
      - flatness row; ``make sweep-rfmode`` compares rfmode 0 and 1
-     - Built. The comparison run is a make target outside CI.
+     - Built and recorded. With rfmode=1 the 100 mV peak reading at
+       2 GHz is 0.16 dB lower at tt and 0.19 dB lower at ff_hot than with
+       rfmode=0, and the spread over 1 to 3 GHz grows from 0.005 to
+       0.129 dB at tt and from 0.049 to 0.110 dB at ff_hot
+       (``make sweep-rfmode`` on commit 45cb468).
    * - R10
      - A bench may start on the wrong branch, or pass a run that stopped
        early.
@@ -120,7 +124,11 @@ that of the first cut on the schematic.
      - None within the specification. An offset trim is the first addition.
      - mismatch bench prints each sample's 20 mV reading, gating nothing
      - Built. The 20 mV reading is made by ``make mismatch-low`` outside
-       CI (R16), and was not run on this revision.
+       CI (R16). On commit 45cb468 it ranged from −13.5 to 80.4 mV at tt
+       (one sigma 27.4 mV), −9.9 to 64.8 mV at ss_cold and −22.5 to
+       92.4 mV at ff_hot. In 6, 5 and 7 of the 20 samples the loop rests
+       at the sign guard with VOUT below zero, and no sample settles to
+       0.02 dB within the two runs that the reading is given.
    * - S1
      - The loop follows envelopes slower than a few MHz, so a two-tone
        signal 1 MHz apart reads low and ripples.
