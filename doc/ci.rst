@@ -27,7 +27,11 @@ buffer        3          0.1    0.0 min
 noise         1          0.8    0.8 min
 =========  ====  ===========  ===========
 
-The times are the spans of the file times in each job's folder of that run,
+A second clean-clone run, of commit c3212c7, took 19 minutes (1158 s,
+spec check 934 s, fault 221 s) with the same verdict and the same figures.
+
+The times are the spans of the file times in each job's folder of the run
+of 659cb2f,
 132 CPU minutes in all. Mismatch, with 20 samples at each of three corners,
 takes more than half. The op, bias and testdac benches are not run by
 ``signoff run``, because no row uses them.
