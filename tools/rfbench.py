@@ -26,16 +26,18 @@ STEPS_PER_CYCLE = 20
 TONE_SPACING = 10e6
 RAMP = 2e-9
 
+def switch(name, default):
+    value = os.environ.get(name, default)
+    if value not in ("0", "1"):
+        sys.exit(f"rfbench: {name} must be 0 or 1, not {value!r}")
+    return value
+
+
 # the kit's rf model, switched off only to compare with the quasi-static one
-RFMODE = os.environ.get("ALMOS_RFMODE", "1")
-if RFMODE not in ("0", "1"):
-    sys.exit(f"rfbench: ALMOS_RFMODE must be 0 or 1, not {RFMODE!r}")
+RFMODE = switch("ALMOS_RFMODE", "1")
 
 # the mismatch samples' 20 mV peak reading, outside CI
-MISMATCH_LOW = os.environ.get("ALMOS_MISMATCH_LOW", "0")
-if MISMATCH_LOW not in ("0", "1"):
-    sys.exit(f"rfbench: ALMOS_MISMATCH_LOW must be 0 or 1, not {MISMATCH_LOW!r}")
-MISMATCH_LOW = MISMATCH_LOW == "1"
+MISMATCH_LOW = switch("ALMOS_MISMATCH_LOW", "0") == "1"
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
