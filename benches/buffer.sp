@@ -25,7 +25,8 @@ cpinp out 0 2p
 cpinn outn 0 2p
 cwirep out 0 40f
 cwiren outn 0 40f
-xsquarer fold out outn 0 almos_squarer rfmode=1
+xsquarer foldi fold 0 0 out outn 0 almos_squarers rfmode=1
+vfoldi foldi 0 {0.7*vdd}
 vfold fold 0 {0.7*vdd}
 xinput rfin ga gb vmid out outn 0 almos_input
 vrf source 0 0

@@ -20,8 +20,7 @@ vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 * MHz and the rfmode=1 operating point fails to converge at ss_cold.
 xbias vdd 0 vbn vbp vbq vcmref pg almos_bias
 xinput rfin ga gb vmid outp outn 0 almos_input
-xsqi foldi ga gb 0 almos_squarer
-xsqr foldr outp outn 0 almos_squarer
+xsq foldi foldr ga gb outp outn 0 almos_squarers
 xint vdd 0 foldi foldr intp intn vgp vbq vbp pg outp outn almos_integrator
 xcmfb vdd 0 vmid vcmref vgp vbq almos_cmfb
 xbufp vdd 0 intp fbp fbp bufp vbn vbp almos_buffer

@@ -37,7 +37,7 @@ set num_threads=1
 set ok = 1
 
 * devices held in saturation in normal operation, and the test dac's own
-set nmos = ( xbias.xn1 xbias.xn2 xbias.xn5 xbias.xn8 xsqi.xma xsqi.xmb xsqr.xma xsqr.xmb xint.xmsi xint.xmsr xint.xmsd xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbufp.xsink xbufp.xdiode xbufp.xmirror xbufp.xdrive xbufn.xsink xbufn.xdiode xbufn.xmirror xbufn.xdrive )
+set nmos = ( xbias.xn1 xbias.xn2 xbias.xn5 xbias.xn8 xsq.xmia xsq.xmib xsq.xmra xsq.xmrb xint.xmsi xint.xmsr xint.xmsd xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbufp.xsink xbufp.xdiode xbufp.xmirror xbufp.xdrive xbufn.xsink xbufn.xdiode xbufn.xmirror xbufn.xdrive )
 set pmos = ( xbias.xp1 xbias.xp2 xbias.xp4 xbias.xp8 xint.xmpi xint.xmpr xint.xmci xint.xmcr xint.xmbr xint.xmsp xcmfb.xmda xcmfb.xmdb xbufp.xpdiode xbufp.xtail xbufp.xinp xbufp.xinn xbufp.xsource xbufn.xpdiode xbufn.xtail xbufn.xinp xbufn.xinn xbufn.xsource )
 set dac_nmos = ( xdac.xpushref xdac.xpulldio xdac.xpull0 xdac.xpull1 xdac.xpull2 xdac.xpull3 xdac.xpull4 xdac.xpull5 xdac.xservomir1 xdac.xservomir2 xdac.xservoref xdac.xservoamp xdac.xtrimtail xdac.xtrimpush xdac.xtrimdump )
 set dac_pmos = ( xdac.xpullref xdac.xpushdio xdac.xpush0 xdac.xpush1 xdac.xpush2 xdac.xpush3 xdac.xpush4 xdac.xpush5 xdac.xservotail xdac.xservoinp xdac.xservoinn xdac.xservorefload xdac.xservoload )

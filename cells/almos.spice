@@ -1,8 +1,7 @@
 .subckt almos RFIN OUTP OUTN TEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDD VSS rfmode=0
 xbias VDD VSS VBN VBP VBQ VCMREF PG almos_bias
 xinput RFIN GA GB VMID OUTP OUTN VSS almos_input
-xsqi FOLDI GA GB VSS almos_squarer rfmode={rfmode}
-xsqr FOLDR OUTP OUTN VSS almos_squarer rfmode={rfmode}
+xsq FOLDI FOLDR GA GB OUTP OUTN VSS almos_squarers rfmode={rfmode}
 xint VDD VSS FOLDI FOLDR INTP INTN VGP VBQ VBP PG OUTP OUTN almos_integrator
 xcmfb VDD VSS VMID VCMREF VGP VBQ almos_cmfb
 xbufp VDD VSS INTP FBP FBP OUTP VBN VBP almos_buffer

@@ -73,8 +73,8 @@ def main(argv):
         rows.append(["drive", *(("DAC code " + figure("code", c)) if figure("code", c) not in ("", "-1") else (figure("idrive", c) + " uA source") for c in CORNERS)])
         rows.append(["GA - GB (mV)", *(figure("vd", c) for c in CORNERS)])
         rows.append(["VOUT (mV)", *(figure("vout", c) for c in CORNERS)])
-        rows.append(["input pair", *(current(c, "xsqi.xma", "xsqi.xmb") for c in CORNERS)])
-        rows.append(["reference pair", *(current(c, "xsqr.xma", "xsqr.xmb") for c in CORNERS)])
+        rows.append(["input pair", *(current(c, "xsq.xmia", "xsq.xmib") for c in CORNERS)])
+        rows.append(["reference pair", *(current(c, "xsq.xmra", "xsq.xmrb") for c in CORNERS)])
         for label, name in (("PMOS source xmpi", "xint.xmpi"), ("PMOS source xmpr", "xint.xmpr"),
                             ("cascode and sink, FOLDI side", "xint.xmci"), ("cascode and sink, FOLDR side", "xint.xmcr"),
                             ("CMFB tail", "xcmfb.xmt"), ("buffer P output stage", "xbufp.xsource"),
