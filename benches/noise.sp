@@ -36,7 +36,7 @@ xrcheck check 0 0 rppd w=1u l=11.4u
 icheck 0 check dc 0 ac 1
 
 * positive branch
-.nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.3 + unode/1.5} v(xdut.intn)={0.3 - unode/1.5}
+.nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.375 + unode/3} v(xdut.intn)={0.375 - unode/3}
 .nodeset v(xdut.vbn)=0.37 v(xdut.vbp)={vdd - 0.565} v(xdut.vcmref)=0.44 v(xdut.pg)={vdd}
 .nodeset v(xdut.foldi)={0.6*vdd} v(xdut.foldr)={0.6*vdd} v(xdut.vgp)={vdd - 0.57} v(xdut.xint.vbcp)={0.6*vdd - 0.59}
 

@@ -28,7 +28,7 @@ idrivea 0 xdut.ga {idrive}
 idriveb xdut.gb 0 {idrive}
 
 * positive branch
-.nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.3 + unode/1.5} v(xdut.intn)={0.3 - unode/1.5}
+.nodeset v(outp)={0.45 + unode} v(outn)={0.45 - unode} v(xdut.intp)={0.375 + unode/3} v(xdut.intn)={0.375 - unode/3}
 .nodeset v(xdut.vbn)=0.37 v(xdut.vbp)={vdd - 0.565} v(xdut.vcmref)=0.44 v(xdut.pg)={vdd}
 .nodeset v(xdut.foldi)={0.6*vdd} v(xdut.foldr)={0.6*vdd} v(xdut.vgp)={vdd - 0.57} v(xdut.xint.vbcp)={0.6*vdd - 0.59}
 
@@ -37,8 +37,8 @@ set num_threads=1
 set ok = 1
 
 * devices held in saturation in normal operation, and the test dac's own
-set nmos = ( xbias.xn1 xbias.xn2 xbias.xn5 xbias.xn8 xsq.xmia xsq.xmib xsq.xmra xsq.xmrb xint.xmsi xint.xmsr xint.xmsd xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbufp.xsink xbufp.xdiode xbufp.xmirror xbufp.xdrive xbufn.xsink xbufn.xdiode xbufn.xmirror xbufn.xdrive )
-set pmos = ( xbias.xp1 xbias.xp2 xbias.xp4 xbias.xp8 xint.xmpi xint.xmpr xint.xmci xint.xmcr xint.xmbr xint.xmsp xcmfb.xmda xcmfb.xmdb xbufp.xpdiode xbufp.xtail xbufp.xinp xbufp.xinn xbufp.xsource xbufn.xpdiode xbufn.xtail xbufn.xinp xbufn.xinn xbufn.xsource )
+set nmos = ( xbias.xn1 xbias.xn2 xbias.xn5 xbias.xn8 xsq.xmia xsq.xmib xsq.xmra xsq.xmrb xint.xmfn xint.xmsi xint.xmsr xint.xmsd xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbuf.xsink xbuf.xdiodep xbuf.xmirrorp xbuf.xdrivep xbuf.xdioden xbuf.xmirrorn xbuf.xdriven )
+set pmos = ( xbias.xp1 xbias.xp2 xbias.xp4 xbias.xp8 xint.xmfd xint.xmfi xint.xmfr xint.xmpi xint.xmpr xint.xmci xint.xmcr xint.xmbr xint.xmsp xcmfb.xmda xcmfb.xmdb xbuf.xpdiode xbuf.xtailp xbuf.xinpp xbuf.xinnp xbuf.xsourcep xbuf.xtailn xbuf.xinpn xbuf.xinnn xbuf.xsourcen )
 set dac_nmos = ( xdac.xpushref xdac.xpulldio xdac.xpull0 xdac.xpull1 xdac.xpull2 xdac.xpull3 xdac.xpull4 xdac.xpull5 xdac.xservomir1 xdac.xservomir2 xdac.xservoref xdac.xservoamp xdac.xtrimtail xdac.xtrimpush xdac.xtrimdump )
 set dac_pmos = ( xdac.xpullref xdac.xpushdio xdac.xpush0 xdac.xpush1 xdac.xpush2 xdac.xpush3 xdac.xpush4 xdac.xpush5 xdac.xservotail xdac.xservoinp xdac.xservoinn xdac.xservorefload xdac.xservoload )
 set nsuffix = .nsg13_lv_nmos

@@ -1,29 +1,44 @@
-.subckt almos_buffer VDD VSS INP INN FB OUT VBN VBP
+.subckt almos_buffer VDD VSS INTP INTN OUTP OUTN VBN VBP
 
 * tail bias
 xsink pbias VBN VSS VSS sg13_lv_nmos w=1.25u l=2u              ; 2.5 uA, quarter of a bias copy
-xpdiode pbias pbias VDD VDD sg13_lv_pmos w=10u l=1u            ; eighth of xtail
+xpdiode pbias pbias VDD VDD sg13_lv_pmos w=10u l=1u            ; eighth of a tail
 
-* input pair
-* The tail runs from its own weak-inversion diode rather than VBP, because
+* positive follower, input pair
+* The tails run from their own weak-inversion diode rather than VBP, because
 * a VBP copy leaves no saturation margin at 0.45 V input and 1.08 V.
-xtail tail pbias VDD VDD sg13_lv_pmos w=80u l=1u ng=8          ; 20 uA with low vdsat
-xinp n1 INP tail tail sg13_lv_pmos w=40u l=0.5u ng=4           ; wide, body tied, low vsg
-xinn n2 INN tail tail sg13_lv_pmos w=40u l=0.5u ng=4           ; matched to xinp
+xtailp tailp pbias VDD VDD sg13_lv_pmos w=80u l=1u ng=8        ; 20 uA with low vdsat
+xinpp n1p INTP tailp tailp sg13_lv_pmos w=40u l=0.5u ng=4      ; wide, body tied, low vsg
+xinnp n2p FBP tailp tailp sg13_lv_pmos w=40u l=0.5u ng=4       ; matched to xinpp
+xdiodep n2p n2p VSS VSS sg13_lv_nmos w=8u l=1u ng=2            ; weak inversion keeps vdsat low
+xmirrorp n1p n2p VSS VSS sg13_lv_nmos w=8u l=1u ng=2           ; matched to xdiodep
 
-* mirror load
-xdiode n2 n2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2               ; weak inversion keeps vdsat low
-xmirror n1 n2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2              ; matched to xdiode
+* positive follower, second stage
+xdrivep OUTP n1p VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8        ; gm, vgs above mirror vdsat
+xsourcep OUTP VBP VDD VDD sg13_lv_pmos w=85u l=2u ng=10        ; 85 uA from the bias copy
+xccp n1p nzp cap_cmim w=20u l=20u                              ; 0.6 pf sets the crossover
+xrzp nzp OUTP VSS rppd w=1u l=30u                              ; 7.8 kohm, zero below the output pole
 
-* second stage
-xdrive OUT n1 VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8           ; gm, vgs above mirror vdsat
-xsource OUT VBP VDD VDD sg13_lv_pmos w=85u l=2u ng=10          ; 85 uA from the bias copy
+* negative follower, input pair
+xtailn tailn pbias VDD VDD sg13_lv_pmos w=80u l=1u ng=8        ; matched to xtailp
+xinpn n1n INTN tailn tailn sg13_lv_pmos w=40u l=0.5u ng=4      ; matched to xinpp
+xinnn n2n FBN tailn tailn sg13_lv_pmos w=40u l=0.5u ng=4       ; matched to xinpp
+xdioden n2n n2n VSS VSS sg13_lv_nmos w=8u l=1u ng=2            ; matched to xdiodep
+xmirrorn n1n n2n VSS VSS sg13_lv_nmos w=8u l=1u ng=2           ; matched to xdiodep
 
-* compensation
-xcc n1 nz cap_cmim w=20u l=20u                                 ; 0.6 pf sets the crossover
-xrz nz OUT VSS rppd w=1u l=30u                                 ; 7.8 kohm, zero below the output pole
+* negative follower, second stage
+xdriven OUTN n1n VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8        ; matched to xdrivep
+xsourcen OUTN VBP VDD VDD sg13_lv_pmos w=85u l=2u ng=10        ; matched to xsourcep
+xccn n1n nzn cap_cmim w=20u l=20u                              ; matched to xccp
+xrzn nzn OUTN VSS rppd w=1u l=30u                              ; matched to xrzp
 
-* feedback divider
-xr1 OUT FB VSS rppd w=0.5u l=57.7u                             ; 30 kohm, half of xr2
-xr2 FB VSS VSS rppd w=0.5u l=115u                              ; 60 kohm, 5 uA at mid output
+* shared feedback network
+* Gain 1 + 2 rf/rd = 3 for the difference and 1 + rf/(rd/2 + 2 rc) = 1.2 for
+* the common mode, so the integrator outputs sit near vmid/1.2 and swing only
+* a third of vout.
+xrfp OUTP FBP VSS rppd w=0.5u l=38.5u                          ; rf, 20 kohm
+xrfn OUTN FBN VSS rppd w=0.5u l=38.5u                          ; matched to xrfp
+xrdp FBP FBC VSS rppd w=0.5u l=19.25u                          ; half of rd, 10 kohm
+xrdn FBN FBC VSS rppd w=0.5u l=19.25u                          ; matched to xrdp
+xrc FBC VSS VSS rppd w=0.5u l=86.6u                            ; rc, 45 kohm
 .ends almos_buffer

@@ -3,12 +3,12 @@
 xrterm RFIN VSS VSS rppd w=10u l=1.67u  ; 50 ohm, wide for rf current
 
 * coupling, gb returned to vss through its own twin
-xcca RFIN GA cap_cmim w=25.8u l=25.8u  ; 1 pf, rb*cc pole above 50 mhz
-xccb VSS GB cap_cmim w=25.8u l=25.8u  ; same parasitics as xcca
+xcca RFIN GA cap_cmim w=44.7u l=44.7u  ; 3 pf, gate divider near 0.95 over the corners
+xccb VSS GB cap_cmim w=44.7u l=44.7u  ; same parasitics as xcca
 
 * gate bias from the output midpoint
-xrba VMID GA VSS rppd w=1u l=11.4u  ; 3 kohm, short common-mode lag
-xrbb VMID GB VSS rppd w=1u l=11.4u  ; matched to xrba
+xrba VMID GA VSS rppd w=1u l=3.8u  ; 1 kohm, rb*cc corner near 50 mhz
+xrbb VMID GB VSS rppd w=1u l=3.8u  ; matched to xrba
 
 * output midpoint divider
 xrmp OUTP VMID VSS rppd w=1u l=38.6u  ; 10 kohm, light buffer load

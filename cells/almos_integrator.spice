@@ -1,7 +1,17 @@
-.subckt almos_integrator VDD VSS FOLDI FOLDR INTP INTN VGP VBQ VBP PG OUTP OUTN
-* pmos sources, steered by the cmfb
-xmpi FOLDI VGP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12  ; 240 uA nominal, 480 uA at full cmfb steer
-xmpr FOLDR VGP VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12  ; matched to xmpi
+.subckt almos_integrator VDD VSS FOLDI FOLDR INTP INTN VGP VBN VBQ VBP PG OUTP OUTN
+* fixed pmos sources
+* Each carries most of its fold node's current near mid range, mirrored
+* from the bias unit that also feeds the replica, so it tracks the squarers
+* and loads no loop. A threshold difference between the two is an offset in
+* u squared, hence the area and the long channel.
+xmfd VGF VGF VDD VDD sg13_lv_pmos w=10u l=2u  ; mirror diode, one unit at 7.5 uA
+xmfn VGF VBN VSS VSS sg13_lv_nmos w=3.75u l=2u  ; three quarters of a bias unit
+xmfi FOLDI VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; 180 uA, 480 um2
+xmfr FOLDR VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; matched to xmfi
+
+* steered pmos sources
+xmpi FOLDI VGP VDD VDD sg13_lv_pmos w=40u l=1u ng=4  ; 80 uA nominal, 160 uA at full cmfb steer
+xmpr FOLDR VGP VDD VDD sg13_lv_pmos w=40u l=1u ng=4  ; matched to xmpi
 
 * fold nodes
 xcfi FOLDI VSS cap_cmim w=25.8u l=25.8u  ; 1 pf, rf ripple of the input pair
@@ -16,11 +26,11 @@ xmcr INTP VBCP FOLDR VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; matched to xmci
 * voltage into a differential error current, so each is degenerated.
 xmsi INTN VBS SSI VSS sg13_lv_nmos w=80u l=2u ng=16  ; 16 units at quarter density, low vdsat
 xmsr INTP VBS SSR VSS sg13_lv_nmos w=80u l=2u ng=16  ; matched to xmsi
-xrsi SSI VSS VSS rppd w=1u l=9.6u  ; 2.5 kohm, 0.1 V drop
-xrsr SSR VSS VSS rppd w=1u l=9.6u  ; matched to xrsi
+xrsi SSI VSS VSS rppd w=1u l=4.8u  ; 1.25 kohm, 50 mV drop
+xrsr SSR VSS VSS rppd w=1u l=4.8u  ; matched to xrsi
 xmsp VBS VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
 xmsd VBS VBS SSD VSS sg13_lv_nmos w=20u l=2u ng=4  ; sink replica, a quarter of one sink
-xrsd SSD VSS VSS rppd w=1u l=38.6u  ; 10 kohm, same drop as xrsi
+xrsd SSD VSS VSS rppd w=1u l=19.2u  ; 5 kohm, same drop as xrsi
 
 * averaging capacitors
 xcai INTN VSS cap_cmim w=231u l=231u  ; 80 pf, sets the common-mode crossover near 8 mhz

@@ -17,60 +17,60 @@ xcode5p CODEB5 CODE5 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
 xcode5n CODEB5 CODE5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; logic
 
 * push reference, 8.8 uA plus the servo trim
-xpushref PUSHEN VBN VSS VSS sg13_lv_nmos w=4.4u l=2u  ; 8.8 uA, centres the trim at tt
+xpushref PUSHEN VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=2  ; about 27 uA at its vds, centres the trim at tt
 xpushen PG TEST PUSHEN VSS sg13_lv_nmos w=2u l=0.13u  ; enable, small drop
-xpushdio PG PG VDD VDD sg13_lv_pmos w=2u l=2u m=12  ; 12 units, code 63 reaches 200 mv peak at ss_cold
+xpushdio PG PG VDD VDD sg13_lv_pmos w=6u l=2u m=12  ; 12 units, code 63 reaches 200 mv peak at ss_cold
 xpushoff PG TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; parks the units off
 
 * pull reference, 12 nmos units at 10 uA
-xpullref PULLEN VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 uA copy of the bias
+xpullref PULLEN VBP VDD VDD sg13_lv_pmos w=36u l=2u ng=4  ; 36 uA, code 63 reaches 200 mV peak at ss_cold
 xpullen NG TESTB PULLEN VDD sg13_lv_pmos w=2u l=0.13u  ; enable, small drop
-xpulldio NG NG VSS VSS sg13_lv_nmos w=1u l=2u m=12  ; 12 units, matched to the push side
+xpulldio NG NG VSS VSS sg13_lv_nmos w=3u l=2u m=12  ; 12 units, matched to the push side
 xpulloff NG TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the units off
 
 * push array, binary weighted
-xpush0 PD0 PG VDD VDD sg13_lv_pmos w=2u l=2u m=1  ; unit
-xpush1 PD1 PG VDD VDD sg13_lv_pmos w=2u l=2u m=2  ; 2 units
-xpush2 PD2 PG VDD VDD sg13_lv_pmos w=2u l=2u m=4  ; 4 units
-xpush3 PD3 PG VDD VDD sg13_lv_pmos w=2u l=2u m=8  ; 8 units
-xpush4 PD4 PG VDD VDD sg13_lv_pmos w=2u l=2u m=16  ; 16 units
-xpush5 PD5 PG VDD VDD sg13_lv_pmos w=2u l=2u m=32  ; 32 units
+xpush0 PD0 PG VDD VDD sg13_lv_pmos w=6u l=2u m=1  ; unit
+xpush1 PD1 PG VDD VDD sg13_lv_pmos w=6u l=2u m=2  ; 2 units
+xpush2 PD2 PG VDD VDD sg13_lv_pmos w=6u l=2u m=4  ; 4 units
+xpush3 PD3 PG VDD VDD sg13_lv_pmos w=6u l=2u m=8  ; 8 units
+xpush4 PD4 PG VDD VDD sg13_lv_pmos w=6u l=2u m=16  ; 16 units
+xpush5 PD5 PG VDD VDD sg13_lv_pmos w=6u l=2u m=32  ; 32 units
 
 * push steering, out to DA or dump to VSS
-xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=1u l=0.13u  ; drop under 10 mV
-xpushout1 DA CODEB1 PD1 VDD sg13_lv_pmos w=1u l=0.13u  ; drop under 10 mV
-xpushout2 DA CODEB2 PD2 VDD sg13_lv_pmos w=1u l=0.13u  ; drop under 10 mV
-xpushout3 DA CODEB3 PD3 VDD sg13_lv_pmos w=2u l=0.13u  ; scaled with weight
-xpushout4 DA CODEB4 PD4 VDD sg13_lv_pmos w=4u l=0.13u  ; scaled with weight
-xpushout5 DA CODEB5 PD5 VDD sg13_lv_pmos w=8u l=0.13u  ; scaled with weight
-xpushdump0 VSS CODE0 PD0 VDD sg13_lv_pmos w=1u l=0.13u  ; dump, drop uncritical
-xpushdump1 VSS CODE1 PD1 VDD sg13_lv_pmos w=1u l=0.13u  ; dump, drop uncritical
-xpushdump2 VSS CODE2 PD2 VDD sg13_lv_pmos w=1u l=0.13u  ; dump, drop uncritical
-xpushdump3 VSS CODE3 PD3 VDD sg13_lv_pmos w=2u l=0.13u  ; dump, drop uncritical
-xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=4u l=0.13u  ; dump, drop uncritical
-xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=8u l=0.13u  ; dump, drop uncritical
+xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
+xpushout1 DA CODEB1 PD1 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
+xpushout2 DA CODEB2 PD2 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
+xpushout3 DA CODEB3 PD3 VDD sg13_lv_pmos w=6u l=0.13u  ; scaled with weight
+xpushout4 DA CODEB4 PD4 VDD sg13_lv_pmos w=12u l=0.13u  ; scaled with weight
+xpushout5 DA CODEB5 PD5 VDD sg13_lv_pmos w=24u l=0.13u  ; scaled with weight
+xpushdump0 VSS CODE0 PD0 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
+xpushdump1 VSS CODE1 PD1 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
+xpushdump2 VSS CODE2 PD2 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
+xpushdump3 VSS CODE3 PD3 VDD sg13_lv_pmos w=6u l=0.13u  ; dump, drop uncritical
+xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=12u l=0.13u  ; dump, drop uncritical
+xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=24u l=0.13u  ; dump, drop uncritical
 
 * pull array, binary weighted
-xpull0 ND0 NG VSS VSS sg13_lv_nmos w=1u l=2u m=1  ; unit
-xpull1 ND1 NG VSS VSS sg13_lv_nmos w=1u l=2u m=2  ; 2 units
-xpull2 ND2 NG VSS VSS sg13_lv_nmos w=1u l=2u m=4  ; 4 units
-xpull3 ND3 NG VSS VSS sg13_lv_nmos w=1u l=2u m=8  ; 8 units
-xpull4 ND4 NG VSS VSS sg13_lv_nmos w=1u l=2u m=16  ; 16 units
-xpull5 ND5 NG VSS VSS sg13_lv_nmos w=1u l=2u m=32  ; 32 units
+xpull0 ND0 NG VSS VSS sg13_lv_nmos w=3u l=2u m=1  ; unit
+xpull1 ND1 NG VSS VSS sg13_lv_nmos w=3u l=2u m=2  ; 2 units
+xpull2 ND2 NG VSS VSS sg13_lv_nmos w=3u l=2u m=4  ; 4 units
+xpull3 ND3 NG VSS VSS sg13_lv_nmos w=3u l=2u m=8  ; 8 units
+xpull4 ND4 NG VSS VSS sg13_lv_nmos w=3u l=2u m=16  ; 16 units
+xpull5 ND5 NG VSS VSS sg13_lv_nmos w=3u l=2u m=32  ; 32 units
 
 * pull steering, out from DB or dump from VDD
-xpullout0 DB CODE0 ND0 VSS sg13_lv_nmos w=0.5u l=0.13u  ; drop under 10 mV
-xpullout1 DB CODE1 ND1 VSS sg13_lv_nmos w=0.5u l=0.13u  ; drop under 10 mV
-xpullout2 DB CODE2 ND2 VSS sg13_lv_nmos w=0.5u l=0.13u  ; drop under 10 mV
-xpullout3 DB CODE3 ND3 VSS sg13_lv_nmos w=1u l=0.13u  ; scaled with weight
-xpullout4 DB CODE4 ND4 VSS sg13_lv_nmos w=2u l=0.13u  ; scaled with weight
-xpullout5 DB CODE5 ND5 VSS sg13_lv_nmos w=4u l=0.13u  ; scaled with weight
-xpulldump0 VDD CODEB0 ND0 VSS sg13_lv_nmos w=0.5u l=0.13u  ; dump, drop uncritical
-xpulldump1 VDD CODEB1 ND1 VSS sg13_lv_nmos w=0.5u l=0.13u  ; dump, drop uncritical
-xpulldump2 VDD CODEB2 ND2 VSS sg13_lv_nmos w=0.5u l=0.13u  ; dump, drop uncritical
-xpulldump3 VDD CODEB3 ND3 VSS sg13_lv_nmos w=1u l=0.13u  ; dump, drop uncritical
-xpulldump4 VDD CODEB4 ND4 VSS sg13_lv_nmos w=2u l=0.13u  ; dump, drop uncritical
-xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=4u l=0.13u  ; dump, drop uncritical
+xpullout0 DB CODE0 ND0 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
+xpullout1 DB CODE1 ND1 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
+xpullout2 DB CODE2 ND2 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
+xpullout3 DB CODE3 ND3 VSS sg13_lv_nmos w=3u l=0.13u  ; scaled with weight
+xpullout4 DB CODE4 ND4 VSS sg13_lv_nmos w=6u l=0.13u  ; scaled with weight
+xpullout5 DB CODE5 ND5 VSS sg13_lv_nmos w=12u l=0.13u  ; scaled with weight
+xpulldump0 VDD CODEB0 ND0 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
+xpulldump1 VDD CODEB1 ND1 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
+xpulldump2 VDD CODEB2 ND2 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
+xpulldump3 VDD CODEB3 ND3 VSS sg13_lv_nmos w=3u l=0.13u  ; dump, drop uncritical
+xpulldump4 VDD CODEB4 ND4 VSS sg13_lv_nmos w=6u l=0.13u  ; dump, drop uncritical
+xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=12u l=0.13u  ; dump, drop uncritical
 
 * t-switch to GA
 * The middle node sits at VMID while TEST is low, so the gate-side switch sees no
@@ -115,8 +115,8 @@ xservorefload REF REF VDD VDD sg13_lv_pmos w=4u l=4u  ; mirror load
 xservoload SERVO REF VDD VDD sg13_lv_pmos w=4u l=4u  ; matched to xservorefload
 xservocomp O1 SERVO cap_cmim w=18u l=18u  ; 0.5 pf miller, loop under 1 MHz
 
-* trim pair, adds 0 to 4 uA to the push reference
-xtrimtail TRIMEN VBN VSS VSS sg13_lv_nmos w=2u l=2u  ; 4 uA, wide trim range for gm
+* trim pair, adds 0 to 14.4 uA to the push reference
+xtrimtail TRIMEN VBN VSS VSS sg13_lv_nmos w=7.2u l=2u  ; 14.4 uA, wide trim range for gm
 xtrimen TRIMTAIL TEST TRIMEN VSS sg13_lv_nmos w=1u l=0.13u  ; enable, small drop
 xtrimpush PG SERVO TRIMTAIL VSS sg13_lv_nmos w=8u l=1u  ; weak inversion for gm
 xtrimdump TRIMDUMP REF TRIMTAIL VSS sg13_lv_nmos w=8u l=1u  ; matched to xtrimpush

@@ -18,7 +18,8 @@ from rfmeas import MeasureError
 # nominal conversion gain, VOUT per volt of CW peak from the 50 ohm source,
 # the typical schematic's value at 100 mV peak and 2 GHz, rounded
 G0 = 0.83
-BUFFER_GAIN = 1.5
+# differential gain of the output buffers
+BUFFER_GAIN = 3.0
 LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
 CARRIER = 2e9
 SETTLE = 150e-9
@@ -119,7 +120,7 @@ def source_line(tones):
 # values; several zero-input solutions exist, and their common modes agree
 # within 1 mV
 ZERO_INPUT_NODESET = "\n".join([
-    ".nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.31 v(xdut.intn)=0.29",
+    ".nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.38 v(xdut.intn)=0.37",
     ".nodeset v(xdut.vbn)=0.36 v(xdut.vbp)={vdd-0.56} v(xdut.vbq)=0.27 v(xdut.vcmref)=0.43 v(xdut.vgp)={vdd-0.58}",
     ".nodeset v(xdut.foldi)={0.69*vdd} v(xdut.foldr)={0.69*vdd} v(xdut.vmid)=0.42 v(xdut.ga)=0.42 v(xdut.gb)=0.42",
     ".nodeset v(xdut.pg)={vdd} v(xdut.xint.pgb)=0 v(xdut.xint.gx)={vdd} v(xdut.xint.gy)=0 v(xdut.xint.gz)={vdd}",
