@@ -50,7 +50,12 @@ iproben 0 outn dc 0 ac 0
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.nodeset v(bufp)={0.42 + 0.04*test} v(bufn)={0.41 - 0.04*test} v(intp)={0.28 + 0.027*test} v(intn)={0.273 - 0.027*test}
+.param unode={0.004 + 0.086*test}
+.nodeset v(bufp)={0.375 + unode} v(bufn)={0.375 - unode} v(outp)={0.375 + unode} v(outn)={0.375 - unode}
+.nodeset v(intp)={0.315 + unode/3} v(intn)={0.315 - unode/3} v(vmid)=0.375 v(ga)={0.375 + unode} v(gb)={0.375 - unode}
+.nodeset v(vbn)=0.36 v(vbp)={vdd-0.56} v(vbq)=0.27 v(vcmref)=0.40 v(vgp)={vdd-0.6} v(foldi)={0.69*vdd} v(foldr)={0.69*vdd}
+.nodeset v(pg)={vdd} v(xint.pgb)=0 v(xint.gx)={vdd} v(xint.gy)=0 v(xint.gz)={vdd}
+.nodeset v(xbias.timer)={vdd} v(xbias.timer_n)=0 v(xbias.kick)=0
 
 .control
 set num_threads=1
@@ -121,13 +126,13 @@ foreach point 0 1
 
   * operating point
   * With no input the dc equations also hold an unstable point, the sign guard
-  * half on at u = -4 mV, and Newton lands on it at ss_cold. That point is
-  * therefore taken from a 20 us power-up transient (optran) instead.
+  * half on at u = -4 mV, so every loop node starts on the positive branch.
   reset
-  if $point = 0
-    optran 0 0 0 50n 20u 0
-  end
   op
+  let guard_now = v(xint.gz) gt 0.9*v(vdd)
+  let pg_now = v(pg) gt 0.9*v(vdd)
+  set guard_off = $&guard_now
+  set pg_high = $&pg_now
   let vd_now = v(ga) - v(gb)
   let u_now = (v(outp) - v(outn))/2
   let cm_now = (v(outp) + v(outn))/2
@@ -162,6 +167,14 @@ foreach point 0 1
     if point_ok = 0
       echo "operating point is off the positive branch or more than 10 % from 200 mV peak"
     end
+  end
+  if $guard_off = 0
+    echo "sign guard is on at the operating point"
+    let point_ok = 0
+  end
+  if $pg_high = 0
+    echo "power-good is low at the operating point"
+    let point_ok = 0
   end
   if point_ok = 0
     set valid = 0

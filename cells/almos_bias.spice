@@ -21,7 +21,7 @@ xp8 VBQ VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
 xn8 VBQ VBQ VSS VSS sg13_lv_nmos w=20u l=2u ng=4  ; four units at 2.5 ua
 
 * common-mode reference
-xp4 VCMREF VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=4  ; 2.4 units, 25 ua at the higher vsd
+xp4 VCMREF VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=4  ; 3.2 units, 33 ua at the higher vsd
 xn5 VCMREF VCMREF VSS VSS sg13_lv_nmos w=5u l=0.9u  ; one squarer finger
 xc1 VCMREF VSS cap_cmim w=37u l=37u  ; about 2 pf decoupling
 

@@ -4,9 +4,9 @@
 * from the bias unit that also feeds the replica, so it tracks the squarers
 * and loads no loop. A threshold difference between the two is an offset in
 * u squared, hence the area and the long channel.
-xmfd VGF VGF VDD VDD sg13_lv_pmos w=10u l=2u  ; mirror diode, one unit at 7.5 uA
-xmfn VGF VBN VSS VSS sg13_lv_nmos w=3.75u l=2u  ; three quarters of a bias unit
-xmfi FOLDI VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; 180 uA, 480 um2
+xmfd VGF VGF VDD VDD sg13_lv_pmos w=10u l=2u  ; mirror diode, one unit
+xmfn VGF VBN VSS VSS sg13_lv_nmos w=5u l=2u  ; one bias unit
+xmfi FOLDI VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; 240 uA, 480 um2
 xmfr FOLDR VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; matched to xmfi
 
 * steered pmos sources
@@ -24,12 +24,12 @@ xmcr INTP VBCP FOLDR VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; matched to xmci
 * nmos sinks at a fixed 40 uA
 * The sinks' own output conductance (about 26 uS) turned the INTP to INTN
 * voltage into a differential error current, so each is degenerated.
-xmsi INTN VBS SSI VSS sg13_lv_nmos w=80u l=2u ng=16  ; 16 units at quarter density, low vdsat
-xmsr INTP VBS SSR VSS sg13_lv_nmos w=80u l=2u ng=16  ; matched to xmsi
+xmsi INTN VBS SSI VSS sg13_lv_nmos w=160u l=4u ng=16  ; quarter density, long for output resistance
+xmsr INTP VBS SSR VSS sg13_lv_nmos w=160u l=4u ng=16  ; matched to xmsi
 xrsi SSI VSS VSS rppd w=1u l=4.8u  ; 1.25 kohm, 50 mV drop
 xrsr SSR VSS VSS rppd w=1u l=4.8u  ; matched to xrsi
 xmsp VBS VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
-xmsd VBS VBS SSD VSS sg13_lv_nmos w=20u l=2u ng=4  ; sink replica, a quarter of one sink
+xmsd VBS VBS SSD VSS sg13_lv_nmos w=40u l=4u ng=4  ; sink replica, a quarter of one sink
 xrsd SSD VSS VSS rppd w=1u l=19.2u  ; 5 kohm, same drop as xrsi
 
 * averaging capacitors

@@ -9,11 +9,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import rfbench
 from rfmeas import MeasureError
 
-POINT = "vout = 2.43e-02\nintp = 2.802e-01\nintn = 2.694e-01\n"
+POINT = "vout = 2.43e-02\nvd = 0\ntarget = 0\nintp = 2.802e-01\nintn = 2.694e-01\nvgp = 0.61\nfoldi = 0.83\nfoldr = 0.83\n"
 
 
 class FakeSimulator:
-    """Answers the zero-input deck per rfmode with text or an error."""
+    """Answers the dc-drive deck per rfmode with text or an error."""
 
     def __init__(self, answers):
         self.answers = answers
@@ -33,27 +33,37 @@ class FakeSimulator:
         return f"run{self.count:02d}", answer
 
 
-def test_zero_input_uses_the_first_card_that_converges():
+def test_drive_point_uses_the_first_card_that_converges():
     sim = FakeSimulator({"0": MeasureError("ngspice exited with 1 in run01"), "1": POINT})
-    common = rfbench.Detector(sim).zero_input()
-    assert common == pytest.approx((0.2802 + 0.2694) / 2)
+    point = rfbench.Detector(sim).operating_point([])
+    assert (point["intp"], point["intn"]) == pytest.approx((0.2802, 0.2694))
     assert [rfmode for rfmode, _ in sim.decks] == ["0", "1"]
     assert all(".nodeset v(xdut.vbn)" in body for _, body in sim.decks)
 
 
-def test_zero_input_stops_at_rfmode_0_when_it_converges():
+def test_drive_point_stops_at_rfmode_0_when_it_converges():
     sim = FakeSimulator({"0": POINT, "1": MeasureError("not reached")})
-    assert rfbench.Detector(sim).zero_input() == pytest.approx(0.2748)
+    detector = rfbench.Detector(sim)
+    assert detector.operating_point([])["vout"] == pytest.approx(0.0243)
+    assert detector.operating_point([])["vgp"] == pytest.approx(0.61)
     assert len(sim.decks) == 1
 
 
-def test_zero_input_fails_when_both_cards_fail():
+def test_drive_point_fails_when_both_cards_fail():
     sim = FakeSimulator({"0": MeasureError("ngspice exited with 1 in run01"), "1": "vout = 0.01\n"})
     with pytest.raises(MeasureError, match="rfmode=0: ngspice exited.*rfmode=1: operating point lacks"):
-        rfbench.Detector(sim).zero_input()
+        rfbench.Detector(sim).operating_point([])
 
 
-def test_zero_input_on_the_negative_branch_fails():
-    sim = FakeSimulator({"0": "vout = -0.7\nintp = 0.0\nintn = 0.7\n", "1": "vout = -0.7\nintp = 0.0\nintn = 0.7\n"})
+def test_drive_point_on_the_negative_branch_fails():
+    negative = "vout = -0.7\nvd = 0\ntarget = 0\nintp = 0.0\nintn = 0.7\nvgp = 0.6\nfoldi = 0.83\nfoldr = 0.83\n"
+    sim = FakeSimulator({"0": negative, "1": negative})
     with pytest.raises(MeasureError, match="negative branch"):
-        rfbench.Detector(sim).zero_input()
+        rfbench.Detector(sim).operating_point([])
+
+
+def test_drive_script_sums_the_tones_mean_square():
+    script = rfbench.drive_control([(0.1, 2e9), (0.1, 2.01e9)])
+    assert script.count("ac lin 1") == 2
+    assert "2.01e+09" in script and "sqrt($square)" in script
+    assert "print vout vd target intp intn vgp foldi foldr" in script

@@ -112,29 +112,37 @@ def test_short_line_fails():
         rfmeas.read_wrdata(" time vout\n 0 0.1\n 1e-9\n", ["vout"])
 
 
-# zero-input point
+# operating point under a dc drive
 
-def test_zero_input_point():
-    intp, intn, vout = rfmeas.read_zero_input((CASES / "zero_input_positive.txt").read_text())
-    assert intp == pytest.approx(0.27052554601)
-    assert intn == pytest.approx(0.27051463284)
-    assert vout == pytest.approx(1.6253e-5, rel=1e-3)
+def test_drive_point_at_no_input():
+    point = rfmeas.read_drive_point((CASES / "drive_zero.txt").read_text())
+    assert point["intp"] == pytest.approx(0.33252554601)
+    assert point["intn"] == pytest.approx(0.33251463284)
+    assert point["vout"] == pytest.approx(1.6253e-5, rel=1e-3)
 
 
-def test_zero_input_point_held_by_the_guard():
-    intp, intn, vout = rfmeas.read_zero_input((CASES / "zero_input_guard.txt").read_text())
-    assert vout == pytest.approx(-8.42838e-3)
-    assert intp < intn
+def test_drive_point_held_by_the_guard():
+    point = rfmeas.read_drive_point((CASES / "drive_guard.txt").read_text())
+    assert point["vout"] == pytest.approx(-8.42838e-3)
+    assert point["intp"] < point["intn"]
+
+
+def test_drive_point_at_200_mv():
+    point = rfmeas.read_drive_point((CASES / "drive_200mv.txt").read_text())
+    assert point["vout"] == pytest.approx(0.1828)
+    assert point["vgp"] == pytest.approx(0.6087)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("zero_input_negative.txt", "negative branch"),
-    ("zero_input_missing.txt", "lacks intp"),
-    ("zero_input_garbled.txt", "not numeric"),
+    ("drive_negative.txt", "negative branch"),
+    ("drive_200mv_low_branch.txt", "negative branch"),
+    ("drive_short.txt", "reached"),
+    ("drive_missing.txt", "lacks intp"),
+    ("drive_garbled.txt", "not numeric"),
 ])
-def test_zero_input_failures(case, message):
+def test_drive_point_failures(case, message):
     with pytest.raises(MeasureError, match=message):
-        rfmeas.read_zero_input((CASES / case).read_text())
+        rfmeas.read_drive_point((CASES / case).read_text())
 
 
 # secant on the preset
@@ -198,6 +206,26 @@ def test_secant_rejects_growing_runs():
         return Run(preset, 1e4 * preset, {})
     with pytest.raises(MeasureError, match="non-positive"):
         rfmeas.settle(run_at, 0.1, 100e-9)
+
+
+def test_secant_accepts_runs_settled_before_the_window():
+    # both runs land on 0.1 V whatever the preset, with ripple for drift
+    drifts = iter([2e3, 5e3])
+
+    def run_at(preset):
+        return Run(0.1 + 1e-7 * preset, next(drifts), {})
+    reading = rfmeas.settle(run_at, 0.09, 50e-9)
+    assert reading.vout == pytest.approx(0.1, rel=1e-5)
+    assert reading.runs == 2
+
+
+def test_secant_rejects_settled_runs_with_a_large_drift():
+    drifts = iter([2e5, 5e5])
+
+    def run_at(preset):
+        return Run(0.1 + 1e-7 * preset, next(drifts), {})
+    with pytest.raises(MeasureError, match="exceeds"):
+        rfmeas.settle(run_at, 0.09, 50e-9, max_runs=2)
 
 
 # figures that pick a worst

@@ -22,7 +22,7 @@ G0 = 0.83
 BUFFER_GAIN = 3.0
 LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
 CARRIER = 2e9
-SETTLE = 150e-9
+SETTLE = 350e-9
 STEPS_PER_CYCLE = 20
 TONE_SPACING = 10e6
 RAMP = 2e-9
@@ -119,33 +119,84 @@ def source_line(tones):
 # positive branch, with the bias, power-good and guard nodes near their tt
 # values; several zero-input solutions exist, and their common modes agree
 # within 1 mV
-ZERO_INPUT_NODESET = "\n".join([
-    ".nodeset v(outp)=0.47 v(outn)=0.43 v(xdut.intp)=0.38 v(xdut.intn)=0.37",
-    ".nodeset v(xdut.vbn)=0.36 v(xdut.vbp)={vdd-0.56} v(xdut.vbq)=0.27 v(xdut.vcmref)=0.43 v(xdut.vgp)={vdd-0.58}",
-    ".nodeset v(xdut.foldi)={0.69*vdd} v(xdut.foldr)={0.69*vdd} v(xdut.vmid)=0.42 v(xdut.ga)=0.42 v(xdut.gb)=0.42",
+DRIVE_NODESET = "\n".join([
+    ".param idrive=0 unode=0.01",
+    ".nodeset v(outp)={0.41+unode} v(outn)={0.41-unode} v(xdut.intp)={0.34+unode/3} v(xdut.intn)={0.34-unode/3}",
+    ".nodeset v(xdut.vbn)=0.36 v(xdut.vbp)={vdd-0.56} v(xdut.vbq)=0.27 v(xdut.vcmref)=0.42 v(xdut.vgp)={vdd-0.6}",
+    ".nodeset v(xdut.foldi)={0.69*vdd} v(xdut.foldr)={0.69*vdd} v(xdut.vmid)=0.41 v(xdut.ga)={0.41+unode} v(xdut.gb)={0.41-unode}",
     ".nodeset v(xdut.pg)={vdd} v(xdut.xint.pgb)=0 v(xdut.xint.gx)={vdd} v(xdut.xint.gy)=0 v(xdut.xint.gz)={vdd}",
     ".nodeset v(xdut.xbias.timer)={vdd} v(xdut.xbias.timer_n)=0 v(xdut.xbias.kick)=0",
 ])
+
+# bench currents into GA and out of GB, and a 1 V matched level for k
+DRIVE_SOURCES = "\n".join([
+    "vrf src 0 dc 0 ac 2",
+    "rsource src rfin 50",
+    "idrivea 0 xdut.ga {idrive}",
+    "idriveb xdut.gb 0 {idrive}",
+])
+
+DRIVE_PASSES = 3
+
+
+def drive_control(tones):
+    """ngspice script: gate drive of the tones' mean square, then the op there.
+
+    A symmetric dc drive vd at the gates gives the input pair the mean
+    current of a CW tone of gate peak vd, so the tones' gate amplitudes from
+    an ac run set vd, and the op under that drive is the operating point that
+    the rf run settles to.
+    """
+    lines = ["let square = 0", "set square = 0"]
+    for amplitude, frequency in tones:
+        lines += [
+            f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+            f"let term = (mag(v(xdut.ga) - v(xdut.gb))*{amplitude:.6g})^2 + $square",
+            'set square = "$&term"',
+        ]
+    lines += [
+        "let vd_target = sqrt($square)",
+        'set target = "$&vd_target"',
+        "let idrive_next = $target/2e3",
+        'set idrive_now = "$&idrive_next"',
+        "let unode_next = $target/2 + 0.002",
+        "alterparam unode = $&unode_next",
+        f"foreach pass {' '.join(str(n + 1) for n in range(DRIVE_PASSES))}",
+        "  alterparam idrive = $idrive_now",
+        "  reset",
+        "  op",
+        "  let vd_run = v(xdut.ga) - v(xdut.gb)",
+        "  if $target gt 0",
+        "    let idrive_next = $idrive_now*$target/vd_run",
+        '    set idrive_now = "$&idrive_next"',
+        "  end",
+        "end",
+        "let vout = v(outp) - v(outn)",
+        "let vd = v(xdut.ga) - v(xdut.gb)",
+        "let target = $target",
+        "let intp = v(xdut.intp)",
+        "let intn = v(xdut.intn)",
+        "let vgp = v(xdut.vgp)",
+        "let foldi = v(xdut.foldi)",
+        "let foldr = v(xdut.foldr)",
+        "print vout vd target intp intn vgp foldi foldr > @DATA@",
+    ]
+    return "\n".join(lines)
 
 
 class Detector:
     def __init__(self, simulator):
         self.sim = simulator
-        self._common = None
+        self._points = {}
         self.last_run = None
 
-    def zero_input(self):
-        """Common mode of the integrator at no input, solved from the positive branch."""
-        if self._common is not None:
-            return self._common
-        body = "\n".join([source_line([]), ZERO_INPUT_NODESET])
-        control = "\n".join([
-            "op",
-            "let vout = v(outp)-v(outn)",
-            "let intp = v(xdut.intp)",
-            "let intn = v(xdut.intn)",
-            "print vout intp intn > @DATA@",
-        ])
+    def operating_point(self, tones):
+        """Operating point under the dc drive equivalent to the tones."""
+        key = tuple(tones)
+        if key in self._points:
+            return self._points[key]
+        body = "\n".join([DRIVE_SOURCES, DRIVE_NODESET])
+        control = drive_control(tones)
 
         # The kit's rf card does not move the dc point. The point failed to
         # converge in a few mismatch samples with one card or the other, so
@@ -153,23 +204,34 @@ class Detector:
         failures = []
         for rfmode in ("0", "1"):
             try:
-                _, text = self.sim.run(self.sim.deck("almos zero-input point", body, control, rfmode=rfmode))
-                intp, intn, _ = rfmeas.read_zero_input(text)
+                _, text = self.sim.run(self.sim.deck("almos dc-drive point", body, control, rfmode=rfmode))
+                point = rfmeas.read_drive_point(text)
             except MeasureError as error:
                 failures.append(f"run{self.sim.count:02d} with rfmode={rfmode}: {error}")
                 continue
-            self._common = (intp + intn) / 2
-            return self._common
-        raise MeasureError(f"no zero-input point ({'; '.join(failures)})")
+            self._points[key] = point
+            return point
+        raise MeasureError(f"no dc-drive point ({'; '.join(failures)})")
 
     def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
         """One run from a preset VOUT; returns the Run and its table."""
-        common = self.zero_input()
+        try:
+            point = self.operating_point(tones)
+        except MeasureError:
+            # a mismatch sample read below its range may have no positive point
+            if check_vout:
+                raise
+            point = self.operating_point([])
+        common = (point["intp"] + point["intn"]) / 2
         stop = stop or SETTLE + cycles * period
         window = rfmeas.rf_window(stop, period, cycles)
         step = min([1 / frequency for _, frequency in tones] or [period]) / STEPS_PER_CYCLE
         half = preset / BUFFER_GAIN / 2
-        body = source_line(tones) + f"\n.ic v(xdut.intp)={common + half:.6f} v(xdut.intn)={common - half:.6f}"
+        # the fold nodes too, since without the rf the input pair's branch
+        # sits 70 mV off and kicks the integrator when released
+        body = source_line(tones) + (f"\n.ic v(xdut.intp)={common + half:.6f} v(xdut.intn)={common - half:.6f}"
+                                     f" v(xdut.vgp)={point['vgp']:.6f} v(xdut.foldi)={point['foldi']:.6f}"
+                                     f" v(xdut.foldr)={point['foldr']:.6f}")
         control = "\n".join([
             "save outp outn rfin vdd#branch",
             f"tran {step:.4g} {stop:.6g}",
@@ -193,10 +255,12 @@ class Detector:
         self.last_run = run
         return run
 
-    def reading(self, tones, period, cycles, expected, max_runs=5, stop=None, check_vout=True):
-        """Settled VOUT by secant steps on the preset."""
+    def reading(self, tones, period, cycles, expected=None, max_runs=5, stop=None, check_vout=True):
+        """Settled VOUT by secant steps on the preset, from the dc-drive estimate unless one is given."""
+        if expected is None:
+            expected = self.operating_point(tones)["vout"]
         level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
-        tau_guess = 100e-9 * 0.2 / max(level, 0.01)
+        tau_guess = 70e-9 * 0.2 / max(level, 0.01)
 
         def run_at(preset):
             return self.transient(tones, preset, period, cycles, stop, check_vout)
@@ -227,7 +291,7 @@ def bench_lin(detector):
     readings = []
     for level_mv in LEVELS_MV:
         level = level_mv / 1000
-        reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER, level), G0 * level)
+        reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER, level))
         readings.append(reading.vout)
         tag = f"{level_mv:g}".replace(".", "p")
         emit(f"vout_mv_{tag}", reading.vout * 1000)
@@ -242,7 +306,7 @@ def bench_band(detector):
     level = 0.1
     readings = {}
     for frequency in (1e9, 2e9, 3e9):
-        reading = detector.reading(cw(level, frequency), 1 / frequency, cycles_for(frequency), G0 * level)
+        reading = detector.reading(cw(level, frequency), 1 / frequency, cycles_for(frequency))
         readings[frequency] = reading.vout
         tag = f"{frequency / 1e9:g}g"
         emit(f"vout_mv_{tag}", reading.vout * 1000)
@@ -259,7 +323,7 @@ def bench_twotone(detector):
     stop = SETTLE + (beats + 0.5) * beat
     carrier = cw(level)
     tones = [(level / math.sqrt(2), CARRIER - TONE_SPACING / 2), (level / math.sqrt(2), CARRIER + TONE_SPACING / 2)]
-    reference = detector.reading(carrier, beat, beats, G0 * level, stop=stop)
+    reference = detector.reading(carrier, beat, beats, stop=stop)
     twotone = detector.reading(tones, beat, beats, reference.vout, stop=stop)
     emit("cw_mv", reference.vout * 1000)
     emit("twotone_mv", twotone.vout * 1000)
@@ -276,7 +340,7 @@ def bench_twotone(detector):
 
 def bench_mismatch(detector):
     level = 0.2
-    reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER), G0 * level)
+    reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER))
     emit("vout_mv", reading.vout * 1000)
     emit("residual_db", reading.residual_db)
     emit("error_db", abs(rfmeas.db(reading.vout / (G0 * level))))
@@ -301,7 +365,7 @@ def bench_mismatch(detector):
 
 def bench_supply(detector):
     idle = detector.transient([], 0.0, 1 / CARRIER, 100, stop=SETTLE + 50e-9, check_vout=False)
-    loaded = detector.reading(cw(0.2), 1 / CARRIER, cycles_for(CARRIER), G0 * 0.2)
+    loaded = detector.reading(cw(0.2), 1 / CARRIER, cycles_for(CARRIER))
     emit("idd_idle_ma", idle.extra["idd"] * 1000)
     emit("idd_200mv_ma", loaded.run.extra["idd"] * 1000)
     emit("idd_ma", max(idle.extra["idd"], loaded.run.extra["idd"]) * 1000)

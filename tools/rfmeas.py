@@ -83,22 +83,31 @@ def read_wrdata(text, columns):
     return table
 
 
-def read_zero_input(text):
-    """INTP, INTN and VOUT printed at the zero-input operating point."""
+def read_values(text, names):
+    """Named values printed as 'name = number', every one of them required."""
     values = {}
     for line in text.splitlines():
-        match = re.fullmatch(r"(vout|intp|intn) = (\S+)", line.strip())
-        if match:
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in names:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise MeasureError(f"{line.strip()!r} is not numeric") from None
-    missing = sorted({"vout", "intp", "intn"} - set(values))
+    missing = sorted(set(names) - set(values))
     if missing:
         raise MeasureError(f"operating point lacks {', '.join(missing)}")
-    if values["vout"] < GUARD_FLOOR:
-        raise MeasureError(f"zero-input point is on the negative branch (VOUT {values['vout']:g} V)")
-    return values["intp"], values["intn"], values["vout"]
+    return values
+
+
+def read_drive_point(text):
+    """Operating point under a dc gate drive, checked for its branch and level."""
+    point = read_values(text, ("vout", "vd", "target", "intp", "intn", "vgp", "foldi", "foldr"))
+    if abs(point["vd"] - point["target"]) > 0.01 * point["target"] + 1e-4:
+        raise MeasureError(f"dc drive reached {point['vd']:g} V of {point['target']:g} V")
+    floor = 0.25 * point["vd"] if point["target"] > 0 else GUARD_FLOOR
+    if point["vout"] < floor:
+        raise MeasureError(f"operating point is on the negative branch (VOUT {point['vout']:g} V)")
+    return point
 
 
 def _value_at(time, values, t):
@@ -172,6 +181,19 @@ def drift_line(runs):
     return final, tau
 
 
+def settled_before_window(presets, runs, follow=0.05):
+    """True when the window means no longer follow the presets.
+
+    A fast loop forgets its preset before the window opens, so what drift is
+    left is ripple and the drift line through such runs has no meaning.
+    """
+    if len(runs) < 2:
+        return False
+    moved = abs(presets[-1] - presets[0])
+    spread = max(run.mean for run in runs) - min(run.mean for run in runs)
+    return moved > 0 and spread <= follow * moved
+
+
 def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_DB / 2):
     """Presets stepped onto the equilibrium until the residual drift is small.
 
@@ -197,7 +219,12 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
         try:
             final, tau = drift_line(runs[-2:])
         except MeasureError:
-            final, tau = drift_line(runs)
+            try:
+                final, tau = drift_line(runs)
+            except MeasureError:
+                if not settled_before_window(presets, runs):
+                    raise
+                final, tau = runs[-1].mean, tau_guess
         residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
                              key=lambda pair: abs(pair[0]))
         if abs(residual) <= target_db or len(runs) >= max_runs:
