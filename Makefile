@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/almos.toml
+CROSSINGS = crossings/crossings.toml
+CROSSINGS_OUT ?= build/crossings
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low crossings clean
 
 test: unit signoff
 
@@ -43,6 +45,29 @@ mismatch-low:
 	for corner in tt ss_cold ff_hot; do \
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
 	done; } 2>&1 | tee doc/runs/mismatch_low.log
+
+# the benches' own warnings, and every device of the op bench under 50 mV of margin
+CROSSINGS_NOTES = ^error|^smallest|off the positive|has left u|not printed|more than 10 %|not a negative|timestep too small|aborted
+
+crossings:
+	mkdir -p doc/runs
+	{ echo "written by make crossings on commit $$(git rev-parse --short HEAD)"; \
+	start=$$(date +%s); \
+	for corner in ss_cold_bcs ff_hot_1v08 ff_hot_wcs; do \
+		for bench in bias buffer cmfb testdac loop op supply; do \
+			out=$(CROSSINGS_OUT)/$$bench-$$corner; \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner --out $$out \
+				|| echo "$$bench $$corner: signoff sim exited with $$?"; \
+			cat $$out/spec/$$bench/$$corner/*.log 2>/dev/null | grep -E "$(CROSSINGS_NOTES)" | sed "s/^/  /"; \
+			if [ $$bench = op ]; then \
+				awk '/^level [0-9]+ mV peak$$/ { level = $$2 } \
+					/^device / { for (i = 1; i < NF; i++) if ($$i == "margin" && $$(i + 1) + 0 < 50) print "  level " level ": " $$0 }' \
+					$$out/spec/op/$$corner/run.log; \
+			fi; \
+		done; \
+	done; \
+	echo "make crossings took $$(( $$(date +%s) - start )) s"; } 2>&1 | tee doc/runs/crossings.log
+	! grep -q "signoff sim exited" doc/runs/crossings.log
 
 clean:
 	rm -rf build build-ci.log
