@@ -48,3 +48,8 @@ three corners, writes the tables of the operating-point page),
 ``make sweep-rfmode`` and ``make mismatch-low`` were run on commit
 45cb468 and keep their logs under ``doc/runs``. ``make mismatch-low`` took
 21 minutes on 8 cores, and ``make sweep-rfmode`` 13.5 minutes on one.
+``make crossings`` runs the short block testbenches at three crossing
+corners from its own configuration, ``crossings/crossings.toml``, which is
+kept outside ``signoff/`` so that CI does not run it. Its run on commit
+8c080ec took 8.3 minutes on one core and keeps its log under ``doc/runs``.
+The Crossing corners page gives its results.
