@@ -46,7 +46,7 @@ mismatch-low:
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
 	done; } 2>&1 | tee doc/runs/mismatch_low.log
 
-# the benches' own warnings, and every device of the op bench under 50 mV of margin
+# bench warnings copied into the crossings log
 CROSSINGS_NOTES = ^error|^smallest|off the positive|has left u|not printed|more than 10 %|not a negative|timestep too small|aborted
 
 crossings:
