@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG = signoff/almos.toml
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low layout clean
 
 test: unit signoff
 
@@ -43,6 +44,9 @@ mismatch-low:
 	for corner in tt ss_cold ff_hot; do \
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
 	done; } 2>&1 | tee doc/runs/mismatch_low.log
+
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
 
 clean:
 	rm -rf build build-ci.log
