@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/almos.toml
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low layout clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low layout netlist clean
 
 test: unit signoff
 
@@ -47,6 +47,11 @@ mismatch-low:
 
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+# magic's netlist of the drawn squarers, given the schematic's rfmode
+netlist: layout
+	signoff extract -D extracted= signoff/almos_squarers.toml almos_squarers --out build/layout/extract --to build/layout/magic
+	$(PYTHON) layout/rfmode.py build/layout/magic/almos_squarers.spice build/layout/almos_squarers.spice
 
 clean:
 	rm -rf build build-ci.log
