@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/almos.toml
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low layout netlist clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low layout netlist picture clean
 
 test: unit signoff
 
@@ -52,6 +52,9 @@ layout:
 netlist: layout
 	signoff extract -D extracted= signoff/almos_squarers.toml almos_squarers --out build/layout/extract --to build/layout/magic
 	$(PYTHON) layout/rfmode.py build/layout/magic/almos_squarers.spice build/layout/almos_squarers.spice
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/almos_squarers.gds doc/almos_squarers.png
 
 clean:
 	rm -rf build build-ci.log
