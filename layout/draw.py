@@ -175,7 +175,13 @@ def main(folder):
     for name, draw in CELLS.items():
         layout = db.Layout()
         layout.dbu = 0.001
-        draw(layout)
+        top = draw(layout)
+
+        # pcell variants are named after the pcell alone, so each takes its
+        # cell's name to keep apart from the others' in one layout
+        for cell in layout.each_cell():
+            if cell.cell_index() != top.cell_index():
+                layout.rename_cell(cell.cell_index(), f"{name}_{cell.name}")
         layout.write(os.path.join(folder, f"{name}.gds"), options)
 
 
