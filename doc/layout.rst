@@ -14,7 +14,7 @@ guard ring by hand.
 .. image:: almos_squarers.png
    :width: 100%
 
-The picture is made by ``make picture`` from the GDS of commit 55dc4b5.
+The picture is made by ``make picture`` from the GDS of commit 92a0751.
 
 Floorplan
 ---------
@@ -67,7 +67,7 @@ metal2 and the same neighbours, and so do OUTP and OUTN. The two tracks of a
 side lie between grounded metal2 strips over the source bar and over the
 ring. The gate tracks leave the cell at its left edge.
 
-The extracted wiring capacitances (``make netlist``, commit 55dc4b5), in fF:
+The extracted wiring capacitances (``make netlist``, commit 92a0751), in fF:
 
 =====  =====  =====  =====  =====  =====  =====  =====  =====
 net    GA     GB     OUTP   OUTN   FOLDI  FOLDR  VSS    total
@@ -136,8 +136,8 @@ Building
 =================  ============================================  ======
 command            makes                                         time
 =================  ============================================  ======
-``make layout``    ``build/gds/almos_squarers.gds``              0.5 s
-``make netlist``   the layout, then the netlist with rfmode      1.7 s
+``make layout``    ``build/gds/almos_squarers.gds``              0.4 s
+``make netlist``   the layout, then the netlist with rfmode      1.8 s
 ``make picture``   the layout, then ``doc/almos_squarers.png``   1 s
 =================  ============================================  ======
 
@@ -148,8 +148,8 @@ and read the kit's PCells from ``$PDK_ROOT``. The sign-off of the cell is
 Results
 -------
 
-``signoff run signoff/almos_squarers.toml`` on commit 55dc4b5, after
-``make netlist``, ended in SIGNOFF PASS in 16 s.
+``signoff run signoff/almos_squarers.toml`` on commit 92a0751, after
+``make netlist``, ended in SIGNOFF PASS in 9 s.
 
 =====================  =========================================
 check                  result
