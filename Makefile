@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG = signoff/almos.toml
 CROSSINGS = crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low crossings clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low crossings layout netlist picture clean
 
 test: unit signoff
 
@@ -68,6 +69,17 @@ crossings:
 	done; \
 	echo "make crossings took $$(( $$(date +%s) - start )) s"; } 2>&1 | tee doc/runs/crossings.log
 	! grep -q "signoff sim exited" doc/runs/crossings.log
+
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+# magic's netlist of the drawn squarers, given the schematic's rfmode
+netlist: layout
+	signoff extract -D extracted= signoff/almos_squarers.toml almos_squarers --out build/layout/extract --to build/layout/magic
+	$(PYTHON) layout/rfmode.py build/layout/magic/almos_squarers.spice build/layout/almos_squarers.spice
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/almos_squarers.gds doc/almos_squarers.png
 
 clean:
 	rm -rf build build-ci.log
