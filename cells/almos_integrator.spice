@@ -6,26 +6,17 @@
 * u squared, hence the area and the long channel.
 xmfd VGF VGF VDD VDD sg13_lv_pmos w=10u l=2u  ; mirror diode, one unit
 xmfn VGF VBN VSS VSS sg13_lv_nmos w=5u l=2u  ; one bias unit
-xmfi FOLDI VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; 240 uA, 480 um2
-xmfr FOLDR VGF VDD VDD sg13_lv_pmos w=240u l=2u ng=24  ; matched to xmfi
 
-* steered pmos sources
-xmpi FOLDI VGP VDD VDD sg13_lv_pmos w=40u l=1u ng=4  ; 80 uA nominal, 160 uA at full cmfb steer
-xmpr FOLDR VGP VDD VDD sg13_lv_pmos w=40u l=1u ng=4  ; matched to xmpi
+* matched fold devices, drawn as one cell
+xfold VDD VSS FOLDI FOLDR INTP INTN VGF VGP VBCP VBS SSI SSR almos_fold
 
 * fold nodes
 xcfi FOLDI VSS cap_cmim w=25.8u l=25.8u  ; 1 pf, rf ripple of the input pair
 xcfr FOLDR VSS cap_cmim w=25.8u l=25.8u  ; equal load on the reference side
 
-* pmos cascodes, foldi drives intn so a rising input raises u
-xmci INTN VBCP FOLDI VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; 40 uA at a low vsg
-xmcr INTP VBCP FOLDR VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; matched to xmci
-
 * nmos sinks at a fixed 40 uA
 * The sinks' own output conductance (about 26 uS) turned the INTP to INTN
 * voltage into a differential error current, so each is degenerated.
-xmsi INTN VBS SSI VSS sg13_lv_nmos w=160u l=4u ng=16  ; quarter density, long for output resistance
-xmsr INTP VBS SSR VSS sg13_lv_nmos w=160u l=4u ng=16  ; matched to xmsi
 xrsi SSI VSS VSS rppd w=1u l=4.8u  ; 1.25 kohm, 50 mV drop
 xrsr SSR VSS VSS rppd w=1u l=4.8u  ; matched to xrsi
 xmsp VBS VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy

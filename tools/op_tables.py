@@ -75,10 +75,11 @@ def main(argv):
         rows.append(["VOUT (mV)", *(figure("vout", c) for c in CORNERS)])
         rows.append(["input pair", *(current(c, "xsq.xmia", "xsq.xmib") for c in CORNERS)])
         rows.append(["reference pair", *(current(c, "xsq.xmra", "xsq.xmrb") for c in CORNERS)])
-        for label, name in (("PMOS source xmpi", "xint.xmpi"), ("PMOS source xmpr", "xint.xmpr"),
-                            ("cascode and sink, FOLDI side", "xint.xmci"), ("cascode and sink, FOLDR side", "xint.xmcr"),
-                            ("CMFB tail", "xcmfb.xmt"), ("buffer P output stage", "xbufp.xsource"),
-                            ("buffer N output stage", "xbufn.xsource"), ("bias reference", "xbias.xn1"),
+        for label, name in (("fixed PMOS source xmfi", "xint.xfold.xmfi"), ("fixed PMOS source xmfr", "xint.xfold.xmfr"),
+                            ("steered PMOS source xmpi", "xint.xfold.xmpi"), ("steered PMOS source xmpr", "xint.xfold.xmpr"),
+                            ("cascode and sink, FOLDI side", "xint.xfold.xmci"), ("cascode and sink, FOLDR side", "xint.xfold.xmcr"),
+                            ("CMFB tail", "xcmfb.xmt"), ("buffer P output stage", "xbuf.xsourcep"),
+                            ("buffer N output stage", "xbuf.xsourcen"), ("bias reference", "xbias.xn1"),
                             ("VCMREF replica", "xbias.xp4")):
             rows.append([label, *(current(c, name) for c in CORNERS)])
         rows.append(["IDD as driven", *(figure("idd", c) for c in CORNERS)])
