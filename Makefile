@@ -6,20 +6,23 @@ CROSSINGS_OUT ?= build/crossings
 
 .PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low crossings layout netlist picture clean
 
-test: unit signoff
+test: unit netlist signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the locked limits aside
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 transfer:
 	signoff sim $(CONFIG) lin --corner tt
 
 op:
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim $(CONFIG) op --corner $$corner --out build/op/$$corner || exit 1; \
+		signoff sim $(CONFIG) op --schematic --corner $$corner --out build/op/$$corner || exit 1; \
 		mkdir -p build/op/logs/$$corner; \
 		cp build/op/$$corner/spec/op/$$corner/run.log build/op/logs/$$corner/run.log; \
 	done

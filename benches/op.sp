@@ -48,6 +48,7 @@ set vdss = [vdss]
 set ids = [ids]
 set mv = _mv
 set ua = _ua
+set na = _na
 
 * vectors die with their plot, so state that outlives an analysis is kept in variables
 
@@ -245,6 +246,10 @@ foreach level 200 316
   end
   let idd_ua = floor(-i(vdd)*1e7 + 0.5)/10
   echo "idd_normal$level$ua = $&idd_ua"
+
+  * sign guard, off on the positive branch
+  let guard_na = abs(@n.xdut.xint.xmgs$psuffix$ids)*1e9
+  echo "guard_leak$level$na = $&guard_na"
 end
 
 * figure

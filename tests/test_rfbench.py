@@ -67,3 +67,43 @@ def test_drive_script_sums_the_tones_mean_square():
     assert script.count("ac lin 1") == 2
     assert "2.01e+09" in script and "sqrt($square)" in script
     assert "print vout vd target intp intn vgp foldi foldr" in script
+
+
+class LevelSimulator(FakeSimulator):
+    """Fails the dc-drive point below a gate drive, as Newton does at ff_hot."""
+
+    def __init__(self, floor):
+        super().__init__({})
+        self.floor = floor
+
+    def deck(self, title, body, control, supply="{vdd}", rfmode="1"):
+        return rfmode, control
+
+    def run(self, deck):
+        self.count += 1
+        rfmode, control = deck
+        self.decks.append(deck)
+        amplitude = float(control.split(")*")[1].split(")")[0]) if ")*" in control else 0.0
+        if amplitude < self.floor:
+            raise MeasureError("operating point is on the negative branch")
+        return f"run{self.count:02d}", POINT.replace("vout = 2.43e-02", f"vout = {0.9 * amplitude:g}")
+
+
+def test_base_point_takes_twice_the_level_when_the_own_point_fails():
+    detector = rfbench.Detector(LevelSimulator(floor=0.03))
+    point, own = detector.base_point([(0.02, 2e9)])
+    assert not own
+    assert point["vout"] == pytest.approx(0.036)
+
+
+def test_base_point_uses_the_own_point_when_it_converges():
+    detector = rfbench.Detector(LevelSimulator(floor=0.01))
+    point, own = detector.base_point([(0.02, 2e9)])
+    assert own
+    assert point["vout"] == pytest.approx(0.018)
+
+
+def test_base_point_fails_when_no_level_converges():
+    detector = rfbench.Detector(LevelSimulator(floor=1.0))
+    with pytest.raises(MeasureError, match="negative branch"):
+        detector.base_point([(0.02, 2e9)])

@@ -17,7 +17,7 @@ from rfmeas import MeasureError
 
 # nominal conversion gain, VOUT per volt of CW peak from the 50 ohm source,
 # the typical schematic's value at 100 mV peak and 2 GHz, rounded
-G0 = 0.83
+G0 = 0.89
 # differential gain of the output buffers
 BUFFER_GAIN = 3.0
 LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
@@ -215,13 +215,7 @@ class Detector:
 
     def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
         """One run from a preset VOUT; returns the Run and its table."""
-        try:
-            point = self.operating_point(tones)
-        except MeasureError:
-            # a mismatch sample read below its range may have no positive point
-            if check_vout:
-                raise
-            point = self.operating_point([])
+        point, _ = self.base_point(tones, check_vout)
         common = (point["intp"] + point["intn"]) / 2
         stop = stop or SETTLE + cycles * period
         window = rfmeas.rf_window(stop, period, cycles)
@@ -255,10 +249,34 @@ class Detector:
         self.last_run = run
         return run
 
+    def base_point(self, tones, check_vout=True):
+        """The tones' dc-drive point, or one at a higher level for its common mode.
+
+        Near the bottom of the range at ff_hot Newton leaves the positive
+        branch for the point held by the sign guard, so the nodes that the rf
+        run starts from are then taken at twice or four times the level. The
+        second value says whether the point is the tones' own.
+        """
+        try:
+            return self.operating_point(tones), True
+        except MeasureError as error:
+            failure = error
+        for scale in (2, 4):
+            try:
+                return self.operating_point([(amplitude * scale, frequency) for amplitude, frequency in tones]), False
+            except MeasureError:
+                continue
+        # a mismatch sample read below its range may have no positive point
+        if not check_vout:
+            return self.operating_point([]), False
+        raise failure
+
     def reading(self, tones, period, cycles, expected=None, max_runs=5, stop=None, check_vout=True):
         """Settled VOUT by secant steps on the preset, from the dc-drive estimate unless one is given."""
         if expected is None:
-            expected = self.operating_point(tones)["vout"]
+            point, own = self.base_point(tones, check_vout)
+            level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
+            expected = point["vout"] if own else G0 * level
         level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
         tau_guess = 70e-9 * 0.2 / max(level, 0.01)
 
