@@ -131,12 +131,13 @@ foreach target_mv 200 20
       reset
       op
       let vd_now = v(ga) - v(gb)
+      set vd = "$&vd_now"
       alter vrf acmag = 2
       ac lin 1 2g 2g
       let k_now = mag(v(ga))
       alter vrf acmag = 0
-      let idrive_next = $idrive_now*k_now*$target_mv*1e-3/vd_now
-      echo "drive: $idrive_now A, gate drive $&vd_now V"
+      let idrive_next = $idrive_now*k_now*$target_mv*1e-3/$vd
+      echo "drive: $idrive_now A, gate drive $vd V"
       set idrive_now = "$&idrive_next"
     end
     alterparam idrive = $idrive_now

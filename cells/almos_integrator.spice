@@ -4,8 +4,8 @@
 * from the bias unit that also feeds the replica, so it tracks the squarers
 * and loads no loop. A threshold difference between the two is an offset in
 * u squared, hence the area and the long channel.
-xmfd VGF VGF VDD VDD sg13_lv_pmos w=10u l=2u  ; mirror diode, one unit
-xmfn VGF VBN VSS VSS sg13_lv_nmos w=5u l=2u  ; one bias unit
+xmfd VGF VGF VDD VDD sg13_lv_pmos w=10u l=2u  ; mirror diode, 1:24 to each fixed source
+xmfn VGF VBN VSS VSS sg13_lv_nmos w=5.5u l=2u  ; 1.1 bias units, 264 uA per fixed source
 
 * matched fold devices, drawn as one cell
 xfold VDD VSS FOLDI FOLDR INTP INTN VGF VGP VBCP VBS SSI SSR almos_fold
@@ -14,13 +14,14 @@ xfold VDD VSS FOLDI FOLDR INTP INTN VGF VGP VBCP VBS SSI SSR almos_fold
 xcfi FOLDI VSS cap_cmim w=25.8u l=25.8u  ; 1 pf, rf ripple of the input pair
 xcfr FOLDR VSS cap_cmim w=25.8u l=25.8u  ; equal load on the reference side
 
-* nmos sinks at a fixed 40 uA
-* The sinks' own output conductance (about 26 uS) turned the INTP to INTN
-* voltage into a differential error current, so each is degenerated.
-xrsi SSI VSS VSS rppd w=1u l=4.8u  ; 1.25 kohm, 50 mV drop
-xrsr SSR VSS VSS rppd w=1u l=4.8u  ; matched to xrsi
+* nmos sinks at a fixed 20 uA
+* The sinks' output conductance turns the INTP to INTN voltage into a
+* differential error current that sets the loop's static gain, so each sink
+* runs at low current and is degenerated.
+xrsi SSI VSS VSS rppd w=1u l=9.6u  ; 2.5 kohm, 50 mV drop
+xrsr SSR VSS VSS rppd w=1u l=9.6u  ; matched to xrsi
 xmsp VBS VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
-xmsd VBS VBS SSD VSS sg13_lv_nmos w=40u l=4u ng=4  ; sink replica, a quarter of one sink
+xmsd VBS VBS SSD VSS sg13_lv_nmos w=80u l=4u ng=8  ; sink replica, half of one sink
 xrsd SSD VSS VSS rppd w=1u l=19.2u  ; 5 kohm, same drop as xrsi
 
 * averaging capacitors
@@ -32,7 +33,7 @@ xcar INTP VSS cap_cmim w=231u l=231u  ; matched to xcai
 * moves with the supply more than with the thresholds
 xrft VDD SREP VSS rppd w=0.5u l=37u  ; 19 kohm, with xrfb puts srep near 0.72 vdd
 xrfb SREP VSS VSS rppd w=0.5u l=95u  ; 50 kohm
-xmbr VBCP VBCP SREP VDD sg13_lv_pmos w=1.25u l=0.5u  ; cascode replica at 1/16 density match
+xmbr VBCP VBCP SREP VDD sg13_lv_pmos w=2.5u l=0.5u  ; cascode replica at the cascodes' density
 xmbn VBCP VBQ VSS VSS sg13_lv_nmos w=5u l=2u  ; 2.5 ua sink, one unit
 
 * start-up hold: shorts intp to intn until power-good

@@ -220,12 +220,12 @@ def test_secant_accepts_runs_settled_before_the_window():
 
 
 def test_secant_rejects_settled_runs_with_a_large_drift():
-    drifts = iter([2e5, 5e5])
+    drifts = iter([2e5, 5e5, 5e5, 5e5])
 
     def run_at(preset):
         return Run(0.1 + 1e-7 * preset, next(drifts), {})
-    with pytest.raises(MeasureError, match="exceeds"):
-        rfmeas.settle(run_at, 0.09, 50e-9, max_runs=2)
+    with pytest.raises(MeasureError, match="still drift"):
+        rfmeas.settle(run_at, 0.09, 50e-9)
 
 
 # figures that pick a worst
