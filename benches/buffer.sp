@@ -1,6 +1,7 @@
-almos_buffer loop gain, bandwidth, supply current, step and headroom
+almos_buffer loop gains, bandwidth, supply current, step and headroom
 
 .options method=gear reltol=1e-4
+.param vin_cm=0.36 vin_dm=0.03
 
 vsupply vdd 0 {vdd}
 vbuffer vddbuf 0 {vdd}
@@ -11,23 +12,27 @@ xbn vbn vbn 0 0 sg13_lv_nmos w=5u l=2u
 ibp vbp 0 10u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=10u l=2u
 
-* integrator output
-vinp inp 0 dc 0.30 ac 0 pulse(0.25 0.35 50n 1n 1n 100n 400n)
+* integrator outputs, a 20 mV differential step at 50 ns
+vcm cm 0 dc {vin_cm}
+vinp inp cm dc {vin_dm/2} ac 0 pulse({vin_dm/2} {vin_dm/2 + 0.01} 50n 1n 1n 100n 400n)
+vinn cm inn dc {vin_dm/2} ac 0 pulse({vin_dm/2} {vin_dm/2 + 0.01} 50n 1n 1n 100n 400n)
 
-xdut vddbuf 0 inp inn fb out vbn vbp almos_buffer
+xdut vddbuf 0 inp inn innp innn fbp fbn out outn vbn vbp almos_buffer
 
-* loop break at the divider tap
-vbreak inn fb dc 0 ac 1
-ibreak 0 fb dc 0 ac 0
+* loop breaks at both feedback taps
+vbreakp innp fbp dc 0 ac 0
+vbreakn innn fbn dc 0 ac 0
+ibreakp 0 fbp dc 0 ac 0
+ibreakn 0 fbn dc 0 ac 0
 
-* next stage as in the macro: pins, wires, reference squarer, midpoint divider
+* next stage as in the macro: pins, wires, reference squarers, midpoint divider
 cpinp out 0 2p
 cpinn outn 0 2p
 cwirep out 0 40f
 cwiren outn 0 40f
-xsquarer foldi fold 0 0 out outn 0 almos_squarers rfmode=1
+xsquarers foldi foldr 0 0 out outn 0 almos_squarers rfmode=1
 vfoldi foldi 0 {0.7*vdd}
-vfold fold 0 {0.7*vdd}
+vfoldr foldr 0 {0.7*vdd}
 xinput rfin ga gb vmid out outn 0 almos_input
 vrf source 0 0
 rsource source rfin 50
@@ -35,41 +40,60 @@ cwirega ga 0 20f
 cwiregb gb 0 20f
 cwiremid vmid 0 20f
 
-* the other follower holds the far end of the divider
-vinn intn 0 0.27
-xother vdd 0 intn fbn fbn outn vbn vbp almos_buffer
-
 .control
 set num_threads=1
 
 op
 let idd_ua = -i(vbuffer)*1e6
-let offset_mv = (v(out) - 1.5*v(inp))*1e3
-print idd_ua offset_mv
+let gain_dm = (v(out) - v(outn))/(v(inp) - v(inn))
+let gain_cm = (v(out) + v(outn))/(v(inp) + v(inn))
+print idd_ua gain_dm gain_cm
 
-* voltage then current injection
-ac dec 50 10 10g
-let va = v(fb)
-let ia = -i(vbreak)
-alter @vbreak[acmag] = 0
-alter @ibreak[acmag] = 1
-ac dec 50 10 10g
-let tloop = -1 + 1/(1 + ac1.va + v(fb)*ac1.ia + i(vbreak)*ac1.va)
-let tmag = mag(tloop)
-let tph = cph(tloop)*180/pi
-let dc_gain_db = db(tloop[0])
-print dc_gain_db
-meas ac ugf when tmag=1
-meas ac phase_at_ugf find tph at=ugf
-let ugf_mhz = ugf/1e6
-let pm_deg = 180 + phase_at_ugf
-print ugf_mhz pm_deg
+* loop gain of each mode, voltage then current injection
+* The loop is broken at both taps, with the injections in antiphase for the
+* difference and in phase for the common mode. Each mode is a symmetric half
+* circuit, so the one-port formula holds for half the sums.
+foreach sign -1 1
+  set mode = cm
+  if $sign < 0
+    set mode = dm
+  end
+  alter vbreakp acmag = 1
+  alter vbreakn acmag = $sign
+  ac dec 50 10 10g
+  let va = (v(fbp) + $sign*v(fbn))/2
+  let ia = -(i(vbreakp) + $sign*i(vbreakn))/2
+  set voltage_plot = $curplot
+  alter vbreakp acmag = 0
+  alter vbreakn acmag = 0
+  alter ibreakp acmag = 1
+  alter ibreakn acmag = $sign
+  ac dec 50 10 10g
+  alter ibreakp acmag = 0
+  alter ibreakn acmag = 0
+  let vb = (v(fbp) + $sign*v(fbn))/2
+  let ib = (i(vbreakp) + $sign*i(vbreakn))/2
+  let va = {$voltage_plot}.va
+  let ia = {$voltage_plot}.ia
+  let tloop = -1 + 1/(1 + va + vb*ia + ib*va)
+  let tmag = mag(tloop)
+  let tph = cph(tloop)*180/pi
+  let dc_gain_db = db(tloop[0])
+  meas ac ugf when tmag=1
+  meas ac phase_at_ugf find tph at=ugf
+  let ugf_mhz = ugf/1e6
+  let pm = 180 + phase_at_ugf
+  echo "dc_gain_db_$mode = $&dc_gain_db"
+  echo "ugf_mhz_$mode = $&ugf_mhz"
+  echo "pm_deg_$mode = $&pm"
+  echo "pm_deg = $&pm"
+end
 
-* closed loop from inp
-alter @ibreak[acmag] = 0
-alter @vinp[acmag] = 1
+* closed loop from the inputs, difference
+alter vinp acmag = 0.5
+alter vinn acmag = 0.5
 ac dec 50 10 10g
-let gain = db(v(out)/v(inp))
+let gain = db(v(out) - v(outn))
 let gain_dc = gain[0]
 let gain_max = vecmax(gain)
 meas ac f3db when gain=gain_dc-3
@@ -77,33 +101,39 @@ let bw_mhz = f3db/1e6
 let peaking_db = gain_max - gain_dc
 print bw_mhz peaking_db
 
-* 100 mV input steps up and down
+* 20 mV differential steps up and down, settled to 1 % of the 60 mV output step
 tran 0.1n 300n
-let band = 1.5e-3
-meas tran high find v(out) at=149n
-meas tran low find v(out) at=299n
-let errup = abs(v(out) - high)
-let errdown = abs(v(out) - low)
+let vo = v(out) - v(outn)
+let band = 0.6e-3
+meas tran high find vo at=149n
+meas tran low find vo at=299n
+let errup = abs(vo - high)
+let errdown = abs(vo - low)
 meas tran tup when errup=band cross=last from=50n to=149n
 meas tran tdown when errdown=band cross=last from=151n to=299n
 let rise_ns = (tup - 50n)*1e9
 let fall_ns = (tdown - 151n)*1e9
 print rise_ns fall_ns
 
-* saturation margin over the input range
-save @n.xdut.xtail.nsg13_lv_pmos[vds] @n.xdut.xtail.nsg13_lv_pmos[vdss]
-save @n.xdut.xinp.nsg13_lv_pmos[vds] @n.xdut.xinp.nsg13_lv_pmos[vdss]
-save @n.xdut.xinn.nsg13_lv_pmos[vds] @n.xdut.xinn.nsg13_lv_pmos[vdss]
-save @n.xdut.xmirror.nsg13_lv_nmos[vds] @n.xdut.xmirror.nsg13_lv_nmos[vdss]
-save @n.xdut.xdrive.nsg13_lv_nmos[vds] @n.xdut.xdrive.nsg13_lv_nmos[vdss]
-save @n.xdut.xsource.nsg13_lv_pmos[vds] @n.xdut.xsource.nsg13_lv_pmos[vdss]
-dc vinp 0.2 0.45 0.01
-let mtail = vecmin(abs(@n.xdut.xtail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtail.nsg13_lv_pmos[vdss]))
-let minp = vecmin(abs(@n.xdut.xinp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinp.nsg13_lv_pmos[vdss]))
-let minn = vecmin(abs(@n.xdut.xinn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinn.nsg13_lv_pmos[vdss]))
-let mmirror = vecmin(abs(@n.xdut.xmirror.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmirror.nsg13_lv_nmos[vdss]))
-let mdrive = vecmin(abs(@n.xdut.xdrive.nsg13_lv_nmos[vds]) - abs(@n.xdut.xdrive.nsg13_lv_nmos[vdss]))
-let msource = vecmin(abs(@n.xdut.xsource.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource.nsg13_lv_pmos[vdss]))
-print mtail minp minn mmirror mdrive msource
+* saturation margin over the integrator's common-mode range
+save @n.xdut.xtailp.nsg13_lv_pmos[vds] @n.xdut.xtailp.nsg13_lv_pmos[vdss]
+save @n.xdut.xinpp.nsg13_lv_pmos[vds] @n.xdut.xinpp.nsg13_lv_pmos[vdss]
+save @n.xdut.xinnp.nsg13_lv_pmos[vds] @n.xdut.xinnp.nsg13_lv_pmos[vdss]
+save @n.xdut.xmirrorp.nsg13_lv_nmos[vds] @n.xdut.xmirrorp.nsg13_lv_nmos[vdss]
+save @n.xdut.xdrivep.nsg13_lv_nmos[vds] @n.xdut.xdrivep.nsg13_lv_nmos[vdss]
+save @n.xdut.xsourcep.nsg13_lv_pmos[vds] @n.xdut.xsourcep.nsg13_lv_pmos[vdss]
+save @n.xdut.xdriven.nsg13_lv_nmos[vds] @n.xdut.xdriven.nsg13_lv_nmos[vdss]
+save @n.xdut.xsourcen.nsg13_lv_pmos[vds] @n.xdut.xsourcen.nsg13_lv_pmos[vdss]
+dc vcm 0.28 0.44 0.01
+let mtail = vecmin(abs(@n.xdut.xtailp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtailp.nsg13_lv_pmos[vdss]))
+let minp = vecmin(abs(@n.xdut.xinpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinpp.nsg13_lv_pmos[vdss]))
+let minn = vecmin(abs(@n.xdut.xinnp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinnp.nsg13_lv_pmos[vdss]))
+let mmirror = vecmin(abs(@n.xdut.xmirrorp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmirrorp.nsg13_lv_nmos[vdss]))
+let mdrive = vecmin(abs(@n.xdut.xdrivep.nsg13_lv_nmos[vds]) - abs(@n.xdut.xdrivep.nsg13_lv_nmos[vdss]))
+let msource = vecmin(abs(@n.xdut.xsourcep.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsourcep.nsg13_lv_pmos[vdss]))
+let mdriven = vecmin(abs(@n.xdut.xdriven.nsg13_lv_nmos[vds]) - abs(@n.xdut.xdriven.nsg13_lv_nmos[vdss]))
+let msourcen = vecmin(abs(@n.xdut.xsourcen.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsourcen.nsg13_lv_pmos[vdss]))
+print mtail minp minn mmirror mdrive msource mdriven msourcen
 .endc
+
 .end

@@ -23,7 +23,7 @@ xinput rfin ga gb vmid outp outn 0 almos_input
 xsq foldi foldr ga gb outp outn 0 almos_squarers
 xint vdd 0 foldi foldr intp intn vgp vbn vbq vbp pg outp outn almos_integrator
 xcmfb vdd 0 vmid vcmref vgp vbq almos_cmfb
-xbuf vdd 0 intp intn bufp bufn vbn vbp almos_buffer
+xbuf vdd 0 intp intn fbp fbn fbp fbn bufp bufn vbn vbp almos_buffer
 xdac vdd 0 test code0 code1 code2 code3 code4 code5 ga gb vmid vbn vbp almos_testdac
 
 * bench drive for 20 mV peak

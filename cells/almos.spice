@@ -4,7 +4,7 @@ xinput RFIN GA GB VMID OUTP OUTN VSS almos_input
 xsq FOLDI FOLDR GA GB OUTP OUTN VSS almos_squarers rfmode={rfmode}
 xint VDD VSS FOLDI FOLDR INTP INTN VGP VBN VBQ VBP PG OUTP OUTN almos_integrator
 xcmfb VDD VSS VMID VCMREF VGP VBQ almos_cmfb
-xbuf VDD VSS INTP INTN OUTP OUTN VBN VBP almos_buffer
+xbuf VDD VSS INTP INTN FBP FBN FBP FBN OUTP OUTN VBN VBP almos_buffer
 xdac VDD VSS TEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID VBN VBP almos_testdac
 
 * estimated wire loads, dropped once the core is drawn

@@ -1,4 +1,4 @@
-.subckt almos_buffer VDD VSS INTP INTN OUTP OUTN VBN VBP
+.subckt almos_buffer VDD VSS INTP INTN INNP INNN FBP FBN OUTP OUTN VBN VBP
 
 * tail bias
 xsink pbias VBN VSS VSS sg13_lv_nmos w=1.25u l=2u              ; 2.5 uA, quarter of a bias copy
@@ -9,7 +9,7 @@ xpdiode pbias pbias VDD VDD sg13_lv_pmos w=10u l=1u            ; eighth of a tai
 * a VBP copy leaves no saturation margin at 0.45 V input and 1.08 V.
 xtailp tailp pbias VDD VDD sg13_lv_pmos w=80u l=1u ng=8        ; 20 uA with low vdsat
 xinpp n1p INTP tailp tailp sg13_lv_pmos w=40u l=0.5u ng=4      ; wide, body tied, low vsg
-xinnp n2p FBP tailp tailp sg13_lv_pmos w=40u l=0.5u ng=4       ; matched to xinpp
+xinnp n2p INNP tailp tailp sg13_lv_pmos w=40u l=0.5u ng=4      ; matched to xinpp
 xdiodep n2p n2p VSS VSS sg13_lv_nmos w=8u l=1u ng=2            ; weak inversion keeps vdsat low
 xmirrorp n1p n2p VSS VSS sg13_lv_nmos w=8u l=1u ng=2           ; matched to xdiodep
 
@@ -22,7 +22,7 @@ xrzp nzp OUTP VSS rppd w=1u l=30u                              ; 7.8 kohm, zero 
 * negative follower, input pair
 xtailn tailn pbias VDD VDD sg13_lv_pmos w=80u l=1u ng=8        ; matched to xtailp
 xinpn n1n INTN tailn tailn sg13_lv_pmos w=40u l=0.5u ng=4      ; matched to xinpp
-xinnn n2n FBN tailn tailn sg13_lv_pmos w=40u l=0.5u ng=4       ; matched to xinpp
+xinnn n2n INNN tailn tailn sg13_lv_pmos w=40u l=0.5u ng=4      ; matched to xinpp
 xdioden n2n n2n VSS VSS sg13_lv_nmos w=8u l=1u ng=2            ; matched to xdiodep
 xmirrorn n1n n2n VSS VSS sg13_lv_nmos w=8u l=1u ng=2           ; matched to xdiodep
 
@@ -32,7 +32,7 @@ xsourcen OUTN VBP VDD VDD sg13_lv_pmos w=85u l=2u ng=10        ; matched to xsou
 xccn n1n nzn cap_cmim w=20u l=20u                              ; matched to xccp
 xrzn nzn OUTN VSS rppd w=1u l=30u                              ; matched to xrzp
 
-* shared feedback network
+* shared feedback network, its taps FBP and FBN joined to INNP and INNN above
 * Gain 1 + 2 rf/rd = 3 for the difference and 1 + rf/(rd/2 + 2 rc) = 1.2 for
 * the common mode, so the integrator outputs sit near vmid/1.2 and swing only
 * a third of vout.
