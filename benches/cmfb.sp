@@ -1,7 +1,7 @@
 almos common-mode loop: phase margin at no input and at the 200 mV peak operating point
 
 .include cells/almos.spice
-.param code=0 test=0
+.param code=0 test=0 rhold=1
 
 * supply, terminated input, test mode
 vsupply vdd 0 {vdd}
@@ -46,6 +46,15 @@ vproben outn bufn dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
+* no-input hold
+* With no input the differential loop has no gain at u = 0, and Newton lands
+* on a point held by the half-on sign guard that a transient leaves within
+* 0.4 us. A 1 MH choke pins INTP 0.17 mV above INTN at dc only (u near
+* 0.25 mV) and is opened for the 200 mV peak point.
+lhold intp hold1 1e6
+rholdsw hold1 hold2 {rhold}
+vhold hold2 intn dc 0.17m
+
 * output pins
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -71,6 +80,7 @@ foreach point 0 1
   if $point = 0
     set tag = idle
     alterparam test = 0
+    alterparam rhold = 1
     alterparam code = 0
     set best_code = 0
   end
@@ -82,6 +92,7 @@ foreach point 0 1
   if $point = 1
     set tag = level
     alterparam test = 1
+    alterparam rhold = 1e15
     setplot const
     let tried = vector(64)*0
     let best_error = 1e9
