@@ -42,12 +42,14 @@ xmhp PGB PG VDD VDD sg13_lv_pmos w=2u l=0.13u  ; pg inverter
 xmhn INTP PGB INTN VSS sg13_lv_nmos w=4u l=0.13u  ; about 1 kohm, 80 ns on 80 pf
 xmhq INTP PG INTN VDD sg13_lv_pmos w=8u l=0.13u  ; helps once the supply is up
 
-* sign guard: comparator trips when outp < outn - 6 mV
+* sign guard: comparator trips when outp < outn - 11 mV
+* The trip point sits well below zero, so that at no input, where u rests
+* near zero, the comparator is fully off and leaves no high-gain path.
 xmgt GTAIL VBQ VSS VSS sg13_lv_nmos w=10u l=2u ng=2  ; 5 ua tail
-xmga GDA OUTP GTAIL VSS sg13_lv_nmos w=12u l=1u ng=6  ; wider side holds gx high at u = 0
-xmgb GX OUTN GTAIL VSS sg13_lv_nmos w=10u l=1u ng=5  ; 1.2 times narrower, about 6 mV offset
+xmga GDA OUTP GTAIL VSS sg13_lv_nmos w=14u l=1u ng=7  ; wider side holds gx high near u = 0
+xmgb GX OUTN GTAIL VSS sg13_lv_nmos w=10u l=1u ng=5  ; 1.4 times narrower, about 11 mV offset
 xmgd GDA GDA VDD VDD sg13_lv_pmos w=4u l=1u  ; mirror diode
-xmgm GX GDA VDD VDD sg13_lv_pmos w=4u l=1u  ; mirror out, gx low when u < -3 mV
+xmgm GX GDA VDD VDD sg13_lv_pmos w=4u l=1u  ; mirror out, gx low when u < -5.5 mV
 xmgi1 GY GX VSS VSS sg13_lv_nmos w=0.5u l=0.5u  ; squares gx up
 xmgi2 GY GX VDD VDD sg13_lv_pmos w=1u l=0.5u  ; squares gx up
 xmgi3 GZ GY VSS VSS sg13_lv_nmos w=0.5u l=0.5u  ; rail-to-rail switch drive
