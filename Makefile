@@ -80,6 +80,7 @@ netlist: layout
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/almos_squarers.gds doc/almos_squarers.png
+	$(PYTHON_EXE) layout/picture.py build/gds/almos_fold.gds doc/almos_fold.png 600 825
 
 clean:
 	rm -rf build build-ci.log
