@@ -182,3 +182,190 @@ devices of one finger differently from one device of four fingers. A run of
 the schematic with each device split into four single-finger instances read
 −0.058 dB at tt, as the extracted view does, and with rfmode=0 both views
 read −0.031 dB at tt.
+
+Fold layout
+===========
+
+The matched fold devices of the integrator (``almos_fold``) are drawn as
+one cell from the kit's ``pmos`` and ``nmos`` PCells. The cell holds four
+pairs: the fixed PMOS sources (xmfi, xmfr), the steered PMOS sources (xmpi,
+xmpr), the PMOS cascodes (xmci, xmcr) and the NMOS sinks (xmsi, xmsr). Each
+pair has an I side (FOLDI, INTN, SSI) and an R side (FOLDR, INTP, SSR), and
+any current difference between the two sides reads as an offset in u², so
+every pair is interleaved about the middle of its group. ``draw_fold()`` in
+``layout/draw.py`` places the PCells and draws the wiring, the ties and the
+guard ring by hand, with the helpers that the squarers use.
+
+.. image:: almos_fold.png
+   :width: 60%
+
+The picture is made by ``make picture`` from the GDS of commit e368492.
+
+Floorplan
+---------
+
+The PMOS devices share one n-well in the upper part of the cell, and the
+sinks sit in a p+ ring below it. Rows are listed from the top, and every
+finger is 10 um wide except the cascodes' 5 um.
+
+=============  ==========  ======  =====================  ================
+row            devices     L (um)  fingers                order
+=============  ==========  ======  =====================  ================
+fixed, upper   xmfi, xmfr  2       24 and 2 dummies       I R R I, 3 times
+fixed, lower   xmfi, xmfr  2       24 and 2 dummies       R I I R, 3 times
+steered        xmpi, xmpr  1       8 and 2 dummies        I R R I
+cascode        xmci, xmcr  0.5     4 islands of 2, dummy  I R R I
+sink 1         xmsi, xmsr  4       4 islands of 2, dummy  I R R I
+sink 2         xmsi, xmsr  4       4 islands of 2, dummy  R I I R
+sink 3         xmsi, xmsr  4       4 islands of 2, dummy  R I I R
+sink 4         xmsi, xmsr  4       4 islands of 2, dummy  I R R I
+=============  ==========  ======  =====================  ================
+
+In the fixed and steered rows the fingers share one diffusion, two fingers
+to each drain column, and the order runs over the drain columns. Each row
+has a dummy finger at either end with gate, source and drain at VDD. The
+cascodes and sinks have both terminals on their own side, so each pair of
+their fingers stands on its own diffusion (source, drain, source), and the
+order runs over these islands. A one-finger dummy island at either end of
+each row is tied to VDD or VSS. LVS drops the shorted dummies, so the
+schematic lists none.
+
+Every group has both sides' centroids at its middle. The two fixed rows and
+the four sink rows are ordered in opposite senses, so a gradient across the
+rows cancels too. Each fixed and steered drain column serves one finger
+with its source on the left and one with its source on the right.
+
+Wiring
+------
+
+Every row carries its nets on metal2 buses that run along the row over the
+diffusion. The buses of a row are mirror images about its middle line: FOLDI
+above FOLDR in the source rows, FOLDI, INTN, INTP, FOLDR from the top in the
+cascode row, and SSI, INTN, INTP, SSR from the top in the sink rows. The
+paired nets leave the rows on vertical metal3 spines, each the mirror image
+of its partner about the cell's vertical centre line. The FOLDI and FOLDR
+spines run from the cascode row to the top edge, the INTN, INTP, SSI and
+SSR spines from their rows to the bottom edge, and the two spines of a pair
+have the same length.
+
+The gates of each row are contacted along one edge of the row and joined by
+a metal1 strap, which is led out on metal2 to the left edge. The two fixed rows face one shared VGF strap, and the sink rows face
+two VBS straps that are joined at the left edge.
+
+The extracted wiring capacitances of the paired nets (the pex netlist of
+``signoff run signoff/almos_fold.toml`` on commit e368492), in fF:
+
+=====  =====  =====  ===========================
+net    total  pair   largest other coupling
+=====  =====  =====  ===========================
+FOLDI  46.66  10.71  VGF 17.75
+FOLDR  46.58  10.71  VGF 17.72
+INTN   54.53  13.90  SSI 15.96
+INTP   54.53  13.90  SSR 15.94
+SSI    51.72  8.28   VBS 16.49
+SSR    51.77  8.28   VBS 16.49
+=====  =====  =====  ===========================
+
+The column "pair" is the coupling to the partner net. The whole cell has
+513.5 fF of wiring capacitance.
+
+Ties and guard ring
+-------------------
+
+The n-well is tied to VDD by a ring of n+ ties (Activ without pSD, 0.6 um
+wide, one row of contacts, metal1 over it) and by a strip of n+ ties under
+the metal1 bar between the steered row and the lower fixed row. The middle
+of the fixed rows lies more than 20 um from the ring, which breaks the kit's
+latch-up rule LU.a, so the strip is needed. The sources of the fixed and
+steered rows run into that bar and into a second bar above the upper fixed
+row, and both bars join the ring.
+
+The sinks sit in a p+ substrate ring (Activ with pSD, 0.6 um wide), which
+is the VSS port and the only substrate tie of the cell. A metal1 bar at VSS
+runs between the second and third sink rows, and the dummies' metal1 plates
+run to the ring or to that bar.
+
+Ports
+-----
+
+=====  ======  =================================
+port   layer   place
+=====  ======  =================================
+FOLDI  metal3  top edge, left of the centre line
+FOLDR  metal3  top edge, right of the centre line
+INTN   metal3  bottom edge, left of the centre
+INTP   metal3  bottom edge, right of the centre
+SSI    metal3  bottom edge, outer left spine
+SSR    metal3  bottom edge, outer right spine
+VGF    metal2  left edge, between the fixed rows
+VGP    metal2  left edge, below the steered row
+VBCP   metal2  left edge, above the cascode row
+VBS    metal2  left edge of the sink ring
+VDD    metal1  n-well ring, lower left corner
+VSS    metal1  substrate ring, lower left corner
+=====  ======  =================================
+
+Extracted netlist
+-----------------
+
+The fold devices do not use rfmode and the cell has no parameters, so
+Magic's netlist simulates as it stands. The configuration has no
+``extracted`` key, and ``signoff run`` extracts the cell itself, so no
+netlist step has to follow a change of the layout.
+
+Building
+--------
+
+``make layout`` writes ``build/gds/almos_fold.gds`` together with the
+squarers' GDS, in 0.5 s for both. ``make picture`` redraws both pictures.
+The sign-off of the cell is ``signoff run signoff/almos_fold.toml``, after
+``make layout``.
+
+Results
+-------
+
+``signoff run signoff/almos_fold.toml`` on commit e368492, after
+``make layout``, ended in SIGNOFF OPEN in 21 s. The only open item is the
+row ``fold_match``, which is on the pending list.
+
+=====================  =================================================
+check                  result
+=====================  =================================================
+drc                    no violation (density and antenna rules not run)
+lvs                    8 devices and 12 ports match
+area                   6359.5 um² (66.78 um × 95.23 um)
+wiring                 513.5 fF
+fault no_well_strip    caught by drc (LU.a in the middle of the fixed rows)
+=====================  =================================================
+
+The row ``fold_match`` holds the four signal nodes near their operating
+point at 200 mV peak (FOLDI and FOLDR at 0.69 VDD, INTP and INTN at 0.33 V),
+biases the gates from diodes and replicas like those of the integrator and
+the CMFB, and reads the difference between
+the two sides' net currents, each side's current being what the cell
+delivers into its fold node and its integrator node together. The squarers
+would have to take up that difference, so it is the cell's share of the
+offset in u². The op bench at tt (``signoff sim signoff/almos.toml op
+--corner tt --schematic``, commit e368492) put FOLDI at 0.835 V and INTP
+and INTN at 0.369 and 0.307 V at 200 mV peak. The bench's own devices,
+including the degeneration resistors of the integrator, carry no mismatch,
+so the figure is the cell's alone. The limit is a sigma of 0.5 uA over 20
+mismatch samples at every corner.
+
+=======  =========  =========  ==========
+corner   extracted  schematic  systematic
+=======  =========  =========  ==========
+tt       0.480 uA   0.478 uA   0
+ss_cold  0.541 uA   0.518 uA   0
+ff_hot   0.445 uA   0.457 uA   0
+=======  =========  =========  ==========
+
+The extracted figures are those of the sign-off run. The schematic figures
+come from ``signoff sim signoff/almos_fold.toml fold --schematic`` and the
+systematic ones, without mismatch on the extracted cell, from ``signoff sim
+signoff/almos_fold.toml fold --samples 0``, at each corner on the same
+commit. The systematic difference is under 1e-12 uA at every corner,
+because both sides of the drawn cell are alike and DC currents do not see
+the wiring capacitance. The row misses at ss_cold by 8%. By estimate from
+the kit's mismatch parameters the steered pair, at 40 um² a device, takes
+the largest share.

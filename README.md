@@ -24,7 +24,7 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 ## Results
 
-The first cut is simulated on its schematic with estimated wire loads. Only the squarers are drawn so far, and they are signed off on their own (see the Squarer layout page), so no figure below comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
+The first cut is simulated on its schematic with estimated wire loads. Only the squarers and the fold devices are drawn so far, each cell with its own sign-off configuration (see the layout page), so no figure below comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
 All figures come from one `signoff run` of commit 659cb2f (the CI run in a clean clone, schematic view with estimated wire loads). Worst is over the corners that the row names.
 
@@ -74,6 +74,6 @@ Run the tests (the measurement code's unit tests, then the whole sign-off):
 | benches/ | ngspice decks for the benches without RF |
 | tools/ | RF benches, with secant presets and the start-up cases (rfbench.py), and the measurement code (rfmeas.py) |
 | tests/ | unit tests of the measurement code, test cases, planted faults |
-| layout/ | KLayout script that draws the squarers, and the step that gives their extracted netlist its rfmode |
+| layout/ | KLayout script that draws the squarers and the fold devices, and the step that gives the squarers' extracted netlist its rfmode |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, operating point, design notes and run records |
