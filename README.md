@@ -24,7 +24,7 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 ## Results
 
-The first cut is simulated on its schematic with estimated wire loads. Only the squarers and the fold devices are drawn so far, each cell with its own sign-off configuration (see the layout page), so no figure below comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
+The first cut is simulated on its schematic with estimated wire loads. Only the squarers and the fold devices are drawn so far, each cell with its own sign-off configuration (see Squarer layout and Fold layout), so no figure below comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
 All figures come from one `signoff run` of commit 659cb2f (the CI run in a clean clone, schematic view with estimated wire loads). Worst is over the corners that the row names.
 
