@@ -11,8 +11,8 @@ almos_fold: current balance of the fold devices at their operating point
 
 vdd vdd 0 {vdd}
 
-* fixed source gate, one unit of the mirror
-ifix vgf 0 10u
+* fixed source gate, 1:24 to each fixed source
+ifix vgf 0 11u
 xmfd vgf vgf vdd vdd sg13_lv_pmos w=10u l=2u mm_ok=0
 
 * steered source gate, an eighth of the steered pair
@@ -22,17 +22,17 @@ xmpd vgp vgp vdd vdd sg13_lv_pmos w=5u l=1u mm_ok=0
 * cascode bias replica, as in the integrator
 xrft vdd srep 0 rppd w=0.5u l=37u mm_ok=0
 xrfb srep 0 0 rppd w=0.5u l=95u mm_ok=0
-xmbr vbcp vbcp srep vdd sg13_lv_pmos w=1.25u l=0.5u mm_ok=0
+xmbr vbcp vbcp srep vdd sg13_lv_pmos w=2.5u l=0.5u mm_ok=0
 icas vbcp 0 2.5u
 
-* sink replica, a quarter of one sink
+* sink replica, half of one sink
 isnk vdd vbs 10u
-xmsd vbs vbs ssd 0 sg13_lv_nmos w=40u l=4u ng=4 mm_ok=0
+xmsd vbs vbs ssd 0 sg13_lv_nmos w=80u l=4u ng=8 mm_ok=0
 xrsd ssd 0 0 rppd w=1u l=19.2u mm_ok=0
 
-* sink degeneration, 1.25 kohm each
-xrsi ssi 0 0 rppd w=1u l=4.8u mm_ok=0
-xrsr ssr 0 0 rppd w=1u l=4.8u mm_ok=0
+* sink degeneration, 2.5 kohm each
+xrsi ssi 0 0 rppd w=1u l=9.6u mm_ok=0
+xrsr ssr 0 0 rppd w=1u l=9.6u mm_ok=0
 
 * fold and integrator nodes held
 vfi foldi 0 {0.69*vdd}
