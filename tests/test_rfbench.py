@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import rfbench
+import rfmeas
 from rfmeas import MeasureError
 
 POINT = "vout = 2.43e-02\nvd = 0\ntarget = 0\nintp = 2.802e-01\nintn = 2.694e-01\nvgp = 0.61\nfoldi = 0.83\nfoldr = 0.83\n"
@@ -107,3 +108,24 @@ def test_base_point_fails_when_no_level_converges():
     detector = rfbench.Detector(LevelSimulator(floor=1.0))
     with pytest.raises(MeasureError, match="negative branch"):
         detector.base_point([(0.02, 2e9)])
+
+
+class DriftingDetector(rfbench.Detector):
+    """Runs that still drift unless they are made longer."""
+
+    def __init__(self):
+        super().__init__(FakeSimulator({}))
+        self.stops = []
+
+    def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
+        self.stops.append(stop)
+        drift = 0.0 if stop else 5e5
+        return rfmeas.Run(0.1 + 1e-7 * preset, drift, {})
+
+
+def test_reading_runs_longer_when_the_runs_still_drift():
+    detector = DriftingDetector()
+    reading = detector.reading(rfbench.cw(0.2), 0.5e-9, 100, expected=0.09)
+    assert reading.vout == pytest.approx(0.1, rel=1e-5)
+    assert detector.stops[0] is None
+    assert detector.stops[-1] == pytest.approx(2 * rfbench.SETTLE + 100 * 0.5e-9)

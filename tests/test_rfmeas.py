@@ -224,7 +224,7 @@ def test_secant_rejects_settled_runs_with_a_large_drift():
 
     def run_at(preset):
         return Run(0.1 + 1e-7 * preset, next(drifts), {})
-    with pytest.raises(MeasureError, match="still drift"):
+    with pytest.raises(rfmeas.StillDrifting, match="still drift"):
         rfmeas.settle(run_at, 0.09, 50e-9)
 
 

@@ -283,7 +283,16 @@ class Detector:
         def run_at(preset):
             return self.transient(tones, preset, period, cycles, stop, check_vout)
 
-        return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
+        # A slow common-mode transient after the rf starts can outlast the
+        # settling time (200 mV peak at ss_cold), so the runs are made once
+        # more with twice the settling time.
+        try:
+            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
+        except rfmeas.StillDrifting:
+            if stop is not None:
+                raise
+            stop = 2 * SETTLE + cycles * period
+            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
 
 
 def cw(level, frequency=CARRIER):

@@ -181,6 +181,10 @@ def drift_line(runs):
     return final, tau
 
 
+class StillDrifting(MeasureError):
+    """The window is reached by a slower transient that no preset removes."""
+
+
 def settled_before_window(presets, runs, follow=0.05):
     """True when the window means no longer follow the presets.
 
@@ -226,8 +230,8 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
                     raise
                 final, tau = runs[-1].mean, tau_guess
                 if min(abs(residual_db(run.mean, run.drift, tau)) for run in runs) > target_db:
-                    raise MeasureError("runs settle to one mean before the window whatever the preset, "
-                                       "yet still drift there") from None
+                    raise StillDrifting("runs settle to one mean before the window whatever the preset, "
+                                        "yet still drift there") from None
         residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
                              key=lambda pair: abs(pair[0]))
         if abs(residual) <= target_db or len(runs) >= max_runs:
