@@ -7,7 +7,8 @@ xcmfb VDD VSS VMID VCMREF VGP VBQ almos_cmfb
 xbuf VDD VSS INTP INTN FBP FBN FBP FBN OUTP OUTN VBN VBP almos_buffer
 xdac VDD VSS TEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID VBN VBP almos_testdac
 
-* estimated wire loads, dropped once the core is drawn
+* estimated wiring between the blocks
+* The drawn squarers and fold devices bring their own wiring from extraction.
 cwga GA VSS 20f
 cwgb GB VSS 20f
 cwfi FOLDI VSS 30f

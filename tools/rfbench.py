@@ -17,7 +17,7 @@ from rfmeas import MeasureError
 
 # nominal conversion gain, VOUT per volt of CW peak from the 50 ohm source,
 # the typical schematic's value at 100 mV peak and 2 GHz, rounded
-G0 = 0.89
+G0 = 0.905
 # differential gain of the output buffers
 BUFFER_GAIN = 3.0
 LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
