@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause
-and the fix that went into the cells. Figures are from ``signoff sim`` on the
+Each entry is a failure met while the first cut was built or repaired, with
+its cause and the fix that went into the cells. Figures are from ``signoff sim`` on the
 schematic at the corner named.
 
 Wide single fingers
@@ -93,8 +93,9 @@ Bench failures
 
 A plain ``.op`` at no input can land on an unstable solution at ss_cold,
 with u near −4 mV and the sign guard half on, where the common-mode margin
-read −107 degrees. The common-mode bench now takes its no-input point from a
-20 us power-up transient, from which the loop settles at u near 0.
+read −107 degrees. The first cut took its no-input point from a 20 us
+power-up transient instead, which the repaired benches no longer do (see
+the no-input point below).
 
 The RF benches first rejected any zero-input point with VOUT below −1 mV as
 the negative branch. At ss_cold the schematic rests at VOUT = −8.4 mV, held
@@ -174,3 +175,90 @@ l = 1 um. The power-good delay varied too much over corners until the timer
 was charged from a 1.5 um by 4 um mirror into 2.5 pF. At low supply PG
 floated during the ramp, and a strong output NMOS now holds it low. The
 VCMREF mirror was set one step too high (25 um) and is now 24 um.
+
+Repaired loop
+-------------
+
+These failures were met while the loop, the corners and the mismatch were
+repaired. Figures are from ``signoff sim`` on the schematic at the commit
+named.
+
+Wide single finger in the test DAC
+    With the gate resistors cut to 1 kohm the DAC's currents were scaled by
+    3.6. The push reference, one 13.2 um finger, carried 35.9 uA instead of
+    26.4 uA at tt, more than the trim could take back, and the gate common
+    mode sat 7.7 mV above VMID at code 50. Two fingers fixed it; this is the
+    same model limit as the sign guard's injector.
+
+Squarers too wide for their current
+    At 20 um and 100 uA per device the squarers' VGT fell to about 0.17 V
+    at tt and 0.10 V at ss_cold, where the input device cuts off over part
+    of a 200 mV peak cycle and the reference pair leaves its square law.
+    The line bent upward, 0.81 dB from straight with an intercept of
+    −4.9 mV at ss_cold (cells of 8cdd7a2). At 133 uA per device VGT is back
+    near 0.2 V at tt.
+
+Fast loop and the preset search
+    With a differential buffer gain of 3 the loop at 200 mV peak settles in
+    about 70 ns, inside the 150 ns before the window, so the window means
+    no longer followed the preset and the drift line through two runs had
+    no meaning ("non-positive loop time constant", lin at tt on 8cdd7a2).
+    The runs also started with the fold nodes where the op without rf put
+    them, 70 mV off at FOLDI, which kicked the integrator by 2 % when the
+    rf came on. Each reading now starts from an operating point under a dc
+    gate drive of the same mean square, with INTP, INTN, VGP, FOLDI and
+    FOLDR set from it, the settling time is 350 ns, and runs that settle to
+    one mean whatever their preset are judged on their own drift. At ss_cold
+    a slow common-mode transient after the rf starts still drifted at
+    400 ns, so such readings are made once more with twice the settling
+    time (lin at ss_cold on 96b8fd0).
+
+Newton leaves the positive branch near the bottom of the range
+    At ff_hot the dc-drive point at 20 mV peak converged to the point held
+    by the sign guard (VOUT −22.9 mV), although the positive branch exists
+    down to VOUT 18.7 mV when it is followed from larger drives (c703f9e).
+    Where the level's own point fails, the rf run takes its nodes from the
+    point at twice or four times the level and its preset from G0 times the
+    level.
+
+Test-mode error at 20 mV peak
+    With TEST high at code 3 the loop bench's op sat at u = −1.8 mV for a
+    gate drive of 19 mV. The DAC servo leaves 90 uV between the gates'
+    common mode and VMID, and the 180 nA that this implies flows into VMID
+    and lifts it 0.9 mV against the outputs' midpoint, an error of about
+    2 uA against 0.6 uA of signal (loop bench at tt on c703f9e). The loop
+    bench sets its 20 mV peak point with equal bench currents into GA and
+    out of GB. The servo is part of the test-mode work.
+
+No-input point held by a half-on sign guard
+    At ss_cold the common-mode bench's no-input op converged at
+    u = −4.15 mV with the guard's comparator half on, where its loop gain
+    showed a gain margin of −0.9 dB. A transient from that point leaves it
+    within 0.35 us and rests near u = −0.5 mV with the guard off, so the
+    point is not where the part rests. With the guard's trip point moved to
+    about −5.5 mV in u (comparator pair 1.4 to 1) and the no-input point
+    pinned at u near 0.25 mV by a dc-only choke in the bench, the margin is
+    53.5 degrees at ss_cold (cmfb at ss_cold on fed3eff with the guard of
+    7fc9ef5).
+
+Sinks set the static loop gain
+    At 40 uA and l = 2 um each sink showed 25.5 uS of output conductance,
+    so R_INT was about 69 kohm and beta·G_D·R_INT about 1430 at tt. The
+    sinks now run at 20 uA, l = 4 um, over 2.5 kohm, and the loop's dc gain
+    at 200 mV peak rose from 41.4 to 47.8 dB at tt (loop at tt, 96b8fd0).
+    At ff_hot it is 43.0 dB, beta·G_D·R_INT about 1680.
+
+Common-mode range of the split fold sources
+    With the fold sources split, the CMFB steers only the small part, and
+    at ss_cold it ran out of range: VMID sagged 30 mV under VCMREF and the
+    CMFB tail sat at 22.7 mV of margin. The fixed part was raised to 264 uA,
+    the CMFB tail cut to 20 uA under a pair twice as wide and without
+    degeneration; the tail keeps 42.2 mV at ss_cold and 87.5 mV at tt
+    (op at 96b8fd0).
+
+Benches read the cells of the working tree
+    The RF benches include cells/almos.spice from the project's root in
+    every deck, while signoff's copy of the other cells is taken at the
+    start. An edit of the buffer's ports during a run broke the lin and
+    band runs at ff_hot ("Too many parameters for subcircuit"). Cells are
+    edited in another worktree while benches run.

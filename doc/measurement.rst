@@ -14,43 +14,52 @@ Level and gain
 A level is the peak voltage that the source delivers into a matched load, so
 the source EMF is twice the level. The five linearity levels are 20.0, 35.6,
 63.2, 112.5 and 200.0 mV peak at 2 GHz. The nominal conversion gain G0 is
-0.83, the typical schematic's VOUT per volt of level at 100 mV peak and
-2 GHz, rounded. The band bench prints the RFIN amplitude at each frequency,
+0.905, the typical schematic's VOUT per volt of level at 100 mV peak and
+2 GHz, rounded (band bench at tt, commit 96b8fd0). The band bench prints the RFIN amplitude at each frequency,
 which shows the termination's share of any gain error.
 
 Reading
 -------
 
-1. A zero-input operating point is solved from a ``.nodeset`` on the
-   positive branch that also holds the bias lines, fold nodes, gates,
-   power-good and the sign guard near their tt values. It is solved with
-   rfmode=0, and with rfmode=1 if that fails, because either alone failed
-   to converge in a mismatch sample and the kit's rf card does not move
-   the DC point. Its INTP and INTN set the common mode of every preset. A zero-input point with
-   VOUT below −50 mV is on the negative branch and fails the bench. A part
-   with a negative offset rests at the sign guard's threshold, a few mV
-   below zero, which is accepted.
-2. Each run starts from ``.ic`` on INTP and INTN, with the differential part
-   equal to the preset VOUT over the buffer gain of 1.5. The first preset is
-   G0 times the level.
-3. The window is the last whole RF periods of the run, and starts 150 ns
+1. An operating point is solved under a dc gate drive of the same mean
+   square as the tones. A symmetric drive vd at the gates gives the input
+   pair the mean current of a CW tone of gate peak vd, so an ac run at each
+   tone's frequency gives the gate amplitude, and equal bench currents into
+   GA and out of GB are scaled in three passes until GA − GB reaches it.
+   The ``.nodeset`` holds the positive branch, the bias lines, fold nodes,
+   gates, power-good and the sign guard near their tt values. The point is
+   solved with rfmode=0, and with rfmode=1 if that fails. A driven point
+   with VOUT under a quarter of the drive, or an undriven one with VOUT
+   below −50 mV, is on the negative branch. Near the bottom of the range at
+   ff_hot Newton leaves the positive branch, and the point at twice or four
+   times the level is then used for the nodes below, with G0 times the level
+   as the first preset.
+2. Each run starts from ``.ic`` on INTP, INTN, VGP, FOLDI and FOLDR from
+   that point, with the differential part of INTP and INTN equal to the
+   preset VOUT over the buffers' differential gain of 3. The first preset is
+   the point's VOUT.
+3. The window is the last whole RF periods of the run, and starts 350 ns
    after the preset. It is about 50 ns long at 100 mV peak and above, and
    grows to 200 ns at 20 mV peak, where the loop's time constant reaches
-   about 1.3 us and the drift must be read to a few uV. Times are absolute,
+   about 0.7 us and the drift must be read to a few uV. Times are absolute,
    and two tones are read over two whole beats. The mean of VOUT over the
    window is the reading, and the difference between the means of its two
    halves gives the drift.
 4. The second preset is the first run's mean plus its drift times a guessed
-   loop time constant (1 us at 20 mV peak, scaled as 1/level). Each later
+   loop time constant (0.7 us at 20 mV peak, scaled as 1/level). Each later
    preset moves by the distance from the last window mean to the equilibrium
    of the line through the last two runs' mean and drift, divided by how far
    the last two window means followed their presets. At most five runs are
-   made. Four, as in the measurement methods of the ALMOS architecture, did
-   not settle 20 mV peak at ff_hot, where the first preset is 4 dB above the
-   reading.
+   made.
 5. The same line gives the loop's time constant, and with it the residual:
    the distance from the window mean to the equilibrium extrapolated from
    the drift. The run with the smallest residual is kept.
+6. At 200 mV peak the loop forgets its preset before the window opens, and
+   the runs' means agree whatever the preset. The line then has no meaning,
+   and the residual is taken from each run's drift over the guessed time
+   constant. If that residual is still too large, a slower transient
+   outlasts the settling time, and the runs are made once more with twice
+   that time.
 
 A reading fails when a run ends before its stop time, a waveform column is
 missing or not numeric, VOUT is not positive, or the best residual exceeds
