@@ -129,3 +129,56 @@ def test_reading_runs_longer_when_the_runs_still_drift():
     assert reading.vout == pytest.approx(0.1, rel=1e-5)
     assert detector.stops[0] is None
     assert detector.stops[-1] == pytest.approx(2 * rfbench.SETTLE + 100 * 0.5e-9)
+
+
+class FakeProcess:
+    def __init__(self, returncode, stdout):
+        self.returncode = returncode
+        self.stdout = stdout
+        self.stderr = ""
+
+
+def simulator_in(tmp_path, monkeypatch, answers):
+    """A Simulator whose ngspice answers from a list, writing data on success."""
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/models/cornerMOSlv.lib mos_tt\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(rfbench.pathlib.Path, "glob", lambda self, pattern: [pathlib.Path("/kit/osdi/psp103.osdi")])
+    decks = []
+
+    def fake_run(command, cwd, capture_output, text):
+        deck = (pathlib.Path(cwd) / command[-1]).read_text()
+        decks.append(deck)
+        returncode, stdout = answers.pop(0)
+        if returncode == 0:
+            data = deck.split("wrdata ")[1].split()[0]
+            pathlib.Path(data).write_text("vout = 1\n")
+        return FakeProcess(returncode, stdout)
+
+    monkeypatch.setattr(rfbench.subprocess, "run", fake_run)
+    return rfbench.Simulator(), decks
+
+
+DECK = "title\n.options method=gear reltol=1e-3\n.control\nwrdata @DATA@ vout\n.endc\n"
+
+
+def test_stalled_run_is_made_again_at_the_tighter_tolerance(tmp_path, monkeypatch):
+    sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "Timestep too small"), (0, "")])
+    name, text = sim.run(DECK)
+    assert name == "run01b" and text == "vout = 1\n"
+    assert "reltol=1e-4" in decks[1] and "reltol=1e-3" not in decks[1]
+
+
+def test_other_failures_are_not_made_again(tmp_path, monkeypatch):
+    sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "singular matrix")])
+    with pytest.raises(MeasureError, match="exited with 1 in run01"):
+        sim.run(DECK)
+    assert len(decks) == 1
+
+
+def test_a_second_stall_fails(tmp_path, monkeypatch):
+    sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "Timestep too small"), (1, "Timestep too small")])
+    with pytest.raises(MeasureError, match="exited with 1 in run01b"):
+        sim.run(DECK)

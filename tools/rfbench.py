@@ -41,6 +41,8 @@ RFMODE = switch("ALMOS_RFMODE", "1")
 MISMATCH_LOW = switch("ALMOS_MISMATCH_LOW", "0") == "1"
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK_TOLERANCE = "reltol=1e-3"
+TIGHT_TOLERANCE = "reltol=1e-4"
 
 
 class Simulator:
@@ -76,7 +78,7 @@ class Simulator:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'almos.spice'}",
-            ".options method=gear reltol=1e-3",
+            f".options method=gear {DECK_TOLERANCE}",
             f"vdd vdd 0 {supply}",
             "vtest test 0 0",
             f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={rfmode}",
@@ -95,17 +97,32 @@ class Simulator:
         self.count += 1
         name = f"run{self.count:02d}"
         data = self.folder / f"{name}.dat"
+        result = self._ngspice(name, deck, data)
+
+        # The kit's models can stall a large-signal run at the RF decks'
+        # reltol of 1e-3 ("timestep too small", overload at ss_cold), so such
+        # a run is made once more at 1e-4.
+        if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr \
+                and TIGHT_TOLERANCE not in deck:
+            print(f"note: {name} stalled with timestep too small, made again at {TIGHT_TOLERANCE}")
+            deck = deck.replace(DECK_TOLERANCE, TIGHT_TOLERANCE)
+            name = f"{name}b"
+            data = self.folder / f"{name}.dat"
+            result = self._ngspice(name, deck, data)
+        if result.returncode != 0:
+            raise MeasureError(f"ngspice exited with {result.returncode} in {name}")
+        if not data.exists():
+            raise MeasureError(f"{name} wrote no data")
+        return name, data.read_text()
+
+    def _ngspice(self, name, deck, data):
         if data.exists():
             data.unlink()
         (self.folder / f"{name}.sp").write_text(deck.replace("@DATA@", str(data)))
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                 capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice exited with {result.returncode} in {name}")
-        if not data.exists():
-            raise MeasureError(f"{name} wrote no data")
-        return name, data.read_text()
+        return result
 
 
 def source_line(tones):
