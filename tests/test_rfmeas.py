@@ -366,3 +366,11 @@ def test_settling_of_a_run_cut_short_fails():
     table = startup_table(lambda t: 0.0116, stop=8e-6)
     with pytest.raises(MeasureError, match="ended early"):
         rfmeas.settling(table, 1 / CARRIER, 0.0, 12e-6, 0.5e-6)
+
+
+def test_settled_value_off_the_branch_carries_its_mean():
+    time = [n * 1e-8 for n in range(301)]
+    values = [-0.8 for _ in time]
+    with pytest.raises(rfmeas.OffBranch, match="not positive") as caught:
+        rfmeas.settled_value(time, values, 3e-6, 0.5e-6)
+    assert caught.value.value == pytest.approx(-0.8)

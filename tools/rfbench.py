@@ -464,6 +464,10 @@ def startup_case(sim, name, supply, envelope, start, stop):
         raise MeasureError(f"{run}: {error}") from None
 
 
+# printed time of a case that never settles, beyond every run
+UNSETTLED = 1e-3
+
+
 def bench_startup(detector):
     sim = detector.sim
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -490,7 +494,17 @@ def bench_startup(detector):
             start = ends[start]
         table = startup_case(sim, name, supply, envelope, start, stop)
         ends[name] = (table["intp"][-1], table["intn"][-1])
-        result = rfmeas.settling(table, period, event, stop, STARTUP_WINDOW)
+
+        # a case that ends off the positive branch never settles, and its
+        # time is printed beyond every run so that the row fails
+        try:
+            result = rfmeas.settling(table, period, event, stop, STARTUP_WINDOW)
+        except rfmeas.OffBranch as error:
+            print(f"note: {name} ends off the positive branch at {error.value * 1000:.1f} mV")
+            emit(f"{name}_us", UNSETTLED * 1e6)
+            emit(f"{name}_mv", error.value * 1000)
+            worst = max(worst, UNSETTLED)
+            continue
         emit(f"{name}_us", result.settle * 1e6)
         emit(f"{name}_mv", result.value * 1000)
         emit(f"{name}_extrapolation_db", result.extrapolation_db)

@@ -16,6 +16,14 @@ class MeasureError(Exception):
     pass
 
 
+class OffBranch(MeasureError):
+    """A run that ends off the positive branch, with its last window mean."""
+
+    def __init__(self, message, value):
+        super().__init__(message)
+        self.value = value
+
+
 @dataclass
 class Window:
     start: float
@@ -336,7 +344,7 @@ def settled_value(time, values, stop, window):
     means = [mean_between(time, values, stop - (3 - k) * window, stop - (2 - k) * window) for k in range(3)]
     value = means[2]
     if value <= 0:
-        raise MeasureError(f"settled VOUT is not positive ({value:g} V): the loop is not on its positive branch")
+        raise OffBranch(f"settled VOUT is not positive ({value:g} V): the loop is not on its positive branch", value)
     first, second = means[1] - means[0], means[2] - means[1]
     if abs(second) <= STILL * value:
         return value, 0.0
