@@ -466,6 +466,8 @@ def startup_case(sim, name, supply, envelope, start, stop):
 
 # printed time of a case that never settles, beyond every run
 UNSETTLED = 1e-3
+# largest distance of a case's settled value from the power-up case's
+STARTUP_AGREEMENT_DB = 1.0
 
 
 def bench_startup(detector):
@@ -489,6 +491,7 @@ def bench_startup(detector):
     ]
     ends = {}
     worst = 0.0
+    reference = None
     for name, supply, envelope, start, event, stop in cases:
         if isinstance(start, str):
             start = ends[start]
@@ -505,6 +508,16 @@ def bench_startup(detector):
             emit(f"{name}_mv", error.value * 1000)
             worst = max(worst, UNSETTLED)
             continue
+        # every case must settle where the power-up case does, not at a rail
+        if reference is not None and abs(rfmeas.db(result.value / reference)) > STARTUP_AGREEMENT_DB:
+            print(f"note: {name} settles at {result.value * 1000:.1f} mV, away from the power-up case's "
+                  f"{reference * 1000:.1f} mV")
+            emit(f"{name}_us", UNSETTLED * 1e6)
+            emit(f"{name}_mv", result.value * 1000)
+            worst = max(worst, UNSETTLED)
+            continue
+        if name == "power_up":
+            reference = result.value
         emit(f"{name}_us", result.settle * 1e6)
         emit(f"{name}_mv", result.value * 1000)
         emit(f"{name}_extrapolation_db", result.extrapolation_db)
