@@ -207,7 +207,7 @@ Fast loop and the preset search
     them, 70 mV off at FOLDI, which kicked the integrator by 2 % when the
     rf came on. Each reading now starts from an operating point under a dc
     gate drive of the same mean square, with INTP, INTN, VGP, FOLDI and
-    FOLDR set from it, the settling time is 350 ns, and runs that settle to
+    FOLDR set from it, the settling time is 300 ns, and runs that settle to
     one mean whatever their preset are judged on their own drift. At ss_cold
     a slow common-mode transient after the rf starts still drifted at
     400 ns, so such readings are made once more with twice the settling

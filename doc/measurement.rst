@@ -38,15 +38,18 @@ Reading
    that point, with the differential part of INTP and INTN equal to the
    preset VOUT over the buffers' differential gain of 3. The first preset is
    the point's VOUT.
-3. The window is the last whole RF periods of the run, and starts 350 ns
+3. The window is the last whole RF periods of the run, and starts 300 ns
    after the preset. It is about 50 ns long at 100 mV peak and above, and
    grows to 200 ns at 20 mV peak, where the loop's time constant reaches
    about 0.7 us and the drift must be read to a few uV. Times are absolute,
    and two tones are read over two whole beats. The mean of VOUT over the
    window is the reading, and the difference between the means of its two
    halves gives the drift.
-4. The second preset is the first run's mean plus its drift times a guessed
-   loop time constant (0.7 us at 20 mV peak, scaled as 1/level). Each later
+4. A first run whose drift, carried over twice a guessed loop time
+   constant (0.7 us at 20 mV peak, scaled as 1/level), moves its mean by
+   under 0.005 dB is the reading, with that figure as its residual.
+   Otherwise the second preset is the first run's mean plus its drift times
+   the guessed time constant. Each later
    preset moves by the distance from the last window mean to the equilibrium
    of the line through the last two runs' mean and drift, divided by how far
    the last two window means followed their presets. At most five runs are

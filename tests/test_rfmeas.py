@@ -374,3 +374,20 @@ def test_settled_value_off_the_branch_carries_its_mean():
     with pytest.raises(rfmeas.OffBranch, match="not positive") as caught:
         rfmeas.settled_value(time, values, 3e-6, 0.5e-6)
     assert caught.value.value == pytest.approx(-0.8)
+
+
+def test_secant_reads_a_still_first_run_alone():
+    calls = []
+
+    def run_at(preset):
+        calls.append(preset)
+        return Run(0.1, 1e2, {})
+    reading = rfmeas.settle(run_at, 0.1, 70e-9)
+    assert reading.runs == 1 and len(calls) == 1
+    assert reading.residual_db == pytest.approx(20 * math.log10(1 + 1e2 * 140e-9 / 0.1))
+
+
+def test_secant_does_not_read_a_moving_first_run_alone():
+    run_at, calls = first_order_loop(0.0166, 3e-6)
+    rfmeas.settle(run_at, 0.98 * 0.0166, 3e-6)
+    assert len(calls) >= 2

@@ -209,7 +209,8 @@ def settled_before_window(presets, runs, follow=0.05):
 def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_DB / 2):
     """Presets stepped onto the equilibrium until the residual drift is small.
 
-    run_at(preset) returns a Run. The second preset is the first run's mean
+    run_at(preset) returns a Run. A first run that has all but stopped is
+    read alone. Otherwise the second preset is the first run's mean
     plus its drift times tau_guess. Each later step moves the preset by the
     distance from the last window mean to the equilibrium of the line through
     the last two runs' (mean, drift), scaled by how far the last two window
@@ -220,6 +221,12 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
         raise MeasureError("the secant needs at least two runs")
     presets = [first_preset]
     runs = [run_at(first_preset)]
+
+    # a first run from a good preset whose drift over twice the guessed time
+    # constant moves it by under half the target needs no second run
+    alone = residual_db(runs[0].mean, runs[0].drift, 2 * tau_guess)
+    if abs(alone) <= target_db / 2:
+        return Reading(runs[0].mean, alone, 1, runs[0])
     preset = runs[0].mean + runs[0].drift * tau_guess
     if preset == first_preset:
         preset = 1.01 * first_preset
