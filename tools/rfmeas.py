@@ -244,9 +244,13 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
                 if not settled_before_window(presets, runs):
                     raise
                 final, tau = runs[-1].mean, tau_guess
-                if min(abs(residual_db(run.mean, run.drift, tau)) for run in runs) > target_db:
+                # no preset moves such runs, so the best of them is final
+                residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
+                                     key=lambda pair: abs(pair[0]))
+                if abs(residual) > MAX_RESIDUAL_DB:
                     raise StillDrifting("runs settle to one mean before the window whatever the preset, "
                                         "yet still drift there") from None
+                break
         residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
                              key=lambda pair: abs(pair[0]))
         if abs(residual) <= target_db or len(runs) >= max_runs:
