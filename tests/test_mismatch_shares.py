@@ -25,6 +25,9 @@ MEANS = {
     "sink_ref": 19.5e-6,
 }
 
+POINT = "vout = 2.43e-02\nvd = 0\ntarget = 0\nintp = 2.802e-01\nintn = 2.694e-01\nvgp = 0.61\nfoldi = 0.83\nfoldr = 0.83\n"
+REFERENCE_POINT = POINT + "pair_ref_a = 1.1976872471e-04\npair_ref_b = 7.7145065917e-05\n"
+
 
 def sample_log(means=MEANS, vout_mv=166.0, signal_ua=16.0):
     error_db = rfbench.rfmeas.db(vout_mv / 166.0)
@@ -218,3 +221,123 @@ def test_main_fails_without_two_samples(tmp_path, capsys):
 def test_main_fails_on_a_garbled_count(tmp_path, capsys):
     assert mismatch_shares.main(["mismatch_shares.py", str(tmp_path), "tt", "twenty"]) == 1
     assert "not a sample count" in capsys.readouterr().err
+
+
+# bench
+
+class FakeSimulator:
+    """Answers each deck by its title."""
+
+    def __init__(self, answers):
+        self.answers = answers
+        self.count = 0
+        self.decks = []
+
+    def deck(self, title, body, control, supply="{vdd}", rfmode="1"):
+        return title, control, rfmode, body
+
+    def run(self, deck):
+        self.count += 1
+        self.decks.append(deck)
+        answer = self.answers[deck[0]]
+        if callable(answer):
+            answer = answer(deck[2])
+        if isinstance(answer, Exception):
+            raise answer
+        return f"run{self.count:02d}", answer
+
+
+def flat_waveform(stop, names):
+    step = 1 / rfbench.CARRIER / 4
+    lines = [" ".join(["time", "vout", "idd", "rfin", *names])]
+    for index in range(int(round(stop / step)) + 1):
+        lines.append(" ".join([f"{index * step:.9e}", "0.166", "7.6e-04", "0.0", *[f"{MEANS[name]:.6e}" for name in names]]))
+    return "\n".join(lines) + "\n"
+
+
+def test_transient_saves_and_reads_the_probes_and_adds_the_test_current():
+    probes = mismatch_shares.probes()
+    stop = rfbench.SETTLE + 100 / rfbench.CARRIER
+    sim = FakeSimulator({
+        "almos dc-drive point": POINT.replace("vout = 2.43e-02\nvd = 0\ntarget = 0",
+                                             "vout = 0.166\nvd = 0.17\ntarget = 0.17"),
+        "almos rf run": flat_waveform(stop, list(probes)),
+    })
+    detector = rfbench.Detector(sim)
+    detector.probes = probes
+    detector.additions = ["itest xdut.foldi 0 dc 5e-06"]
+    run = detector.transient(rfbench.cw(0.2), 0.166, 1 / rfbench.CARRIER, 100)
+    _, control, _, body = sim.decks[-1]
+    assert body.splitlines()[-1] == "itest xdut.foldi 0 dc 5e-06"
+    assert body.splitlines()[-2].startswith(".ic v(xdut.intp)=")
+    assert "@n.xdut.xint.xfold.xmsi.nsg13_lv_nmos[ide]" in control.splitlines()[0]
+    assert "let sink_in = @n.xdut.xint.xfold.xmsi.nsg13_lv_nmos[ide]" in control
+    assert control.splitlines()[-1] == "wrdata @DATA@ vout idd rfin " + " ".join(probes)
+    assert run.extra["table"]["steered_ref"][-1] == pytest.approx(80e-6)
+
+
+def test_transient_without_probes_is_unchanged():
+    stop = rfbench.SETTLE + 100 / rfbench.CARRIER
+    sim = FakeSimulator({"almos dc-drive point": POINT, "almos rf run": flat_waveform(stop, [])})
+    rfbench.Detector(sim).transient([], 0.0, 1 / rfbench.CARRIER, 100, check_vout=False)
+    _, control, _, body = sim.decks[-1]
+    assert body.splitlines()[-1].startswith(".ic v(xdut.intp)=")
+    assert control.splitlines()[0] == "save outp outn rfin vdd#branch"
+    assert control.splitlines()[-1] == "wrdata @DATA@ vout idd rfin"
+
+
+def test_drive_script_prints_the_probes():
+    script = rfbench.drive_control([], mismatch_shares.reference_probes())
+    assert "let pair_ref_a = @n.xdut.xsq.xmra.nsg13_lv_nmos[ide]" in script
+    assert script.splitlines()[-1] == "print vout vd target intp intn vgp foldi foldr pair_ref_a pair_ref_b > @DATA@"
+
+
+# zero-input point
+
+def reference_point(answer):
+    sim = FakeSimulator({"almos dc-drive point": answer})
+    return sim, rfbench.Detector(sim).operating_point([], mismatch_shares.reference_probes())
+
+
+def test_reference_point():
+    _, point = reference_point(REFERENCE_POINT)
+    assert mismatch_shares.reference_pair(point) == pytest.approx(196.913790627e-6)
+
+
+def test_reference_point_is_its_own_deck():
+    sim = FakeSimulator({"almos dc-drive point": lambda rfmode: REFERENCE_POINT if "pair_ref_a" in
+                         sim.decks[-1][1] else POINT})
+    detector = rfbench.Detector(sim)
+    plain = detector.operating_point([])
+    probed = detector.operating_point([], mismatch_shares.reference_probes())
+    assert "pair_ref_a" not in plain
+    assert probed["pair_ref_b"] == pytest.approx(7.7145065917e-05)
+    assert len(sim.decks) == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    (REFERENCE_POINT.replace("vout = 2.43e-02", "vout = -0.7"), "negative branch"),
+    (POINT + "pair_ref_a = 1e-4\n", "lacks pair_ref_b"),
+    (POINT + "pair_ref_a = 1e-4\npair_ref_b = 1.0e-4x\n", "not numeric"),
+])
+def test_reference_point_failures(text, message):
+    with pytest.raises(MeasureError, match=message):
+        reference_point(text)
+
+
+def test_reference_point_of_the_wrong_polarity_fails():
+    _, point = reference_point(REFERENCE_POINT.replace("pair_ref_b = 7", "pair_ref_b = -7"))
+    with pytest.raises(MeasureError, match="pair_ref_b .* not positive"):
+        mismatch_shares.reference_pair(point)
+
+
+def test_zero_input_reference_pair_tries_the_second_card():
+    sim, point = reference_point(lambda rfmode: MeasureError("ngspice exited with 1") if rfmode == "0"
+                                 else REFERENCE_POINT)
+    assert mismatch_shares.reference_pair(point) == pytest.approx(196.913790627e-6)
+    assert [deck[2] for deck in sim.decks] == ["0", "1"]
+
+
+def test_zero_input_reference_pair_fails_when_both_cards_fail():
+    with pytest.raises(MeasureError, match="rfmode=0: operating point lacks.*rfmode=1: operating point lacks"):
+        reference_point(POINT)

@@ -12,6 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import mismatch_shares
 import rfmeas
 from rfmeas import MeasureError
 
@@ -39,6 +40,12 @@ RFMODE = switch("ALMOS_RFMODE", "1")
 
 # the mismatch samples' 20 mV peak reading, outside CI
 MISMATCH_LOW = switch("ALMOS_MISMATCH_LOW", "0") == "1"
+
+# the mismatch samples' current differences at 200 mV peak, outside CI
+MISMATCH_SHARES = switch("ALMOS_MISMATCH_SHARES", "0") == "1"
+# test current sunk from FOLDI for the loop's exchange rate, large enough
+# that the reading moves well clear of the 0.02 dB residual
+TEST_CURRENT = 5e-6
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -139,7 +146,7 @@ DRIVE_SOURCES = "\n".join([
 DRIVE_PASSES = 3
 
 
-def drive_control(tones):
+def drive_control(tones, probes=None):
     """ngspice script: gate drive of the tones' mean square, then the op there.
 
     A symmetric dc drive vd at the gates gives the input pair the mean
@@ -147,6 +154,7 @@ def drive_control(tones):
     an ac run set vd, and the op under that drive is the operating point that
     the rf run settles to.
     """
+    probes = probes or {}
     lines = ["let square = 0", "set square = 0"]
     for amplitude, frequency in tones:
         lines += [
@@ -179,7 +187,8 @@ def drive_control(tones):
         "let vgp = v(xdut.vgp)",
         "let foldi = v(xdut.foldi)",
         "let foldr = v(xdut.foldr)",
-        "print vout vd target intp intn vgp foldi foldr > @DATA@",
+        *[f"let {name} = {vector}" for name, vector in probes.items()],
+        " ".join(["print vout vd target intp intn vgp foldi foldr", *probes, "> @DATA@"]),
     ]
     return "\n".join(lines)
 
@@ -189,14 +198,17 @@ class Detector:
         self.sim = simulator
         self._points = {}
         self.last_run = None
+        self.probes = {}
+        self.additions = []
 
-    def operating_point(self, tones):
-        """Operating point under the dc drive equivalent to the tones."""
-        key = tuple(tones)
+    def operating_point(self, tones, probes=None):
+        """Operating point under the dc drive equivalent to the tones, with the probes' values."""
+        probes = probes or {}
+        key = (tuple(tones), tuple(probes.items()))
         if key in self._points:
             return self._points[key]
         body = "\n".join([DRIVE_SOURCES, DRIVE_NODESET])
-        control = drive_control(tones)
+        control = drive_control(tones, probes)
 
         # The kit's rf card does not move the dc point. The point failed to
         # converge in a few mismatch samples with one card or the other, so
@@ -206,6 +218,7 @@ class Detector:
             try:
                 _, text = self.sim.run(self.sim.deck("almos dc-drive point", body, control, rfmode=rfmode))
                 point = rfmeas.read_drive_point(text)
+                point.update(rfmeas.read_values(text, tuple(probes)))
             except MeasureError as error:
                 failures.append(f"run{self.sim.count:02d} with rfmode={rfmode}: {error}")
                 continue
@@ -226,19 +239,21 @@ class Detector:
         body = source_line(tones) + (f"\n.ic v(xdut.intp)={common + half:.6f} v(xdut.intn)={common - half:.6f}"
                                      f" v(xdut.vgp)={point['vgp']:.6f} v(xdut.foldi)={point['foldi']:.6f}"
                                      f" v(xdut.foldr)={point['foldr']:.6f}")
+        body = "\n".join([body, *self.additions])
         control = "\n".join([
-            "save outp outn rfin vdd#branch",
+            " ".join(["save outp outn rfin vdd#branch", *self.probes.values()]),
             f"tran {step:.4g} {stop:.6g}",
             "let vout = v(outp)-v(outn)",
             "let idd = -i(vdd)",
             "let rfin = v(rfin)",
+            *[f"let {name} = {vector}" for name, vector in self.probes.items()],
             "set wr_singlescale",
             "set wr_vecnames",
-            "wrdata @DATA@ vout idd rfin",
+            " ".join(["wrdata @DATA@ vout idd rfin", *self.probes]),
         ])
         name, text = self.sim.run(self.sim.deck("almos rf run", body, control))
         try:
-            table = rfmeas.read_wrdata(text, ["vout", "idd", "rfin"])
+            table = rfmeas.read_wrdata(text, ["vout", "idd", "rfin", *self.probes])
             run = rfmeas.read_run(table, window, stop, check_vout)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
@@ -358,10 +373,15 @@ def bench_twotone(detector):
 
 def bench_mismatch(detector):
     level = 0.2
+    if MISMATCH_SHARES:
+        detector.probes = mismatch_shares.probes()
     reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER))
     emit("vout_mv", reading.vout * 1000)
     emit("residual_db", reading.residual_db)
     emit("error_db", abs(rfmeas.db(reading.vout / (G0 * level))))
+    if MISMATCH_SHARES:
+        emit("signed_error_db", rfmeas.db(reading.vout / (G0 * level)))
+        emit_shares(detector, reading)
 
     # the bottom of the range without trim, printed only, by make mismatch-low
     # Many samples have no positive equilibrium at 20 mV peak and rest at the
@@ -379,6 +399,31 @@ def bench_mismatch(detector):
         if detector.last_run is not None:
             emit("low_vout_mv", detector.last_run.mean * 1000)
         emit("low_settled", 0)
+
+
+def emit_shares(detector, reading):
+    table = reading.run.extra["table"]
+    window = reading.run.extra["window"]
+    means = {name: rfmeas.mean_between(table["time"], table[name], window.start, window.stop)
+             for name in detector.probes}
+    for name, value in mismatch_shares.shares(means).items():
+        emit(f"{name}_ua", value * 1e6)
+    idle = detector.operating_point([], mismatch_shares.reference_probes())
+    emit("rise_ua", (mismatch_shares.reference_pair(means) - mismatch_shares.reference_pair(idle)) * 1e6)
+
+    # exchange rate from a second reading with the test current, taken
+    # between the two readings' extrapolated equilibria
+    detector.probes = {}
+    detector.additions = [f"itest xdut.foldi 0 dc {TEST_CURRENT:g}"]
+    tested = detector.reading(cw(0.2), 1 / CARRIER, cycles_for(CARRIER), 1.07 * reading.vout)
+    detector.additions = []
+    emit("test_vout_mv", tested.vout * 1000)
+    signal = mismatch_shares.signal_current(equilibrium(reading), equilibrium(tested), TEST_CURRENT)
+    emit("signal_ua", signal * 1e6)
+
+
+def equilibrium(reading):
+    return reading.vout * 10 ** (reading.residual_db / 20)
 
 
 def bench_supply(detector):
