@@ -3,8 +3,9 @@ PYTHON_EXE ?= python3
 CONFIG = signoff/almos.toml
 CROSSINGS = crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
+SHARES_OUT ?= build/mismatch-shares
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low crossings layout netlist picture clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture clean
 
 test: unit netlist signoff
 
@@ -49,6 +50,19 @@ mismatch-low:
 	for corner in tt ss_cold ff_hot; do \
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
 	done; } 2>&1 | tee doc/runs/mismatch_low.log
+
+# the device currents are probed by name, so the squarers run from their
+# schematic; the log is written first and shown after, so that a failed
+# table fails the target
+mismatch-shares:
+	mkdir -p doc/runs
+	start=$$(date +%s); \
+	{ echo "written by make mismatch-shares on commit $$(git rev-parse --short HEAD)"; \
+	ALMOS_MISMATCH_SHARES=1 signoff sim $(CONFIG) mismatch --schematic --corner tt --samples 20 -j 3 --out $(SHARES_OUT); \
+	$(PYTHON) tools/mismatch_shares.py $(SHARES_OUT)/spec/mismatch tt 20; } > doc/runs/mismatch_shares.log 2>&1; \
+	status=$$?; \
+	echo "make mismatch-shares took $$(( $$(date +%s) - start )) s" >> doc/runs/mismatch_shares.log; \
+	cat doc/runs/mismatch_shares.log; exit $$status
 
 # bench warnings copied into the crossings log
 CROSSINGS_NOTES = ^error|^smallest|off the positive|has left u|not printed|more than 10 %|not a negative|timestep too small|aborted
