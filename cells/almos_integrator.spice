@@ -55,5 +55,5 @@ xmgi2 GY GX VDD VDD sg13_lv_pmos w=1u l=0.5u  ; squares gx up
 xmgi3 GZ GY VSS VSS sg13_lv_nmos w=0.5u l=0.5u  ; rail-to-rail switch drive
 xmgi4 GZ GY VDD VDD sg13_lv_pmos w=1u l=0.5u  ; rail-to-rail switch drive
 xmgw GINJ GZ VDD VDD sg13_lv_pmos w=20u l=0.3u ng=2  ; injection switch on the supply side, no body effect
-xmgs INTP VBP GINJ VDD sg13_lv_pmos w=60u l=2u ng=6  ; 60 uA, beats the 40 uA sink
+xmgs INTP VBP GINJ VDD sg13_lv_pmos w=60u l=2u ng=6  ; 60 uA, beats the 20 uA sink
 .ends almos_integrator
