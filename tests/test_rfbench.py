@@ -182,3 +182,16 @@ def test_a_second_stall_fails(tmp_path, monkeypatch):
     sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "Timestep too small"), (1, "Timestep too small")])
     with pytest.raises(MeasureError, match="exited with 1 in run01b"):
         sim.run(DECK)
+
+
+class ListDetector(rfbench.Detector):
+    """Readings that name their task, for the order of in_parallel."""
+
+    def reading(self, tones, period, cycles, **options):
+        return (tones[0][0], period, cycles)
+
+
+def test_in_parallel_keeps_the_task_order_without_a_simulator():
+    detector = ListDetector(FakeSimulator({}))
+    tasks = [(rfbench.cw(level), 0.5e-9, 100) for level in (0.2, 0.02, 0.1)]
+    assert rfbench.in_parallel(detector, tasks) == [(0.2, 0.5e-9, 100), (0.02, 0.5e-9, 100), (0.1, 0.5e-9, 100)]

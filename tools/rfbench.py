@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import concurrent.futures
 import subprocess
 import sys
 
@@ -53,7 +54,8 @@ TIGHT_TOLERANCE = "reltol=1e-4"
 
 
 class Simulator:
-    def __init__(self):
+    def __init__(self, prefix=""):
+        self.prefix = prefix
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
         if missing:
             raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
@@ -102,7 +104,7 @@ class Simulator:
 
     def run(self, deck):
         self.count += 1
-        name = f"run{self.count:02d}"
+        name = f"{self.prefix}run{self.count:02d}"
         data = self.folder / f"{name}.dat"
         result = self._ngspice(name, deck, data)
 
@@ -346,11 +348,25 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def in_parallel(detector, tasks):
+    """Readings of independent (tones, period, cycles) tasks, one ngspice each at a time.
+
+    Each task gets its own detector and run names, so that a bench's levels
+    share out over the cores instead of queueing behind each other.
+    """
+    if not isinstance(detector.sim, Simulator):
+        return [detector.reading(*task) for task in tasks]
+    detectors = [Detector(Simulator(prefix=f"t{index}_")) for index in range(len(tasks))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = [pool.submit(worker.reading, *task) for worker, task in zip(detectors, tasks)]
+        return [future.result() for future in futures]
+
+
 def bench_lin(detector):
+    levels = [level_mv / 1000 for level_mv in LEVELS_MV]
+    results = in_parallel(detector, [(cw(level), 1 / CARRIER, cycles_for(CARRIER, level)) for level in levels])
     readings = []
-    for level_mv in LEVELS_MV:
-        level = level_mv / 1000
-        reading = detector.reading(cw(level), 1 / CARRIER, cycles_for(CARRIER, level))
+    for level_mv, reading in zip(LEVELS_MV, results):
         readings.append(reading.vout)
         tag = f"{level_mv:g}".replace(".", "p")
         emit(f"vout_mv_{tag}", reading.vout * 1000)
@@ -363,9 +379,11 @@ def bench_lin(detector):
 
 def bench_band(detector):
     level = 0.1
+    frequencies = (1e9, 2e9, 3e9)
+    results = in_parallel(detector, [(cw(level, frequency), 1 / frequency, cycles_for(frequency))
+                                     for frequency in frequencies])
     readings = {}
-    for frequency in (1e9, 2e9, 3e9):
-        reading = detector.reading(cw(level, frequency), 1 / frequency, cycles_for(frequency))
+    for frequency, reading in zip(frequencies, results):
         readings[frequency] = reading.vout
         tag = f"{frequency / 1e9:g}g"
         emit(f"vout_mv_{tag}", reading.vout * 1000)
