@@ -262,3 +262,31 @@ Benches read the cells of the working tree
     start. An edit of the buffer's ports during a run broke the lin and
     band runs at ff_hot ("Too many parameters for subcircuit"). Cells are
     edited in another worktree while benches run.
+
+Fold-cell match
+    The drawn fold cell's own row asks for at most 0.5 uA of one sigma
+    between the two sides' currents under mismatch. Three attempts are on
+    record:
+
+    1. The cell as drawn, steered sources 40/1 um at 80 uA: 0.480 uA at tt,
+       0.541 uA at ss_cold and 0.445 uA at ff_hot (signoff run of
+       signoff/almos_fold.toml, e78917a). Sampling one group at a time at
+       ss_cold gave 0.41 uA for the steered pair, 0.30 uA for the fixed pair
+       and 0.07 uA for the sinks.
+    2. Steered sources of four times the area, 80/2 um, with the CMFB's
+       diodes scaled alike: the common-mode margin fell to 47.7 degrees at
+       tt, under the specification's 50 (cmfb bench on the schematic, cells
+       of 386e2bc with that change).
+    3. Twice the area, 56/1.4 um: 51.7 degrees at tt and ff_hot, and the
+       cmfb bench's operating point no longer converged at ss_cold.
+
+    The cell keeps the first sizes, and the row stays open at 0.541 uA.
+
+Time step of the RF runs
+    To shorten CI, the RF runs were tried at 12 time points per carrier
+    period instead of 20. At tt the 20 mV peak reading fell by 0.12 dB and
+    the band readings by 0.015 to 0.036 dB, and the linearity figure rose
+    from 0.030 to 0.106 dB (lin and band at tt, commit 10b5528 with that
+    change, against the CI run of 10b5528). The runs keep 20 points a
+    period; the levels of the lin bench and the frequencies of the band
+    bench are read in parallel instead.
