@@ -1,7 +1,7 @@
 almos common-mode loop: phase margin at no input and at the 200 mV peak operating point
 
 .include cells/almos.spice
-.param code=0 test=0 rhold=1
+.param code=0 test=0 rhold=1 idrive=0 level=0
 
 * supply, terminated input, test mode
 vsupply vdd 0 {vdd}
@@ -46,6 +46,10 @@ vproben outn bufn dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
+* bench drive for 200 mV peak
+idrivea 0 ga {idrive}
+idriveb gb 0 {idrive}
+
 * no-input hold
 * With no input the differential loop has no gain at u = 0, and Newton lands
 * on a point held by the half-on sign guard that a transient leaves within
@@ -59,7 +63,7 @@ vhold hold2 intn dc 0.17m
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.param unode={0.004 + 0.086*test}
+.param unode={0.004 + 0.086*level}
 .nodeset v(bufp)={0.375 + unode} v(bufn)={0.375 - unode} v(outp)={0.375 + unode} v(outn)={0.375 - unode}
 .nodeset v(intp)={0.315 + unode/3} v(intn)={0.315 - unode/3} v(vmid)=0.375 v(ga)={0.375 + unode} v(gb)={0.375 - unode}
 .nodeset v(vbn)=0.36 v(vbp)={vdd-0.56} v(vbq)=0.27 v(vcmref)=0.40 v(vgp)={vdd-0.6} v(foldi)={0.69*vdd} v(foldr)={0.69*vdd}
@@ -80,59 +84,39 @@ foreach point 0 1
   if $point = 0
     set tag = idle
     alterparam test = 0
+    alterparam level = 0
+    alterparam idrive = 0
     alterparam rhold = 1
     alterparam code = 0
     set best_code = 0
   end
 
-  * 200 mV peak: code search in test mode
-  * The dac step moves with the corner, so the code is scaled towards the
-  * target level, six codes at most. k is the rfin-to-gate divider at 2 GHz,
-  * taken from a matched 1 V peak level (50 ohm source, 2 V emf).
+  * 200 mV peak: equal bench currents into GA and out of GB, TEST low
+  * At ss_cold the operating point with TEST high converged only through
+  * the transient fallback.
   if $point = 1
     set tag = level
-    alterparam test = 1
+    alterparam test = 0
+    alterparam level = 1
     alterparam rhold = 1e15
-    setplot const
-    let tried = vector(64)*0
-    let best_error = 1e9
-    set code = 45
     set best_code = 0
-    let count = 0
-    while count lt 6
-      alterparam code = $code
+    let idrive_next = 0.92*target_mv*1e-3/2e3
+    set idrive_now = "$&idrive_next"
+    foreach pass 1 2 3
+      alterparam idrive = $idrive_now
       reset
       op
       let vd_now = v(ga) - v(gb)
-      set vd = $&vd_now
+      set vd = "$&vd_now"
       alter vrf acmag = 2
       ac lin 1 2g 2g
       let k_now = mag(v(ga))
-      let share_now = $vd/k_now/(target_mv*1e-3)
-      let error_now = abs(share_now - 1)
-      echo "search: code $code, gate drive $vd V, share of target $&share_now"
-      let count = count + 1
-      let tried[$code] = 1
-      if error_now lt best_error
-        let best_error = error_now
-        set best_code = $code
-      end
-      if $vd le 0
-        break
-      end
-      let next = floor($code/share_now + 0.5)
-      if next gt 63
-        let next = 63
-      end
-      if next lt 1
-        let next = 1
-      end
-      if tried[next] gt 0
-        break
-      end
-      set code = $&next
+      alter vrf acmag = 0
+      let idrive_next = $idrive_now*k_now*target_mv*1e-3/$vd
+      echo "drive: $idrive_now A, gate drive $vd V"
+      set idrive_now = "$&idrive_next"
     end
-    alterparam code = $best_code
+    alterparam idrive = $idrive_now
   end
 
   * operating point

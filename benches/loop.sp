@@ -1,7 +1,7 @@
 almos detector loop: differential phase margin at the 200 mV peak operating point
 
 .include cells/almos.spice
-.param code=45 test_on=1 idrive=0
+.param code=0 test_on=0 idrive=0 vhold=0.005
 
 * supply, terminated input, test mode
 vsupply vdd 0 {vdd}
@@ -26,12 +26,22 @@ xcmfb vdd 0 vmid vcmref vgp vbq almos_cmfb
 xbuf vdd 0 intp intn fbp fbn fbp fbn bufp bufn vbn vbp almos_buffer
 xdac vdd 0 test code0 code1 code2 code3 code4 code5 ga gb vmid vbn vbp almos_testdac
 
-* bench drive for 20 mV peak
+* bench drive
+* Both levels are set by equal currents into GA and out of GB with TEST low.
 * At 20 mV peak the dac servo's residual current into VMID moves the outputs'
 * common mode against the gates' by about 1 mV, an error larger than the
-* signal, so this level is set by equal currents into GA and out of GB.
+* signal, and at ss_cold its operating point with TEST high converged only
+* through the transient fallback.
 idrivea 0 ga {idrive}
 idriveb gb 0 {idrive}
+
+* positive-branch hold
+* Near 20 mV peak Newton lands on the point held by the sign guard. A 1 MH
+* choke from INTP to INTN through a dc source pins the integrator's
+* difference, and the source is moved until the choke carries no current,
+* which is the loop's own point. From 100 Hz up the choke is open.
+lhold intp nhold 1e6
+vhold nhold intn dc {vhold}
 
 * estimated wire loads
 cwga ga 0 20f
@@ -74,79 +84,60 @@ foreach target_mv 200 20
 
   let unode_now = 0.45*$target_mv*1e-3
   alterparam unode = $&unode_now
-  if $target_mv = 200
-    alterparam test_on = 1
-    alterparam idrive = 0
-    * code search
-    * The dac step moves with the corner, so the code is scaled towards the target
-    * level, six codes at most. k is the rfin-to-gate divider at 2 GHz, taken from
-    * a matched 1 V peak level (50 ohm source, 2 V emf).
-    let tried = vector(64)*0
-    let best_error = 1e9
-    set code = 36
-    set best_code = 0
-    let count = 0
-    while count lt 6
-      alterparam code = $code
-      reset
-      op
-      let vd_now = v(ga) - v(gb)
-      set vd = $&vd_now
-      alter vrf acmag = 2
-      ac lin 1 2g 2g
-      let k_now = mag(v(ga))
-      let share_now = $vd/k_now/($target_mv*1e-3)
-      let error_now = abs(share_now - 1)
-      echo "search: code $code, gate drive $vd V, share of target $&share_now"
-      let count = count + 1
-      let tried[$code] = 1
-      if error_now lt best_error
-        let best_error = error_now
-        set best_code = $code
-      end
-      if $vd le 0
-        break
-      end
-      let next = floor($code/share_now + 0.5)
-      if next gt 63
-        let next = 63
-      end
-      if next lt 1
-        let next = 1
-      end
-      if tried[next] gt 0
-        break
-      end
-      set code = $&next
-    end
-  else
-    * bench current, scaled on the measured drive
-    alterparam test_on = 0
-    set best_code = 0
-    let idrive_next = 0.92*$target_mv*1e-3/2e3
-    set idrive_now = "$&idrive_next"
-    foreach pass 1 2 3
-      alterparam code = 0
-      alterparam idrive = $idrive_now
-      reset
-      op
-      let vd_now = v(ga) - v(gb)
-      set vd = "$&vd_now"
-      alter vrf acmag = 2
-      ac lin 1 2g 2g
-      let k_now = mag(v(ga))
-      alter vrf acmag = 0
-      let idrive_next = $idrive_now*k_now*$target_mv*1e-3/$vd
-      echo "drive: $idrive_now A, gate drive $vd V"
-      set idrive_now = "$&idrive_next"
-    end
+  * bench current, scaled on the measured drive, with the hold near its point
+  alterparam test_on = 0
+  set best_code = 0
+  let hold_a = 0.3*0.92*$target_mv*1e-3
+  set hold_a = "$&hold_a"
+  alterparam vhold = $hold_a
+  let idrive_next = 0.92*$target_mv*1e-3/2e3
+  set idrive_now = "$&idrive_next"
+  foreach pass 1 2 3
+    alterparam code = 0
     alterparam idrive = $idrive_now
+    reset
+    op
+    let vd_now = v(ga) - v(gb)
+    set vd = "$&vd_now"
+    alter vrf acmag = 2
+    ac lin 1 2g 2g
+    let k_now = mag(v(ga))
+    alter vrf acmag = 0
+    let idrive_next = $idrive_now*k_now*$target_mv*1e-3/$vd
+    echo "drive: $idrive_now A, gate drive $vd V"
+    set idrive_now = "$&idrive_next"
   end
+  alterparam idrive = $idrive_now
 
-  * operating point
+  * operating point, the hold moved by secant steps until it carries under 1 nA
   alterparam code = $best_code
   reset
   op
+  let current_a = i(vhold)
+  set current_a = "$&current_a"
+  let hold_b = 1.1*$hold_a
+  set hold_b = "$&hold_b"
+  set converged = 0
+  foreach step 1 2 3 4 5 6
+    if $converged = 0
+      alterparam vhold = $hold_b
+      reset
+      op
+      let current_b = i(vhold)
+      set current_b = "$&current_b"
+      if abs($current_b) lt 1e-9
+        set converged = 1
+      else
+        let hold_next = $hold_b - $current_b*($hold_b - $hold_a)/($current_b - $current_a)
+        set hold_a = "$hold_b"
+        set current_a = "$current_b"
+        set hold_b = "$&hold_next"
+      end
+    end
+  end
+  if $converged = 0
+    echo "the hold still carries $current_b A, so the point is not the loop's own"
+  end
   let vd_now = v(ga) - v(gb)
   let u_now = (v(outp) - v(outn))/2
   set vd = $&vd_now
@@ -184,7 +175,7 @@ foreach target_mv 200 20
     echo "power-good is low at the operating point, so its figures are not printed"
   end
   set valid = 0
-  if $on_branch & $in_level & $guard_off & $pg_high
+  if $on_branch & $in_level & $guard_off & $pg_high & $converged
     set valid = 1
   end
 

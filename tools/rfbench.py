@@ -318,8 +318,8 @@ class Detector:
             return self.transient(tones, preset, period, cycles, stop, check_vout)
 
         # A slow common-mode transient after the rf starts can outlast the
-        # settling time (200 mV peak at ss_cold), so the runs are made once
-        # more with twice the settling time.
+        # settling time (200 mV peak at ss_cold), so runs that still drift
+        # are made once more with twice the settling time.
         try:
             return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
         except rfmeas.StillDrifting:

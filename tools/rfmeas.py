@@ -190,7 +190,7 @@ def drift_line(runs):
 
 
 class StillDrifting(MeasureError):
-    """The window is reached by a slower transient that no preset removes."""
+    """The runs still drift at the window, after every preset that was tried."""
 
 
 def settled_before_window(presets, runs, follow=0.05):
@@ -262,7 +262,7 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
         follow = min(max(follow, 0.05), 1.5)
         preset = presets[-1] + (final - runs[-1].mean) / follow
     if abs(residual) > MAX_RESIDUAL_DB:
-        raise MeasureError(f"residual drift {residual:+.3f} dB exceeds {MAX_RESIDUAL_DB} dB after {len(runs)} runs")
+        raise StillDrifting(f"residual drift {residual:+.3f} dB exceeds {MAX_RESIDUAL_DB} dB after {len(runs)} runs")
     return Reading(best.mean, residual, len(runs), best)
 
 
