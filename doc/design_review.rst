@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before the first circuit was drawn, by reviewers who
 had only the specification and the plan, and again by a second reading of
 the plan (cases S1 to S3). Each finding below was worked as a concrete case.
-The first cut was then reviewed in turn (cases R12 to R23). The state is
-that of the first cut on the schematic.
+The first cut was then reviewed in turn (cases R12 to R23). The states of
+R1 to R11 are those of the first cut; R12 to R23 give the state after the
+repairs, with the squarers and the fold devices drawn and the rest on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -164,20 +166,28 @@ that of the first cut on the schematic.
        saturated.
      - loop bench DC gain at 20 and 200 mV peak; lin.offset_mv within
        ±1 mV; op bench
-     - Open. The start-up bench shows it too: 20 mV peak at 100 MHz
-       settles at 6.5 mV at ff_hot against 11.6 mV at tt.
+     - Built. One network sets G_D = 3 and G_C = 1.2, and the sinks run at
+       20 uA over 2.5 kohm. The loop's dc gain at 200 and 20 mV peak is 47.8 and
+       27.8 dB at tt, 52.5 and 33.2 dB at ss_cold, 43.0 and 23.0 dB at ff_hot
+       (loop bench, 96b8fd0 and f4f523d). The intercept is −0.37 mV at tt,
+       +0.26 mV at ss_cold and −0.61 mV at ff_hot (CI run of 10b5528). 20 mV peak reads
+       −0.18 dB from G0 times its level at tt and −0.67 dB at ff_hot, where the
+       corner's own gain is −0.53 dB (pending low-level-gain).
    * - R13
      - The PMOS fold sources, not the squarers, set the mismatch.
      - serious
      - Fold sources with far more area; squarers wider near L = 1 um.
      - mismatch row at three corners; per-sample branch currents
-     - Open.
+     - Built and measured. Per-sample shares at tt: the fold sources fell from
+       0.185 to 0.035 dB of one sigma, and the squarers' own mismatch now sets
+       nearly all of the 0.22 dB (make mismatch-shares, see its page).
    * - R14
      - The locked mismatch row ran at tt only.
      - serious
      - The lock names tt, ss_cold and ff_hot; the project copies it again.
      - signoff run, 20 samples at each corner
-     - Built. The row misses (R5).
+     - Built. The row samples 20 seeds at each of the three corners; it
+       misses at ff_hot (R21).
    * - R15
      - The start-up bench printed no figure, judged against extrapolated
        values, and was written out four times.
@@ -186,62 +196,74 @@ that of the first cut on the schematic.
        settled value is read with a tail under 0.1 dB, time from the start
        of the supply ramp.
      - startup row at every corner
-     - Built and met. The longest case takes 6.99 us at ss_cold, 6.88 us
-       at tt and 6.63 us at ff_hot (CI run of 659cb2f).
+     - Built and met: 4.35 us at tt, 4.87 us at ss_cold and 4.85 us at
+       ff_hot (CI run of 10b5528). A case that ends off the positive branch, or
+       away from the power-up case's value, is printed as unsettled.
    * - R16
      - CI took 38.5 minutes and more.
      - moderate
      - Start-up at a reduced carrier; the per-sample 20 mV reading moved to
        a make target; presets from a DC-drive estimate.
      - the CI record
-     - Partly built. The first two are done, and the presets still start
-       from G0 times the level. The CI run of 659cb2f took 23 minutes.
+     - Partly built. Presets come from a dc-drive operating point, the
+       lin and band benches read their levels in parallel, and the 20 mV reading
+       of each mismatch sample is a make target. The CI run of 10b5528 took
+       55 minutes (sign-off of the spec rows 2775 s), over the 30 minutes
+       (pending ci-time).
    * - R17
      - The CMFB tail is in triode at ss_cold, and the test DAC's arrays use
        m=, which shares one mismatch draw.
      - moderate
      - CMFB re-biased; DAC units as repeated instances.
      - op bench; cmfb row; test-mode bench under mismatch
-     - Open.
+     - Partly built. Every saturated device keeps 50 mV at 200 mV peak at tt
+       and ff_hot; the CMFB tail keeps 42.2 mV at ss_cold (op bench, 96b8fd0,
+       pending op-margins). The DAC's repeated units belong to the test-mode
+       work.
    * - R18
      - The gate factor k spreads from 0.79 to 0.92 over the corners.
      - moderate
      - A larger coupling capacitor, so that the divider moves by less than
        0.15 dB.
      - transfer row at every corner
-     - Open.
+     - Built. The coupling capacitor is 3 pF with R_B = 1 kohm; k from RFIN
+       to the gates is 0.946, 0.954 and 0.937 at tt, ss_cold and ff_hot, a spread
+       of 0.16 dB (band bench, 96b8fd0, pending divider-spread), and the transfer row holds at −0.53 and
+       +0.46 dB (CI run of 10b5528).
    * - R19
      - The sign guard's strength and its leakage pull against each other.
      - serious
      - A comparator that switches a 60 uA source through a supply-side
        switch.
      - start-up rail cases; the guard's off-state current at ff_hot
-     - Built. The rail cases recover at every corner. The off-state
-       current is not printed yet.
+     - Built. The guard's off-state current into INTP is 7.3 nA at ff_hot
+       (op bench, 8735393). Its trip point moved to about −5.5 mV in u, so that
+       it is fully off where u rests at no input.
    * - R20
      - The larger fold sources load VGP and cost the common-mode margin.
      - serious
      - A large fixed part of each fold source mirrored from the replica,
        a small part steered by the CMFB.
      - cmfb row at no input and at 200 mV peak at every corner
-     - Open.
+     - Built. Each fold source has a fixed 264 uA part and a steered part of
+       80 uA nominal; the cmfb row is met at no input and at 200 mV peak at every
+       corner, 53.4 degrees at worst (CI run of 10b5528).
    * - R21
      - The mismatch budget does not close at ff_hot.
      - serious
      - One sigma at most 0.165 dB at ff_hot.
      - mismatch row at three corners
-     - Open.
+     - Open. One sigma is 0.33 dB at ff_hot and the worst of 20 samples
+       reads 1.14 dB (CI run of 10b5528), against the budget of 0.165 dB.
    * - R22
      - The hold-switch fault may pass the startup row.
      - moderate
      - The bench prints the lowest VOUT during power-up; a sign-guard fault
        is planted as well.
      - two faults against the startup row
-     - Confirmed. Without the switch the power-up case settles in 5.14 us
-       at tt (6.88 us with it), 1.50 us at ss_cold and 9.47 us at ff_hot,
-       all inside the row. The lowest VOUT at tt falls from −10.4 to
-       −36.3 mV (CI run of 659cb2f). The fault is a listed miss, and the
-       sign-guard fault is not planted yet.
+     - Built. The planted fault with the guard's inputs swapped fails the
+       startup row at all three corners (1000 us, CI run of 10b5528). The
+       hold-switch fault stays a listed miss.
    * - R23
      - The loop and cmfb benches' operating points converged only through
        the transient fallback.
@@ -249,6 +271,7 @@ that of the first cut on the schematic.
      - A .nodeset on every loop node from a settled transient, and checks
        of the guard and PG before a margin is printed.
      - loop and cmfb rows with no fallback note
-     - Open. signoff still notes the fallback for both benches (CI run of
-       659cb2f). The RF benches' zero-input point converged without it in
-       55 of the 60 mismatch samples (design notes).
+     - Built. The loop and cmfb benches solve their points as operating
+       points: bench currents set the levels, and a dc-only choke holds the
+       low-level points on the positive branch until it carries no current; the
+       guard and PG are checked before a margin is printed.
