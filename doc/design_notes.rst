@@ -226,9 +226,13 @@ Test-mode error at 20 mV peak
     gate drive of 19 mV. The DAC servo leaves 90 uV between the gates'
     common mode and VMID, and the 180 nA that this implies flows into VMID
     and lifts it 0.9 mV against the outputs' midpoint, an error of about
-    2 uA against 0.6 uA of signal (loop bench at tt on c703f9e). The loop
-    bench sets its 20 mV peak point with equal bench currents into GA and
-    out of GB. The servo is part of the test-mode work.
+    2 uA against 0.6 uA of signal (loop bench at tt on c703f9e). In the CI
+    run of 10b5528 the loop and cmfb benches' points with TEST high at
+    ss_cold also converged only through ngspice's transient fallback. Both
+    benches now set every level with equal bench currents into GA and out
+    of GB, and a dc-only choke holds the 20 mV peak point (loop) and the
+    noise bench's points on the positive branch, moved until it carries no
+    current. The servo is part of the test-mode work.
 
 No-input point held by a half-on sign guard
     At ss_cold the common-mode bench's no-input op converged at

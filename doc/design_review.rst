@@ -170,7 +170,7 @@ schematic.
        20 uA over 2.5 kohm. The loop's dc gain at 200 and 20 mV peak is 47.8 and
        27.8 dB at tt, 52.5 and 33.2 dB at ss_cold, 43.0 and 23.0 dB at ff_hot
        (loop bench, 96b8fd0 and f4f523d). The intercept is −0.37 mV at tt,
-       +0.26 mV at ss_cold and −0.61 mV at ff_hot (CI run of 10b5528). 20 mV peak reads
+       +0.26 mV at ss_cold and −0.61 mV at ff_hot (CI run of f4f523d). 20 mV peak reads
        −0.18 dB from G0 times its level at tt and −0.67 dB at ff_hot, where the
        corner's own gain is −0.53 dB (pending low-level-gain).
    * - R13
@@ -197,7 +197,7 @@ schematic.
        of the supply ramp.
      - startup row at every corner
      - Built and met: 4.35 us at tt, 4.87 us at ss_cold and 4.85 us at
-       ff_hot (CI run of 10b5528). A case that ends off the positive branch, or
+       ff_hot (CI run of f4f523d). A case that ends off the positive branch, or
        away from the power-up case's value, is printed as unsettled.
    * - R16
      - CI took 38.5 minutes and more.
@@ -229,7 +229,7 @@ schematic.
      - Built. The coupling capacitor is 3 pF with R_B = 1 kohm; k from RFIN
        to the gates is 0.946, 0.954 and 0.937 at tt, ss_cold and ff_hot, a spread
        of 0.16 dB (band bench, 96b8fd0, pending divider-spread), and the transfer row holds at −0.53 and
-       +0.46 dB (CI run of 10b5528).
+       +0.46 dB (CI run of f4f523d).
    * - R19
      - The sign guard's strength and its leakage pull against each other.
      - serious
@@ -247,14 +247,14 @@ schematic.
      - cmfb row at no input and at 200 mV peak at every corner
      - Built. Each fold source has a fixed 264 uA part and a steered part of
        80 uA nominal; the cmfb row is met at no input and at 200 mV peak at every
-       corner, 53.4 degrees at worst (CI run of 10b5528).
+       corner, 51.6 degrees at worst, at ss_cold (CI run of f4f523d).
    * - R21
      - The mismatch budget does not close at ff_hot.
      - serious
      - One sigma at most 0.165 dB at ff_hot.
      - mismatch row at three corners
      - Open. One sigma is 0.33 dB at ff_hot and the worst of 20 samples
-       reads 1.14 dB (CI run of 10b5528), against the budget of 0.165 dB.
+       reads 1.14 dB (CI run of f4f523d), against the budget of 0.165 dB.
    * - R22
      - The hold-switch fault may pass the startup row.
      - moderate
@@ -274,4 +274,5 @@ schematic.
      - Built. The loop and cmfb benches solve their points as operating
        points: bench currents set the levels, and a dc-only choke holds the
        low-level points on the positive branch until it carries no current; the
-       guard and PG are checked before a margin is printed.
+       guard and PG are checked before a margin is printed. The CI run of
+       f4f523d notes no transient fallback.

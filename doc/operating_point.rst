@@ -19,13 +19,13 @@ point starts from a ``.nodeset`` on the positive branch.
 The saturation margin is VDS − VDSsat, taken from the PSP outputs ``vds`` and
 ``vdss``. PSP reports both in the device's own polarity, so a saturated PMOS
 has a positive ``vds``. The testbench checks this sign against the node
-voltages of xint.xmpi at every level.
+voltages of xint.xfold.xmpi at every level.
 
 Runs
 ----
 
 Every figure comes from the schematic view, one run per corner, made by
-``make op``, which runs ``signoff sim signoff/almos.toml op`` at tt, ss_cold
+``make op`` on commit f4f523d, which runs ``signoff sim signoff/almos.toml op --schematic`` at tt, ss_cold
 and ff_hot and writes the tables below with ``tools/op_tables.py``. The
 figure ``op.min_margin_mv`` is the smallest margin at 200 mV peak over the
 devices that must saturate in normal operation, and the log names the device.
@@ -39,17 +39,13 @@ bench, so ``signoff run`` does not run it. Its shortfalls are listed in
 Open margins
 ------------
 
-The limit is 50 mV at 200 mV peak. Three devices miss it in the tables above.
+The limit is 50 mV at 200 mV peak. Diode-connected devices are left out of
+the list, since they cannot leave saturation. One device misses it in the
+tables above.
 
-The CMFB tail (xcmfb.xmt) sits one pair VGS and the 2 kohm degeneration drop
-below VMID. The degeneration sets the common-mode loop gain, and without it
-the common-mode margin fell to 24 degrees, so the tail keeps too little
-headroom at tt and ss_cold.
-
-The sinks (xint.xmsi, and xint.xmsr at ff_hot) sit under INTN and INTP,
-less the 0.1 V across their degeneration resistors, and INTN falls to about
-210 mV at 200 mV peak. The degeneration cuts the error current that the
-sinks' own output conductance made from the INTP to INTN voltage. It moved
-the transfer at ff_hot from −1.10 dB (``signoff run``) to −0.97 dB
-(``signoff sim signoff/almos.toml band --corner ff_hot``), at the cost of
-this margin.
+The CMFB tail (xcmfb.xmt) sits one pair VGS below VMID. At ss_cold the
+steered fold sources near the end of their range at 200 mV peak, the CMFB
+pair runs unbalanced, and VMID sags 22 mV under VCMREF, which leaves the tail
+42.2 mV. The degeneration of the first cut is gone, the tail carries 20 uA
+and the pair is twice as wide; the fixed fold sources were raised to 264 uA
+to centre the steered part's range.

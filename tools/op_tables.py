@@ -79,7 +79,7 @@ def main(argv):
                             ("steered PMOS source xmpi", "xint.xfold.xmpi"), ("steered PMOS source xmpr", "xint.xfold.xmpr"),
                             ("cascode and sink, FOLDI side", "xint.xfold.xmci"), ("cascode and sink, FOLDR side", "xint.xfold.xmcr"),
                             ("CMFB tail", "xcmfb.xmt"), ("buffer P output stage", "xbuf.xsourcep"),
-                            ("buffer N output stage", "xbuf.xsourcen"), ("bias reference", "xbias.xn1"),
+                            ("buffer N output stage", "xbuf.xsourcen"), ("bias reference", "xbias.xn2"),
                             ("VCMREF replica", "xbias.xp4")):
             rows.append([label, *(current(c, name) for c in CORNERS)])
         rows.append(["IDD as driven", *(figure("idd", c) for c in CORNERS)])

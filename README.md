@@ -2,14 +2,14 @@
 
 ALMOS is a true-RMS RF power detector macro for IHP SG13G2 (sg13_lv devices, 1.2 V). It takes a 50 ohm input at 1 to 3 GHz, from 20 to 200 mV peak, and gives a differential DC output proportional to the input's RMS voltage, whatever the signal's crest factor. It is meant for the power-control loop of a transmitter.
 
-The input drives one gate of a tail-less NMOS pair. A matched pair, driven symmetrically by the output, feeds back. Both pairs sink their drain currents into the fold nodes of a fully differential folded-cascode integrator, which charges the averaging capacitors until the two mean currents are equal. The loop then holds the reference pair's gate voltage difference at the input's RMS value times √2, so VOUT = OUTP − OUTN = G0 · V_peak for a CW tone. Two two-stage Miller buffers with a gain of 1.5 copy the integrator outputs to OUTP and OUTN. The pairs' common current is taken up by a common-mode feedback that steers the PMOS sources.
+The input drives one gate of a tail-less NMOS pair. A matched pair, driven symmetrically by the output, feeds back. Both pairs sink their drain currents into the fold nodes of a fully differential folded-cascode integrator, which charges the averaging capacitors until the two mean currents are equal. The loop then holds the reference pair's gate voltage difference at the input's RMS value times √2, so VOUT = OUTP − OUTN = G0 · V_peak for a CW tone. Two two-stage Miller buffers share one feedback network, with a differential gain of 3 and a common-mode gain of 1.2, and drive OUTP and OUTN. Each fold node is fed by a large fixed PMOS source mirrored from the bias and a small one that the common-mode feedback steers, which takes up the pairs' common current.
 
 ```
              C_C                     FOLDI  +----------------------+  INTN   +--------+
  RFIN --+---||---+-- GA --+         +------>|                      |-------->| buffer |--+---- OUTN
         |        |        |  input  |       |   folded-cascode     |         +--------+  |
       50 ohm    R_B       +--pair---+       |   integrator         |                     |
-        |        |        |  (GA,GB)        |   60 pF per side,    |  INTP   +--------+  |
+        |        |        |  (GA,GB)        |   80 pF per side,    |  INTP   +--------+  |
        VSS     VMID  GB --+                 |   hold switch,       |-------->| buffer |--|--+- OUTP
                  ^                  +------>|   sign guard         |         +--------+  |  |
                  |         FOLDR    |       +----------------------+                     |  |
@@ -24,27 +24,29 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 ## Results
 
-The first cut is simulated on its schematic with estimated wire loads. Only the squarers and the fold devices are drawn so far, each cell with its own sign-off configuration (see Squarer layout and Fold layout), so no figure below comes from an extracted layout. G0, the nominal conversion gain, is 0.83 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
+The squarers and the integrator's fold devices are drawn, and every bench simulates their extracted netlists (each cell also has its own sign-off configuration, see the layout page). The other blocks are simulated from their schematics with estimated wiring between the blocks, so each figure below is of that mixed view: extracted core, schematic rest. G0, the nominal conversion gain, is 0.905 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-All figures come from one `signoff run` of commit 659cb2f (the CI run in a clean clone, schematic view with estimated wire loads). Worst is over the corners that the row names.
+All figures come from one `signoff run` of commit f4f523d in a clean clone (the CI run). Worst is over the corners that the row names.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.68 dB | ff_hot | met (tt 0.04 dB) |
-| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.14 dB | ss_cold | met |
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.13 dB | ss_cold | met (tt 0.03 dB); intercept −0.37 mV at tt, within ±0.61 mV at every corner |
+| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | met |
 | transfer against G0, tt | within 0.5 dB | 0.00 dB | tt | met |
-| transfer against G0, every corner | within 1 dB | −1.46 dB | ff_hot | missed (ss_cold +0.60 dB) |
-| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.04 dB | tt | met |
-| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.62 mV rms | tt | met |
-| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 3.49 dB | ff_hot, sample 16 | missed (ss_cold 1.04 dB, tt 0.93 dB) |
-| supply current | at most 1.2 mA | 0.84 mA | tt | met |
-| loop phase margin at 200 mV peak | at least 50° | 82° | ss_cold | met |
-| buffer phase margin | at least 60° | 66° | ff_hot | met |
-| common-mode phase margin, no input and 200 mV peak | at least 50° | 54° | ss_cold | met |
-| start-up settling, worst of four cases | at most 20 us | 6.99 us | ss_cold | met (tt 6.88 us, ff_hot 6.63 us) |
+| transfer against G0, every corner | within 1 dB | −0.53 dB | ff_hot | met (ss_cold +0.46 dB) |
+| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | met |
+| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.41 mV rms | tt | met |
+| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | missed, 1 of 60 samples (tt 0.42 dB, ss_cold 0.57 dB) |
+| supply current | at most 1.2 mA | 1.08 mA | tt | met |
+| loop phase margin at 200 mV peak | at least 50° | 63.7° | ss_cold | met |
+| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | met |
+| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.6° | ss_cold | met |
+| start-up settling, worst of four cases | at most 20 us | 4.87 us | ss_cold | met (tt 4.35 us, ff_hot 4.85 us) |
 | model agreement, sequencer, flow | | not built | | open |
 
-The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak. From both rails the loop returns to the positive branch at every corner, and at tt it settles at 11.47 and 11.48 mV against 11.61 mV after power-up (20 mV peak at a 100 MHz carrier). The planted fault that removes the start-up hold switch is not caught by that row and is listed as a miss.
+The drawn cells' own rows: the squarers' square-law error at 2 GHz is within ±0.25 dB at every corner (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
+
+The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. The planted fault that swaps the sign guard's inputs fails the row at every corner. The planted fault that removes the start-up hold switch is not caught by that row and is listed as a miss.
 
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -54,7 +56,7 @@ Simulate the detector at the typical corner and print its transfer (VOUT at the 
 
     make transfer
 
-Run the tests (the measurement code's unit tests, then the whole sign-off):
+Run the tests (the measurement code's unit tests, the drawn cells' GDS and extracted netlist, then the sign-off of every configuration):
 
     make test
 
@@ -62,7 +64,8 @@ Run the tests (the measurement code's unit tests, then the whole sign-off):
 
 ## Requirements
 
-- `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- `signoff`, the project's sign-off tool. Each configuration in signoff/ ends in a verdict line, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- KLayout's Python module (`$PYTHON_EXE`) for the layout script, and Magic and Netgen, which signoff runs for extraction and LVS.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with pytest.
 
