@@ -11,7 +11,9 @@ in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
 The run of commit f4f523d in a fresh clone with an empty HOME on 8 cores
-took CI_MINUTES minutes, over the 30 minutes aimed at (pending ci-time). The
+took 56 minutes, over the 30 minutes aimed at (pending ci-time). It ended in
+SIGNOFF FAIL for almos.toml only because the hold-switch fault, listed as a
+miss, was caught; the row was then removed from ``signoff/pending``. The
 spec check of almos.toml took 2754 s; the two start-up faults rerun the
 start-up bench at three corners each. The spec check ran one job per corner
 or mismatch sample, eight at a time, and the lin and band benches read their

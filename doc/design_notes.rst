@@ -163,7 +163,10 @@ at tt, against 6.88 us with the switch, in 1.50 us at ss_cold and in
 9.47 us at ff_hot, all inside the 20 us of the row. The switch shows only in
 the lowest VOUT during power-up, −36.3 mV without it and −10.4 mV with it
 at tt. These are the CI run of 659cb2f, where signoff plants the fault in a
-copy. The fault stays planted and is listed as a miss.
+copy. On the repaired circuit the fault is caught: at ff_hot power-up
+without the switch ends on the point held by the sign guard (VOUT
+−17.4 mV), which the startup bench prints as unsettled (CI run of
+f4f523d).
 
 Bias start-up and power-good
 ----------------------------

@@ -29,7 +29,7 @@ schematic.
        injects current into INTP while OUTP is below OUTN by about 3 mV.
      - startup row at every corner; planted fault without the hold switch
      - Built. The startup row is met at the three corners. The planted
-       fault without the hold switch is not caught (see R22).
+       fault without the hold switch is caught at ff_hot (see R22).
    * - R2
      - The pairs' mean current rises by β·X with level and starves the fold
        branches at the top of the range.
@@ -261,9 +261,12 @@ schematic.
      - The bench prints the lowest VOUT during power-up; a sign-guard fault
        is planted as well.
      - two faults against the startup row
-     - Built. The planted fault with the guard's inputs swapped fails the
-       startup row at all three corners (1000 us, CI run of 10b5528). The
-       hold-switch fault stays a listed miss.
+     - Built. Both planted faults fail the startup row (CI run of
+       f4f523d). With the guard's inputs swapped no corner settles. Without
+       the hold switch the power-up case ends at ff_hot on the point held
+       by the guard (VOUT −17.4 mV) and never reaches the positive branch;
+       at tt it settles in 3.11 us against 4.35 us with the switch, and the
+       lowest VOUT falls from −39 to −219 mV.
    * - R23
      - The loop and cmfb benches' operating points converged only through
        the transient fallback.

@@ -46,7 +46,7 @@ All figures come from one `signoff run` of commit f4f523d in a clean clone (the 
 
 The drawn cells' own rows: the squarers' square-law error at 2 GHz is within ±0.25 dB at every corner (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
 
-The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. The planted fault that swaps the sign guard's inputs fails the row at every corner. The planted fault that removes the start-up hold switch is not caught by that row and is listed as a miss.
+The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. The planted fault that swaps the sign guard's inputs fails the row at every corner, and the one that removes the start-up hold switch fails it at ff_hot, where power-up then ends on the point held by the sign guard.
 
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
