@@ -235,6 +235,7 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
         runs.append(run_at(preset))
         # the drift is not linear in the mean far from equilibrium, so the
         # last two runs set the line once there are more
+        forgotten = False
         try:
             final, tau = drift_line(runs[-2:])
         except MeasureError:
@@ -243,16 +244,15 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
             except MeasureError:
                 if not settled_before_window(presets, runs):
                     raise
-                final, tau = runs[-1].mean, tau_guess
-                # no preset moves such runs, so the best of them is final
-                residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
-                                     key=lambda pair: abs(pair[0]))
-                if abs(residual) > MAX_RESIDUAL_DB:
-                    raise StillDrifting("runs settle to one mean before the window whatever the preset, "
-                                        "yet still drift there") from None
-                break
+                forgotten, tau = True, tau_guess
         residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
                              key=lambda pair: abs(pair[0]))
+        # no preset moves runs that forget it, so the best of them is final
+        if forgotten:
+            if abs(residual) > MAX_RESIDUAL_DB:
+                raise StillDrifting("runs settle to one mean before the window whatever the preset, "
+                                    "yet still drift there")
+            break
         if abs(residual) <= target_db or len(runs) >= max_runs:
             break
         # the window mean follows the preset only in part where the loop is fast
