@@ -97,6 +97,17 @@ def test_base_point_takes_twice_the_level_when_the_own_point_fails():
     assert point["vout"] == pytest.approx(0.036)
 
 
+def test_base_point_does_not_repeat_a_failed_point():
+    detector = rfbench.Detector(LevelSimulator(floor=0.03))
+    detector.base_point([(0.02, 2e9)])
+    first = detector.sim.count
+    point, own = detector.base_point([(0.02, 2e9)])
+    assert (first, detector.sim.count) == (3, 3)
+    assert not own and point["vout"] == pytest.approx(0.036)
+    with pytest.raises(MeasureError, match="no dc-drive point.*negative branch"):
+        detector.operating_point([(0.02, 2e9)])
+
+
 def test_base_point_uses_the_own_point_when_it_converges():
     detector = rfbench.Detector(LevelSimulator(floor=0.01))
     point, own = detector.base_point([(0.02, 2e9)])
@@ -161,14 +172,21 @@ def simulator_in(tmp_path, monkeypatch, answers):
     return rfbench.Simulator(), decks
 
 
-DECK = "title\n.options method=gear reltol=1e-3\n.control\nwrdata @DATA@ vout\n.endc\n"
+DECK = "title\n.options method=trap reltol=1e-3\n.control\nwrdata @DATA@ vout\n.endc\n"
 
 
-def test_stalled_run_is_made_again_at_the_tighter_tolerance(tmp_path, monkeypatch):
+def test_stalled_run_is_made_again_with_gear_at_the_tighter_tolerance(tmp_path, monkeypatch):
     sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "Timestep too small"), (0, "")])
     name, text = sim.run(DECK)
     assert name == "run01b" and text == "vout = 1\n"
-    assert "reltol=1e-4" in decks[1] and "reltol=1e-3" not in decks[1]
+    assert ".options method=gear reltol=1e-4\n" in decks[1]
+    assert "trap" not in decks[1] and "reltol=1e-3" not in decks[1]
+
+
+def test_a_stalled_gear_run_is_made_again_at_the_tighter_tolerance(tmp_path, monkeypatch):
+    sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "Timestep too small"), (0, "")])
+    sim.run(DECK.replace("method=trap", "method=gear"))
+    assert decks[1].count(".options method=gear reltol=1e-4") == 1
 
 
 def test_other_failures_are_not_made_again(tmp_path, monkeypatch):
@@ -195,3 +213,16 @@ def test_in_parallel_keeps_the_task_order_without_a_simulator():
     detector = ListDetector(FakeSimulator({}))
     tasks = [(rfbench.cw(level), 0.5e-9, 100) for level in (0.2, 0.02, 0.1)]
     assert rfbench.in_parallel(detector, tasks) == [(0.2, 0.5e-9, 100), (0.02, 0.5e-9, 100), (0.1, 0.5e-9, 100)]
+
+
+@pytest.mark.parametrize("level, forgets", [(0.2, True), (0.1125, False), (0.02, False)])
+def test_readings_forget_their_preset_only_near_the_top(monkeypatch, level, forgets):
+    seen = {}
+
+    def fake_settle(run_at, expected, tau_guess, max_runs=5, forgets=False):
+        seen["forgets"] = forgets
+        return rfmeas.Reading(expected, 0.0, 1)
+    monkeypatch.setattr(rfbench.rfmeas, "settle", fake_settle)
+    detector = rfbench.Detector(FakeSimulator({}))
+    detector.reading(rfbench.cw(level), 0.5e-9, 100, expected=0.9 * level)
+    assert seen["forgets"] is forgets

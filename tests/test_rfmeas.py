@@ -391,3 +391,33 @@ def test_secant_does_not_read_a_moving_first_run_alone():
     run_at, calls = first_order_loop(0.0166, 3e-6)
     rfmeas.settle(run_at, 0.98 * 0.0166, 3e-6)
     assert len(calls) >= 2
+
+
+def test_secant_reads_a_forgetting_first_run_alone():
+    calls = []
+
+    def run_at(preset):
+        calls.append(preset)
+        return Run(0.18, 2e3, {})
+    reading = rfmeas.settle(run_at, 0.2, 70e-9, forgets=True)
+    assert reading.runs == 1 and calls == [0.2]
+    assert reading.residual_db == pytest.approx(20 * math.log10(1 + 2e3 * 70e-9 / 0.18))
+
+
+def test_secant_makes_a_second_run_unless_the_loop_forgets():
+    calls = []
+
+    def run_at(preset):
+        calls.append(preset)
+        return Run(0.18 + 1e-7 * preset, 2e3, {})
+    rfmeas.settle(run_at, 0.2, 70e-9)
+    assert len(calls) == 2
+
+
+def test_secant_does_not_read_a_drifting_forgetting_run_alone():
+    drifts = iter([5e4, 5e3])
+
+    def run_at(preset):
+        return Run(0.18 + 1e-7 * preset, next(drifts), {})
+    reading = rfmeas.settle(run_at, 0.2, 70e-9, forgets=True)
+    assert reading.runs == 2

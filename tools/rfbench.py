@@ -25,7 +25,13 @@ BUFFER_GAIN = 3.0
 LEVELS_MV = (20.0, 35.6, 63.2, 112.5, 200.0)
 CARRIER = 2e9
 SETTLE = 300e-9
-STEPS_PER_CYCLE = 20
+# Trapezoidal steps of 1/12 period came closer to a gear run at 1/40 than
+# gear at 1/20 does, at 0.65 of its time (design notes).
+STEPS_PER_CYCLE = 12
+# A loop settled for this many of its time constants has left its preset
+# behind (under 2 % of the preset's error at 200 mV peak), so a second run
+# from another preset tells nothing new.
+FORGET_TAUS = 4
 TONE_SPACING = 10e6
 RAMP = 2e-9
 
@@ -49,8 +55,9 @@ MISMATCH_SHARES = switch("ALMOS_MISMATCH_SHARES", "0") == "1"
 TEST_CURRENT = 5e-6
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECK_TOLERANCE = "reltol=1e-3"
-TIGHT_TOLERANCE = "reltol=1e-4"
+RF_OPTIONS = "method=trap reltol=1e-3"
+STARTUP_OPTIONS = "method=gear reltol=1e-3"
+FALLBACK_OPTIONS = "method=gear reltol=1e-4"
 
 
 class Simulator:
@@ -81,13 +88,13 @@ class Simulator:
         lines += [f"osdi {path}" for path in osdi]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, title, body, control, supply="{vdd}", rfmode=RFMODE):
+    def deck(self, title, body, control, supply="{vdd}", rfmode=RFMODE, options=RF_OPTIONS):
         return "\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'almos.spice'}",
-            f".options method=gear {DECK_TOLERANCE}",
+            f".options {options}",
             f"vdd vdd 0 {supply}",
             "vtest test 0 0",
             f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={rfmode}",
@@ -108,13 +115,14 @@ class Simulator:
         data = self.folder / f"{name}.dat"
         result = self._ngspice(name, deck, data)
 
-        # The kit's models can stall a large-signal run at the RF decks'
-        # reltol of 1e-3 ("timestep too small", overload at ss_cold), so such
-        # a run is made once more at 1e-4.
+        # The kit's models can stall a large-signal run ("timestep too
+        # small", overload at ss_cold), so such a run is made once more with
+        # gear at reltol 1e-4 on the same steps.
+        options = re.search(r"^\.options (.*)$", deck, re.MULTILINE)
         if result.returncode != 0 and "Timestep too small" in result.stdout + result.stderr \
-                and TIGHT_TOLERANCE not in deck:
-            print(f"note: {name} stalled with timestep too small, made again at {TIGHT_TOLERANCE}")
-            deck = deck.replace(DECK_TOLERANCE, TIGHT_TOLERANCE)
+                and options and options.group(1) != FALLBACK_OPTIONS:
+            print(f"note: {name} stalled with timestep too small, made again with {FALLBACK_OPTIONS}")
+            deck = deck.replace(options.group(0), f".options {FALLBACK_OPTIONS}")
             name = f"{name}b"
             data = self.folder / f"{name}.dat"
             result = self._ngspice(name, deck, data)
@@ -216,6 +224,7 @@ class Detector:
     def __init__(self, simulator):
         self.sim = simulator
         self._points = {}
+        self._failures = {}
         self.last_run = None
         self.probes = {}
         self.additions = []
@@ -226,6 +235,10 @@ class Detector:
         key = (tuple(tones), tuple(probes.items()))
         if key in self._points:
             return self._points[key]
+        # a point that failed once fails again, so its runs are not repeated
+        # for every transient of a reading
+        if key in self._failures:
+            raise MeasureError(self._failures[key])
         body = "\n".join([DRIVE_SOURCES, DRIVE_NODESET])
         control = drive_control(tones, probes)
 
@@ -243,7 +256,8 @@ class Detector:
                 continue
             self._points[key] = point
             return point
-        raise MeasureError(f"no dc-drive point ({'; '.join(failures)})")
+        self._failures[key] = f"no dc-drive point ({'; '.join(failures)})"
+        raise MeasureError(self._failures[key])
 
     def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
         """One run from a preset VOUT; returns the Run and its table."""
@@ -313,6 +327,8 @@ class Detector:
             expected = point["vout"] if own else G0 * level
         level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
         tau_guess = 70e-9 * 0.2 / max(level, 0.01)
+        settling = (stop or SETTLE + cycles * period) - cycles * period
+        forgets = settling >= FORGET_TAUS * tau_guess
 
         def run_at(preset):
             return self.transient(tones, preset, period, cycles, stop, check_vout)
@@ -321,12 +337,13 @@ class Detector:
         # settling time (200 mV peak at ss_cold), so runs that still drift
         # are made once more with twice the settling time.
         try:
-            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
+            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs, forgets=forgets)
         except rfmeas.StillDrifting:
             if stop is not None:
                 raise
             stop = 2 * SETTLE + cycles * period
-            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs)
+            forgets = 2 * SETTLE >= FORGET_TAUS * tau_guess
+            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs, forgets=forgets)
 
 
 def cw(level, frequency=CARRIER):
@@ -489,6 +506,7 @@ OVERLOAD_TIME = 2e-6
 SUPPLY_RAMP = 1e-6
 STARTUP_EDGE = 10e-9
 STARTUP_WINDOW = 0.5e-6
+STARTUP_STEPS_PER_CYCLE = 20
 # the high rail sits 50 mV inside VDD, where an exact VDD start stopped with
 # "timestep too small" at ff_hot
 RAIL_MARGIN = 0.05
@@ -505,7 +523,7 @@ def envelope_line(points):
 def startup_case(sim, name, supply, envelope, start, stop):
     """One start-up run; returns its table of vout, intp, intn and rfin."""
     period = 1 / STARTUP_CARRIER
-    step = period / STEPS_PER_CYCLE
+    step = period / STARTUP_STEPS_PER_CYCLE
     body = envelope_line(envelope)
     if start is not None:
         body += f"\n.ic v(xdut.intp)={start[0]:.6f} v(xdut.intn)={start[1]:.6f}"
@@ -520,11 +538,35 @@ def startup_case(sim, name, supply, envelope, start, stop):
         "set wr_vecnames",
         "wrdata @DATA@ vout intp intn rfin",
     ])
-    run, text = sim.run(sim.deck(f"almos start-up, {name.replace('_', ' ')}", body, control, supply))
+    run, text = sim.run(sim.deck(f"almos start-up, {name.replace('_', ' ')}", body, control, supply,
+                                 options=STARTUP_OPTIONS))
     try:
         return rfmeas.read_wrdata(text, ["vout", "intp", "intn", "rfin"])
     except MeasureError as error:
         raise MeasureError(f"{run}: {error}") from None
+
+
+def startup_tables(sim, cases):
+    """Tables of the start-up cases, those that start from another case's end after it.
+
+    The cases that start on their own run side by side, one ngspice each.
+    """
+    first = [case for case in cases if not isinstance(case[3], str)]
+    later = [case for case in cases if isinstance(case[3], str)]
+    tables = {}
+    if isinstance(sim, Simulator):
+        simulators = [Simulator(prefix=f"{case[0]}_") for case in first]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(first)) as pool:
+            futures = {name: pool.submit(startup_case, worker, name, supply, envelope, start, stop)
+                       for worker, (name, supply, envelope, start, _, stop) in zip(simulators, first)}
+            tables = {name: future.result() for name, future in futures.items()}
+    else:
+        for name, supply, envelope, start, _, stop in first:
+            tables[name] = startup_case(sim, name, supply, envelope, start, stop)
+    for name, supply, envelope, start, _, stop in later:
+        end = (tables[start]["intp"][-1], tables[start]["intn"][-1])
+        tables[name] = startup_case(sim, name, supply, envelope, end, stop)
+    return tables
 
 
 # printed time of a case that never settles, beyond every run
@@ -552,14 +594,11 @@ def bench_startup(detector):
         ("rail_high", "{vdd}", on, (high, 0.0), 0.0, 14e-6),
         ("overload", "{vdd}", overload, "power_up", burst_end, burst_end + 13e-6),
     ]
-    ends = {}
+    tables = startup_tables(sim, cases)
     worst = 0.0
     reference = None
     for name, supply, envelope, start, event, stop in cases:
-        if isinstance(start, str):
-            start = ends[start]
-        table = startup_case(sim, name, supply, envelope, start, stop)
-        ends[name] = (table["intp"][-1], table["intn"][-1])
+        table = tables[name]
 
         # a case that ends off the positive branch never settles, and its
         # time is printed beyond every run so that the row fails

@@ -206,7 +206,7 @@ def settled_before_window(presets, runs, follow=0.05):
     return moved > 0 and spread <= follow * moved
 
 
-def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_DB / 2):
+def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_DB / 2, forgets=False):
     """Presets stepped onto the equilibrium until the residual drift is small.
 
     run_at(preset) returns a Run. A first run that has all but stopped is
@@ -216,6 +216,9 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
     the last two runs' (mean, drift), scaled by how far the last two window
     means followed their presets. The reading is the window mean of the run
     closest to that equilibrium, and it fails above MAX_RESIDUAL_DB.
+    forgets says that the settling time is several tau_guess, so that no
+    preset moves the window mean and a first run within target_db on
+    tau_guess is read alone.
     """
     if max_runs < 2:
         raise MeasureError("the secant needs at least two runs")
@@ -227,6 +230,10 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
     alone = residual_db(runs[0].mean, runs[0].drift, 2 * tau_guess)
     if abs(alone) <= target_db / 2:
         return Reading(runs[0].mean, alone, 1, runs[0])
+    if forgets:
+        alone = residual_db(runs[0].mean, runs[0].drift, tau_guess)
+        if abs(alone) <= target_db:
+            return Reading(runs[0].mean, alone, 1, runs[0])
     preset = runs[0].mean + runs[0].drift * tau_guess
     if preset == first_preset:
         preset = 1.01 * first_preset
