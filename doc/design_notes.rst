@@ -289,11 +289,60 @@ Fold-cell match
 
     The cell keeps the first sizes, and the row stays open at 0.541 uA.
 
+Mismatch at ff_hot
+    The mismatch row misses at ff_hot. The readings below are ``signoff
+    sim`` of the mismatch bench at ff_hot over its 20 samples, on the
+    schematic with trapezoidal steps of 1/12 period (9bd25ac and the
+    changes named).
+
+    1. The first cut read 3.49 dB (CI run of 45cb468).
+    2. The repaired loop, with the fold sources split and the squarers at
+       20/0.9 um and 133 uA, read 1.14 dB in the CI run of f4f523d. On the
+       schematic it reads 1.56 dB, with VOUT at 170.1 mV and one sigma of
+       0.39 dB. The mismatch-shares procedure at ff_hot gives the fixed
+       fold sources 0.10 dB, the steered ones 0.04 dB, the pairs' current
+       difference 0.11 dB and the sinks 0.02 dB, while 0.41 dB is not
+       explained by any current difference.
+    3. Squarers of twice the area at the same W/L and current (28.2/1.27 um
+       with the replica at 7.05/1.27 um), so that VGT stays and the
+       threshold spread falls by the square root of 2: one sigma fell only
+       to 0.32 dB, and the larger gate load took 0.9 dB off VOUT, so 16
+       samples missed, the worst by 2.10 dB.
+    4. The same with 6 pF coupling capacitors to win the gate divider back:
+       VOUT rose to 163.9 mV with one sigma of 0.31 dB, the worst of the 15
+       samples read was 1.62 dB (sample 1, as before), and 5 samples stopped
+       with "timestep too small" in the preset search.
+
+    Halving the squarers' threshold variance took one sigma from 0.39 to
+    0.31 or 0.32 dB, so about 0.32 dB of it comes from the squarers and
+    0.22 dB from the rest of the circuit. The 0.165 dB of one sigma that
+    the row needs at ff_hot is therefore out of reach by the squarers'
+    area alone, even without their gate load. The circuit keeps the sizes
+    of attempt 2, and the row stays open.
+
 Time step of the RF runs
-    To shorten CI, the RF runs were tried at 12 time points per carrier
-    period instead of 20. At tt the 20 mV peak reading fell by 0.12 dB and
-    the band readings by 0.015 to 0.036 dB, and the linearity figure rose
-    from 0.030 to 0.106 dB (lin and band at tt, commit 10b5528 with that
-    change, against the CI run of 10b5528). The runs keep 20 points a
-    period; the levels of the lin bench and the frequencies of the band
-    bench are read in parallel instead.
+    To shorten CI, the RF runs were first tried with gear integration at 12
+    time points per carrier period instead of 20. At tt the 20 mV peak
+    reading fell by 0.12 dB and the band readings by 0.015 to 0.036 dB, and
+    the linearity figure rose from 0.030 to 0.106 dB (lin and band at tt,
+    commit 10b5528 with that change, against the CI run of 10b5528). Gear
+    at 1/20 itself read 0.14 dB under gear at 1/40 at 20 mV peak, while
+    trapezoidal steps of 1/12 read 0.09 dB under it in 0.4 of its time (the
+    comparison is in the time-step section of the measurement page), so the
+    RF runs now use trapezoidal steps of 1/12 period. With them the lin
+    bench at tt read 17.94 mV at 20 mV peak instead of 17.73 mV, and 0.047 dB
+    from its line instead of 0.030 dB (``signoff sim`` lin at tt on 9bd25ac).
+
+Common-mode ring-down after the rf starts
+    The dc-drive point puts the integrator's common mode about 1 to 2 mV
+    away from where the rf holds it at 200 mV peak, and VGP 2 to 3 mV away.
+    When the rf starts, the common-mode loop rings at about 2.5 MHz with a
+    damping near 0.4, and the ringing reaches VOUT through each sample's
+    mismatch. Runs of 1.2 us from the CI decks of f4f523d (mismatch samples
+    1 of tt, ss_cold and ff_hot and sample 10 of ss_cold) show the window
+    mean at 350 ns within 0.013 dB of the settled value at tt, 0.0015 dB at
+    ff_hot and 0.027 to 0.048 dB at ss_cold, while the drift over the window
+    gives residuals of the other sign. The residual therefore does not bound
+    the reading at ss_cold to 0.02 dB. The ringing is within 0.005 dB after
+    600 ns at all three corners.
+

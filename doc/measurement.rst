@@ -60,9 +60,16 @@ Reading
 6. At 200 mV peak the loop forgets its preset before the window opens, and
    the runs' means agree whatever the preset. The line then has no meaning,
    and the residual is taken from each run's drift over the guessed time
-   constant. If that residual is still too large, a slower transient
-   outlasts the settling time, and the runs are made once more with twice
-   that time.
+   constant. Where the settling time is at least four guessed time
+   constants, a first run whose residual on that constant is under
+   0.01 dB is the reading. If the residual is still too large, a slower
+   transient outlasts the settling time, and the runs are made once more
+   with twice that time.
+
+The common-mode loop rings for about 600 ns after the rf starts, and the
+ringing is not a first-order drift. At ss_cold it leaves the window mean
+at 300 ns up to 0.05 dB from the settled value at 200 mV peak, whatever the
+residual says (design notes).
 
 A reading fails when a run ends before its stop time, a waveform column is
 missing or not numeric, VOUT is not positive, or the best residual exceeds
@@ -76,7 +83,8 @@ single transient from time zero. The carrier is 100 MHz instead of 2 GHz.
 The loop settles at MHz rates, and 100 MHz lies well above the loop and
 above the gates' coupling corner near 40 MHz, so the settled mean is of the
 same kind with a twentieth of the time points. The step is held at 1/20 of
-the carrier period.
+the carrier period. The three cases that start on their own run side by
+side, and the overload case follows the power-up case.
 
 ==========  ====================================================  ==========
 case        start                                                 time from
@@ -141,8 +149,23 @@ startup.power_up_lowest_mv  lowest one-period mean of VOUT in the power_up case,
 Time step
 ---------
 
-The step is held at 1/20 of the shortest RF period, with gear integration
-and reltol = 1e-3. A 200 mV peak run at tt read 167.53 mV with these
-settings and 167.56 mV with a step of 1/40 of the period and reltol = 1e-4,
-at half the cost. Both were ``signoff sim`` runs of a development deck that
-is not kept, on an earlier revision with 30 pF averaging capacitors.
+The RF runs use trapezoidal integration with the step held at 1/12 of the
+shortest RF period and reltol = 1e-3. A run that stops with "timestep too
+small" is made once more with gear integration at reltol = 1e-4 on the same
+steps, and the bench prints a note. The table compares single runs from the
+same preset against gear integration at 1/40 of the period. The decks were
+the lin bench's 20 mV peak run at tt and the first run of mismatch sample 1
+at tt from the CI run of f4f523d, run alone with ngspice on an idle machine.
+
+=================  ==================  ===================  =============
+integration        20 mV peak, 500 ns  200 mV peak, 350 ns  time, 200 mV
+=================  ==================  ===================  =============
+gear, 1/40         18.020 mV           180.671 mV           111 s
+gear, 1/20         −0.142 dB           −0.007 dB            59 s
+trapezoidal, 1/20  −0.039 dB           +0.001 dB            58 s
+trapezoidal, 1/12  −0.091 dB           −0.001 dB            40 s
+=================  ==================  ===================  =============
+
+The start-up runs keep gear integration at 1/20 of the 100 MHz period. With
+trapezoidal steps the power-up case's output had not settled at the end of
+its run, and gear at 1/10 moved its settled value by 0.8 dB.
