@@ -207,8 +207,10 @@ schematic.
      - the CI record
      - Partly built. Presets come from a dc-drive operating point, the
        lin and band benches read their levels in parallel, and the 20 mV reading
-       of each mismatch sample is a make target. The CI run of 10b5528 took
-       55 minutes (sign-off of the spec rows 2775 s), over the 30 minutes
+       of each mismatch sample is a make target. The RF runs use trapezoidal
+       steps of 1/12 period, settled 200 mV peak runs are read alone and the
+       start-up cases run side by side. The CI run of 944b150 took 30.8
+       minutes (sign-off of the spec rows 1375 s), just over the 30 minutes
        (pending ci-time).
    * - R17
      - The CMFB tail is in triode at ss_cold, and the test DAC's arrays use

@@ -26,17 +26,17 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The squarers and the integrator's fold devices are drawn, and every bench simulates their extracted netlists (each cell also has its own sign-off configuration, see the layout page). The other blocks are simulated from their schematics with estimated wiring between the blocks, so each figure below is of that mixed view: extracted core, schematic rest. G0, the nominal conversion gain, is 0.905 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-All figures come from one `signoff run` of commit f4f523d in a clean clone (the CI run). Worst is over the corners that the row names.
+All figures come from one `signoff run` of commit 944b150 in a clean clone (the CI run). Worst is over the corners that the row names.
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.13 dB | ss_cold | met (tt 0.03 dB); intercept −0.37 mV at tt, within ±0.61 mV at every corner |
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.19 dB | ff_hot | met (tt 0.05 dB, ss_cold 0.12 dB); intercept −0.27 mV at tt, within ±0.48 mV at every corner |
 | flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | met |
-| transfer against G0, tt | within 0.5 dB | 0.00 dB | tt | met |
-| transfer against G0, every corner | within 1 dB | −0.53 dB | ff_hot | met (ss_cold +0.46 dB) |
+| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | met |
+| transfer against G0, every corner | within 1 dB | −0.52 dB | ff_hot | met (ss_cold +0.47 dB) |
 | two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | met |
 | noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.41 mV rms | tt | met |
-| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | missed, 1 of 60 samples (tt 0.42 dB, ss_cold 0.57 dB) |
+| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | missed, 1 of 60 samples (tt 0.41 dB, ss_cold 0.61 dB); four attempts in the design notes |
 | supply current | at most 1.2 mA | 1.08 mA | tt | met |
 | loop phase margin at 200 mV peak | at least 50° | 63.7° | ss_cold | met |
 | buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | met |
