@@ -321,29 +321,29 @@ class Detector:
 
     def reading(self, tones, period, cycles, expected=None, max_runs=5, stop=None, check_vout=True):
         """Settled VOUT by secant steps on the preset, from the dc-drive estimate unless one is given."""
+        level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
         if expected is None:
             point, own = self.base_point(tones, check_vout)
-            level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
             expected = point["vout"] if own else G0 * level
-        level = math.sqrt(2 * sum(amplitude ** 2 / 2 for amplitude, _ in tones))
         tau_guess = 70e-9 * 0.2 / max(level, 0.01)
-        settling = (stop or SETTLE + cycles * period) - cycles * period
-        forgets = settling >= FORGET_TAUS * tau_guess
 
         def run_at(preset):
             return self.transient(tones, preset, period, cycles, stop, check_vout)
+
+        def settled(settling):
+            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs,
+                                 forgets=settling >= FORGET_TAUS * tau_guess)
 
         # A slow common-mode transient after the rf starts can outlast the
         # settling time (200 mV peak at ss_cold), so runs that still drift
         # are made once more with twice the settling time.
         try:
-            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs, forgets=forgets)
+            return settled(stop - cycles * period if stop else SETTLE)
         except rfmeas.StillDrifting:
             if stop is not None:
                 raise
             stop = 2 * SETTLE + cycles * period
-            forgets = 2 * SETTLE >= FORGET_TAUS * tau_guess
-            return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs, forgets=forgets)
+            return settled(2 * SETTLE)
 
 
 def cw(level, frequency=CARRIER):
