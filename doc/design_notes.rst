@@ -292,8 +292,9 @@ Fold-cell match
 Mismatch at ff_hot
     The mismatch row misses at ff_hot. The readings below are ``signoff
     sim`` of the mismatch bench at ff_hot over its 20 samples, on the
-    schematic with trapezoidal steps of 1/12 period (9bd25ac and the
-    changes named).
+    schematic with trapezoidal steps of 1/12 period and the changes named.
+    They ran on the cells of 6cf425e with the RF bench of 71d16d2 less its
+    single-run rule at 200 mV peak, a state that the history does not keep.
 
     1. The first cut read 3.49 dB (CI run of 45cb468).
     2. The repaired loop, with the fold sources split and the squarers at
@@ -331,7 +332,8 @@ Time step of the RF runs
     comparison is in the time-step section of the measurement page), so the
     RF runs now use trapezoidal steps of 1/12 period. With them the lin
     bench at tt read 17.94 mV at 20 mV peak instead of 17.73 mV, and 0.047 dB
-    from its line instead of 0.030 dB (``signoff sim`` lin at tt on 9bd25ac).
+    from its line instead of 0.030 dB (lin at tt, CI runs of 944b150 and
+    f4f523d).
 
 Common-mode ring-down after the rf starts
     The dc-drive point puts the integrator's common mode about 1 to 2 mV
