@@ -70,44 +70,6 @@ def test_drive_script_sums_the_tones_mean_square():
     assert "print vout vd target intp intn vgp foldi foldr" in script
 
 
-def test_drive_script_reverses_the_drive_first_for_both_signs():
-    script = rfbench.drive_control([(0.2, 2e9)], both_signs=True)
-    reversed_at = script.index("alterparam idrive = -$idrive_now")
-    forward_at = script.index("alterparam idrive = $idrive_now")
-    assert reversed_at < forward_at
-    assert "let vd_run = v(xdut.gb) - v(xdut.ga)" in script[:forward_at]
-    assert "let vd_run = v(xdut.ga) - v(xdut.gb)" in script[forward_at:]
-    assert "print vout vd target intp intn vgp foldi foldr vout_negative vd_negative" in script
-
-
-def test_drive_script_has_one_sign_without_tones_or_by_default():
-    assert "-$idrive_now" not in rfbench.drive_control([], both_signs=True)
-    assert "-$idrive_now" not in rfbench.drive_control([(0.2, 2e9)])
-
-
-SAMPLED_POINT = POINT.replace("vout = 2.43e-02", "vout = 0.1828").replace("vd = 0", "vd = 0.1843") \
-    .replace("target = 0", "target = 0.18432") + "vout_negative = 0.1628\nvd_negative = 0.1843\n"
-
-
-def test_sampled_drive_point_starts_with_the_rf_card_and_takes_both_signs():
-    sim = FakeSimulator({"0": MeasureError("not reached"), "1": SAMPLED_POINT})
-    point = rfbench.Detector(sim, sampled=True).operating_point([(0.2, 2e9)])
-    assert [rfmode for rfmode, _ in sim.decks] == ["1"]
-    assert point["vout"] == pytest.approx(0.17309, rel=1e-4)
-
-
-def test_sampled_drive_point_falls_back_to_the_other_card():
-    sim = FakeSimulator({"1": MeasureError("ngspice exited with 1 in run01"), "0": SAMPLED_POINT})
-    rfbench.Detector(sim, sampled=True).operating_point([(0.2, 2e9)])
-    assert [rfmode for rfmode, _ in sim.decks] == ["1", "0"]
-
-
-def test_sampled_drive_point_without_the_reversed_point_fails():
-    sim = FakeSimulator({"1": SAMPLED_POINT.split("vout_negative")[0], "0": MeasureError("not converged")})
-    with pytest.raises(MeasureError, match="rfmode=1: operating point lacks vd_negative, vout_negative"):
-        rfbench.Detector(sim, sampled=True).operating_point([(0.2, 2e9)])
-
-
 class LevelSimulator(FakeSimulator):
     """Fails the dc-drive point below a gate drive, as Newton does at ff_hot."""
 

@@ -145,37 +145,6 @@ def test_drive_point_failures(case, message):
         rfmeas.read_drive_point((CASES / case).read_text())
 
 
-# both signs of the dc drive in a mismatch sample
-
-def reversed_point(vout, vd=0.1843):
-    return {"vout_negative": vout, "vd_negative": vd}
-
-
-def test_both_signs_give_the_rms_of_the_two_vouts():
-    point = rfmeas.read_drive_point((CASES / "drive_200mv.txt").read_text())
-    vout = rfmeas.both_signs_vout(point, reversed_point(0.1628))
-    assert vout == pytest.approx(math.sqrt((0.1828 ** 2 + 0.1628 ** 2) / 2))
-    assert vout == pytest.approx(0.17309, rel=1e-4)
-
-
-@pytest.mark.parametrize("first, second", [(0.1828, 0.1628), (0.1628, 0.1828)])
-def test_both_signs_do_not_depend_on_the_order(first, second):
-    point = {"vout": first, "target": 0.18432}
-    assert rfmeas.both_signs_vout(point, reversed_point(second)) == pytest.approx(0.17309, rel=1e-4)
-
-
-def test_reversed_drive_short_of_target_fails():
-    point = rfmeas.read_drive_point((CASES / "drive_200mv.txt").read_text())
-    with pytest.raises(MeasureError, match="reversed dc drive reached"):
-        rfmeas.both_signs_vout(point, reversed_point(0.18, vd=0.0921))
-
-
-def test_reversed_point_on_the_negative_branch_fails():
-    point = rfmeas.read_drive_point((CASES / "drive_200mv.txt").read_text())
-    with pytest.raises(MeasureError, match="reversed drive point is on the negative branch"):
-        rfmeas.both_signs_vout(point, reversed_point(-0.7))
-
-
 # secant on the preset
 
 def first_order_loop(final, tau, settle=150e-9, half=25e-9):

@@ -173,35 +173,13 @@ DRIVE_SOURCES = "\n".join([
 DRIVE_PASSES = 3
 
 
-def drive_passes(sign):
-    """ngspice lines: the drive current stepped until GA - GB reaches sign times the target."""
-    difference = "v(xdut.ga) - v(xdut.gb)" if sign > 0 else "v(xdut.gb) - v(xdut.ga)"
-    minus = "" if sign > 0 else "-"
-    return [
-        "let idrive_next = $target/2e3",
-        'set idrive_now = "$&idrive_next"',
-        f"foreach pass {' '.join(str(n + 1) for n in range(DRIVE_PASSES))}",
-        f"  alterparam idrive = {minus}$idrive_now",
-        "  reset",
-        "  op",
-        f"  let vd_run = {difference}",
-        "  if $target gt 0",
-        "    let idrive_next = $idrive_now*$target/vd_run",
-        '    set idrive_now = "$&idrive_next"',
-        "  end",
-        "end",
-    ]
-
-
-def drive_control(tones, probes=None, both_signs=False):
+def drive_control(tones, probes=None):
     """ngspice script: gate drive of the tones' mean square, then the op there.
 
     A symmetric dc drive vd at the gates gives the input pair the mean
     current of a CW tone of gate peak vd, so the tones' gate amplitudes from
     an ac run set vd, and the op under that drive is the operating point that
-    the rf run settles to. With both_signs the drive is also applied the
-    other way round first, and that point's VOUT and drive are printed as
-    vout_negative and vd_negative.
+    the rf run settles to.
     """
     probes = probes or {}
     lines = ["let square = 0", "set square = 0"]
@@ -214,22 +192,20 @@ def drive_control(tones, probes=None, both_signs=False):
     lines += [
         "let vd_target = sqrt($square)",
         'set target = "$&vd_target"',
+        "let idrive_next = $target/2e3",
+        'set idrive_now = "$&idrive_next"',
         "let unode_next = $target/2 + 0.002",
         "alterparam unode = $&unode_next",
-    ]
-    # each op makes a new plot, so the reversed point is kept in variables
-    names = []
-    if both_signs and tones:
-        lines += [
-            *drive_passes(-1),
-            "let vout_run = v(outp) - v(outn)",
-            'set vout_negative = "$&vout_run"',
-            'set vd_negative = "$&vd_run"',
-        ]
-        names = ["vout_negative", "vd_negative"]
-    lines += [
-        *drive_passes(1),
-        *[f"let {name} = ${name}" for name in names],
+        f"foreach pass {' '.join(str(n + 1) for n in range(DRIVE_PASSES))}",
+        "  alterparam idrive = $idrive_now",
+        "  reset",
+        "  op",
+        "  let vd_run = v(xdut.ga) - v(xdut.gb)",
+        "  if $target gt 0",
+        "    let idrive_next = $idrive_now*$target/vd_run",
+        '    set idrive_now = "$&idrive_next"',
+        "  end",
+        "end",
         "let vout = v(outp) - v(outn)",
         "let vd = v(xdut.ga) - v(xdut.gb)",
         "let target = $target",
@@ -239,15 +215,14 @@ def drive_control(tones, probes=None, both_signs=False):
         "let foldi = v(xdut.foldi)",
         "let foldr = v(xdut.foldr)",
         *[f"let {name} = {vector}" for name, vector in probes.items()],
-        " ".join(["print vout vd target intp intn vgp foldi foldr", *names, *probes, "> @DATA@"]),
+        " ".join(["print vout vd target intp intn vgp foldi foldr", *probes, "> @DATA@"]),
     ]
     return "\n".join(lines)
 
 
 class Detector:
-    def __init__(self, simulator, sampled=False):
+    def __init__(self, simulator):
         self.sim = simulator
-        self.sampled = sampled
         self._points = {}
         self._failures = {}
         self.last_run = None
@@ -265,22 +240,17 @@ class Detector:
         if key in self._failures:
             raise MeasureError(self._failures[key])
         body = "\n".join([DRIVE_SOURCES, DRIVE_NODESET])
-        both_signs = self.sampled and bool(tones)
-        control = drive_control(tones, probes, both_signs)
+        control = drive_control(tones, probes)
 
         # The kit's rf card does not move the dc point. The point failed to
         # converge in a few mismatch samples with one card or the other, so
-        # the second is tried when the first fails. The two cards draw
-        # different mismatch samples under one seed, so a sampled point
-        # starts with the rf runs' own card.
+        # the second is tried when the first fails.
         failures = []
-        for rfmode in (RFMODE, "1" if RFMODE == "0" else "0") if self.sampled else ("0", "1"):
+        for rfmode in ("0", "1"):
             try:
                 _, text = self.sim.run(self.sim.deck("almos dc-drive point", body, control, rfmode=rfmode))
                 point = rfmeas.read_drive_point(text)
                 point.update(rfmeas.read_values(text, tuple(probes)))
-                if both_signs:
-                    point["vout"] = rfmeas.both_signs_vout(point, rfmeas.read_values(text, ("vout_negative", "vd_negative")))
             except MeasureError as error:
                 failures.append(f"run{self.sim.count:02d} with rfmode={rfmode}: {error}")
                 continue
@@ -403,7 +373,7 @@ def in_parallel(detector, tasks):
     """
     if not isinstance(detector.sim, Simulator):
         return [detector.reading(*task) for task in tasks]
-    detectors = [Detector(Simulator(prefix=f"t{index}_"), detector.sampled) for index in range(len(tasks))]
+    detectors = [Detector(Simulator(prefix=f"t{index}_")) for index in range(len(tasks))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks)) as pool:
         futures = [pool.submit(worker.reading, *task) for worker, task in zip(detectors, tasks)]
         return [future.result() for future in futures]
@@ -675,7 +645,7 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](Detector(Simulator(), sampled=argv[1] == "mismatch"))
+        BENCHES[argv[1]](Detector(Simulator()))
     except MeasureError as error:
         print(f"rfbench {argv[1]}: failed: {error}", file=sys.stderr)
         return 1

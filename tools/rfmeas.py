@@ -118,21 +118,6 @@ def read_drive_point(text):
     return point
 
 
-def both_signs_vout(point, negative):
-    """RMS of the VOUTs under +vd and -vd, checked for the reversed point's branch and level.
-
-    With mismatch a one-sided dc drive adds a term in vd times the input
-    pair's threshold difference to u squared, which the rf tone does not
-    have and which changes sign with the drive.
-    """
-    vd = negative["vd_negative"]
-    if abs(vd - point["target"]) > 0.01 * point["target"] + 1e-4:
-        raise MeasureError(f"reversed dc drive reached {vd:g} V of {point['target']:g} V")
-    if negative["vout_negative"] < 0.25 * vd:
-        raise MeasureError(f"reversed drive point is on the negative branch (VOUT {negative['vout_negative']:g} V)")
-    return math.sqrt((point["vout"] ** 2 + negative["vout_negative"] ** 2) / 2)
-
-
 def _value_at(time, values, t):
     for i in range(1, len(time)):
         if time[i] >= t:
