@@ -348,3 +348,49 @@ Common-mode ring-down after the rf starts
     the reading at ss_cold to 0.02 dB. The ringing is within 0.005 dB after
     600 ns at all three corners.
 
+CMFB tail headroom at ss_cold
+    At ss_cold and 200 mV peak the CMFB tail, a 40/2 um copy of VBQ, kept
+    42.2 mV of margin (VDS 139.5 mV, VDSsat 97.4 mV, 10.7 uA) against the
+    50 mV target. At −40 C the kit's VDSsat stays above about 85 mV at any
+    density, and every width added to the pair for a lower VGS loads VMID,
+    so the tail margin and the common-mode margin at ss_cold (51.6 degrees
+    at 200 mV peak) pull against each other. The attempts below are the op
+    testbench on the schematic and the cmfb testbench, both at ss_cold, on
+    the cells of 0132aa3 with the change named. Phase margins are given at
+    no input and at 200 mV peak.
+
+    1. Tail 160/2 um from its own 20/2 um diode, fed by one VBQ unit
+       through a PMOS mirror: 12.6 uA, VDSsat 88.7 mV, margin 47.7 mV.
+    2. The same with the pair at 320/0.5 um: 62.5 mV, but 52.0 and
+       50.0 degrees.
+    3. A 24/2 um diode in four 6 um fingers, with the 320 um pair: 69.4 mV,
+       53.7 and 51.1 degrees. The diode's 6 um fingers against the tail's 5 um
+       fingers cut the tail to 9.4 uA at ss_cold while it kept 19.8 uA at tt.
+    4. That diode with the pair at 160 um: 54.7 mV, 54.1 and 51.7 degrees,
+       with 9.3 uA in the tail.
+    5. A PMOS pair (80/0.3 um) under a PMOS tail, with an NMOS mirror into
+       VGP: 52.1 and 51.2 degrees, but the op testbench's operating points
+       at 200 mV peak no longer converged at ss_cold, the transient fallback
+       included.
+    6. A 240/0.5 um pair with the diode of attempt 7: 53.4 and 51.1 degrees,
+       and the op testbench did not converge at ss_cold.
+    7. A 25/2 um diode in five 5 um fingers, so that the tail ratio is a
+       finger count (32 to 5): 10.2 uA, VDSsat 87.9 mV, margin 52.6 mV,
+       with 53.6 and 51.5 degrees.
+    8. Attempt 7 with a 5/2 um sink from VBQ on VGP, to take part of the
+       diode current off xmb: 53.4 mV, 54.0 and 51.6 degrees, with VMID
+       4 mV higher at no input.
+    9. Attempt 7 with the tail at 320/2 um: 54.0 mV, 53.5 and 51.3 degrees.
+       With the pair at 200/0.5 um as well: 58.8 mV, 53.4 and 51.1 degrees.
+
+    The cell keeps attempt 7 (commit 7306423), whose tail current stays
+    within 10 % of the old one at every corner, where the currents of
+    attempts 3 and 4 depend on the fingers' width. On that commit the tail
+    keeps 102.4 mV at tt and 160.9 mV at ff_hot (op on the schematic). The
+    common-mode margin is 53.5 and 55.8 degrees at tt, 53.6 and 51.5 at
+    ss_cold and 52.8 and 56.9 at ff_hot, against 53.8 and 56.1, 53.5 and
+    51.6, and 53.4 and 57.5 on 0132aa3. The tail carries 35.3 uA at ff_hot
+    against 32.0 uA before, which raises the common-mode gain there. The
+    loop margin is 67.3, 63.9 and 73.9 degrees (67.4, 63.7 and 73.8 before)
+    and the supply current 1.093 mA at tt (1.082 mA before), from the cmfb,
+    loop and supply testbenches on each commit.
