@@ -38,8 +38,8 @@ set ok = 1
 
 * devices held in saturation in normal operation, and the test dac's own
 * Diode-connected devices are left out, since they cannot leave saturation.
-set nmos = ( xbias.xn2 xsq.xmia xsq.xmib xsq.xmra xsq.xmrb xint.xmfn xint.xfold.xmsi xint.xfold.xmsr xint.xmbn xint.xmgt xcmfb.xmt xcmfb.xma xcmfb.xmb xbuf.xsink xbuf.xmirrorp xbuf.xdrivep xbuf.xmirrorn xbuf.xdriven )
-set pmos = ( xbias.xp2 xbias.xp4 xbias.xp8 xint.xfold.xmfi xint.xfold.xmfr xint.xfold.xmpi xint.xfold.xmpr xint.xfold.xmci xint.xfold.xmcr xint.xmbr xint.xmsp xbuf.xtailp xbuf.xinpp xbuf.xinnp xbuf.xsourcep xbuf.xtailn xbuf.xinpn xbuf.xinnn xbuf.xsourcen )
+set nmos = ( xbias.xn2 xsq.xmia xsq.xmib xsq.xmra xsq.xmrb xint.xmfn xint.xfold.xmsi xint.xfold.xmsr xint.xmbn xint.xmgt xcmfb.xmq xcmfb.xmt xcmfb.xma xcmfb.xmb xbuf.xsink xbuf.xmirrorp xbuf.xdrivep xbuf.xmirrorn xbuf.xdriven )
+set pmos = ( xbias.xp2 xbias.xp4 xbias.xp8 xint.xfold.xmfi xint.xfold.xmfr xint.xfold.xmpi xint.xfold.xmpr xint.xfold.xmci xint.xfold.xmcr xint.xmbr xint.xmsp xcmfb.xmqs xbuf.xtailp xbuf.xinpp xbuf.xinnp xbuf.xsourcep xbuf.xtailn xbuf.xinpn xbuf.xinnn xbuf.xsourcen )
 set dac_nmos = ( xdac.xpushref xdac.xpulldio xdac.xpull0 xdac.xpull1 xdac.xpull2 xdac.xpull3 xdac.xpull4 xdac.xpull5 xdac.xservomir1 xdac.xservomir2 xdac.xservoref xdac.xservoamp xdac.xtrimtail xdac.xtrimpush xdac.xtrimdump )
 set dac_pmos = ( xdac.xpullref xdac.xpushdio xdac.xpush0 xdac.xpush1 xdac.xpush2 xdac.xpush3 xdac.xpush4 xdac.xpush5 xdac.xservotail xdac.xservoinp xdac.xservoinn xdac.xservorefload xdac.xservoload )
 set nsuffix = .nsg13_lv_nmos
