@@ -348,3 +348,48 @@ Common-mode ring-down after the rf starts
     the reading at ss_cold to 0.02 dB. The ringing is within 0.005 dB after
     600 ns at all three corners.
 
+
+Coupling divider over the corners
+    The divider from RFIN to the gates must move by less than 0.15 dB over
+    the corners. The op bench prints it as k_rfin at no input. Three
+    attempts are on record:
+
+    1. The first cut's smaller capacitor gave k 0.857 at tt, 0.919 at
+       ss_cold and 0.789 at ff_hot (loop bench).
+    2. 3 pF with 1 kohm gate resistors gave k_rfin 0.9455 at tt, 0.9529 at
+       ss_cold and 0.9367 at ff_hot, a spread of 0.149 dB (op, 0132aa3).
+    3. 5.9 pF with 500 ohm gate resistors, drawn twice as wide as the
+       1 kohm strip so that they are half of it at every corner. The gates'
+       common-mode corner stays near 50 MHz. k_rfin is 0.9706, 0.9746 and
+       0.9657, a spread of 0.080 dB (op, e662a50).
+
+    The loop bench's k is taken from the source, so it also carries the
+    termination, which the kit's resistor corners move by about 0.4 dB
+    either way. At 200 mV peak it reads 0.927, 0.970 and 0.880 against
+    0.922, 0.967 and 0.873 before, a spread of 0.85 dB against 0.89 dB
+    (loop, e662a50 and 0132aa3). The smaller gate resistors load RFIN
+    through the larger capacitor, and RFIN reads 95.2 mV at 100 mV peak and
+    2 GHz at tt (band, e662a50).
+
+    Below the 50 MHz corner VMID now carries about 12 pF of gate network
+    instead of 6 pF. With the 1 pF feed-forward capacitors kept, the
+    common-mode margin at ss_cold and 200 mV peak fell from 51.6 to 44.9
+    degrees. 3 pF capacitors gave 57.3 degrees there but took the buffer's
+    common-mode margin at ff_hot to 58.8 degrees. At 2 pF, which keeps
+    VMID's high-frequency share of the output common mode where it was,
+    the two read 51.6 and 60.1 degrees (cmfb at ss_cold and buffer at
+    ff_hot, e662a50), against 51.6 and 62.6 degrees before.
+
+    The DAC's step is its unit current times R_B, so every unit of both
+    arrays is now twice as wide as its diode at the diode's finger width,
+    and the steering switches and T-switches are twice as wide to hold
+    their drops. The pull units were first drawn as one 6 um finger against
+    the 3 um fingers of their diode. The 32-unit bit then carried 139.7 uA
+    where two 3 um fingers carry 104.7 uA, so the servo ran out of trim and
+    the op at ss_cold left the positive branch at code 41. With the fingers
+    matched, code 52 reaches 200 mV peak at ss_cold (53 before). The
+    testdac bench still holds 1 kohm stand-ins for the gate resistors, so
+    it reads about twice the step and at ss_cold stops with "timestep too
+    small". A copy of its deck with 500 ohm stand-ins gives a step of 5.66,
+    4.49 and 5.47 mV at tt, ss_cold and ff_hot, against 5.58, 4.45 and
+    5.40 mV before (e662a50 and 0132aa3).
