@@ -348,3 +348,64 @@ Common-mode ring-down after the rf starts
     the reading at ss_cold to 0.02 dB. The ringing is within 0.005 dB after
     600 ns at all three corners.
 
+Sinks still set the static loop gain at ff_hot
+    At ff_hot the loop's dc gain at 200 mV peak was 43.2 dB, so
+    beta·G_D·R_INT was about 1670, and 20 mV peak read 0.51 dB under G0
+    times its level (loop on 0132aa3, lin in the CI run of 944b150). An
+    operating point under the equivalent gate drive, with each device's
+    small-signal values read from the kit model, splits the conductance at
+    each integrator output as follows (ff_hot, schematic):
+
+    ===========================  ================  ================
+    part                         sinks at 20 uA    sinks at 10 uA
+    ===========================  ================  ================
+    sink over its resistor       6.1 to 6.5 uS     3.3 to 3.5 uS
+    cascode over the fold node   0.95 to 1.08 uS   0.70 to 0.80 uS
+    sign guard, off              7.3 nA, < 1 nS    7.3 nA, < 1 nS
+    hold switch, off             about 0.1 nS      about 0.1 nS
+    ===========================  ================  ================
+
+    The ranges cover both outputs at 200 and 20 mV peak. At 20 uA each sink
+    showed 15 uS of gds against 0.53 mS of gm over 2.3 kohm, because its
+    drain sits only 110 mV above VDSsat. The sinks now run at 10 uA over 5
+    kohm, with the replica's copy and resistor scaled alike, so the drop
+    stays near 50 mV. The cascode bias is unchanged, and the fold nodes fall
+    by 25 to 45 mV. Figures on the schematic, before on 0132aa3 and after on
+    edb6feb:
+
+    =================================  ========  ============  ============
+    figure                             corner    before        after
+    =================================  ========  ============  ============
+    loop dc gain (dB), 200 / 20 mV     tt        47.7 / 27.8   51.8 / 32.0
+                                       ss_cold   52.5 / 33.2   56.7 / 37.4
+                                       ff_hot    43.2 / 23.0   47.3 / 27.2
+    loop phase margin (deg)            tt        67.4          68.2
+                                       ss_cold   63.7          64.3
+                                       ff_hot    73.8          74.4
+    cmfb margin, none / 200 mV peak    tt        53.8 / 56.1   53.0 / 54.9
+                                       ss_cold   53.5 / 51.6   52.7 / 50.8
+                                       ff_hot    53.4 / 57.5   52.5 / 56.3
+    sink xmsi margin at 200 mV (mV)    tt        146.7         154.0
+                                       ss_cold   191.5         196.2
+                                       ff_hot    113.3         124.3
+    fixed source margin (mV)           tt        144.6         179.7
+                                       ss_cold   156.1         181.4
+                                       ff_hot    134.8         179.5
+    20 mV peak against G0 (dB)         tt        −0.08         +0.13
+                                       ff_hot    −0.51         −0.45
+    lin offset_mv / dev_db             tt        −0.27 / 0.05  0.05 / 0.09
+                                       ff_hot    ±0.48 / 0.19  0.04 / 0.08
+    =================================  ========  ============  ============
+
+    beta·G_D·R_INT at ff_hot is now about 2670 at 200 mV peak and 2710 at 20
+    mV peak. The lin readings after are 17.18 mV at ff_hot and 18.37 mV at
+    tt, and the before column of the lin rows is the CI run of 944b150,
+    which gives the intercept at ff_hot only as a bound. The common-mode margin
+    falls by 0.8 to 1.3 degrees, most likely because the cascodes' lower
+    current moves the fold nodes' pole down. The smallest op margin at ss_cold is still the CMFB
+    tail, 42.2 mV before and 43.0 mV after.
+
+    A first try also doubled the cascode replica (xmbr at 5 um) to keep the
+    fold nodes where they were. Its loop gains matched within 0.1 dB, but
+    the op bench's test-mode point at ss_cold (code 54) did not converge, so
+    the replica keeps its size.
