@@ -501,3 +501,22 @@ Sinks still set the static loop gain at ff_hot
     fold nodes where they were. Its loop gains matched within 0.1 dB, but
     the op bench's test-mode point at ss_cold (code 54) did not converge, so
     the replica keeps its size.
+
+    With the 5.9 pF coupling capacitors and the CMFB tail's own diode
+    merged as well, the sinks at 10 uA left the common-mode margin at
+    ss_cold and 200 mV peak at 50.04 degrees and the buffer's at ff_hot at
+    60.12 degrees (cmfb and buffer on 15e32a7), and 20 mV peak read
+    −0.30 dB from G0 times its level at ff_hot (lin on 15e32a7). Two more
+    sink currents were tried on that circuit:
+
+    1. 20 uA over 5 kohm: 51.29 degrees at ss_cold and 45.7 dB of loop gain
+       at 200 mV peak at ff_hot, but at ff_hot the sink carries 30.7 uA, its
+       resistor drops 155 mV, and it keeps only 47.5 mV of margin (op on
+       the schematic).
+    2. 15 uA over 3.3 kohm, again a 50 mV drop at tt: 50.76 degrees at
+       ss_cold, 54.3 and 45.0 dB of loop gain at 200 mV peak at ss_cold and
+       ff_hot, beta·G_D·R_INT about 2030 at ff_hot, and 120.9 mV of sink
+       margin there (cmfb, loop and op on the cells of 73ec121).
+
+    The cell keeps 15 uA, the one current that holds both the common-mode
+    margin and the plan's loop gain of 2000.

@@ -175,3 +175,40 @@ trapezoidal, 1/12  −0.091 dB           −0.001 dB            40 s
 The start-up runs keep gear integration at 1/20 of the 100 MHz period. With
 trapezoidal steps the power-up case's output had not settled at the end of
 its run, and gear at 1/10 moved its settled value by 0.8 dB.
+
+Gear at 1/12 of the period moved the power-up case at tt from 13.44 mV to
+about 12.5 mV and left its last windows drifting apart, so the bench failed
+(``signoff sim`` of the startup bench at tt, cells of 0132aa3).
+
+Presets in a mismatch sample
+----------------------------
+
+The kit's rfmode=0 and rfmode=1 draw different mismatch samples under one
+seed, so a dc-drive point solved at rfmode=0 belongs to another sample than
+the rf runs. A one-sided dc drive also adds a term in vd times the input
+pair's threshold difference, which the rf tone does not have. Both were
+measured on the 20 samples at tt, against the reading that the mismatch
+bench made in each sample (``signoff sim`` of the mismatch bench at tt on
+the cells of 0132aa3, with commit 8d7dc78 for the last two rows):
+
+=====================================  ==============  =======  ===================
+preset                                 mean (dB)       σ (dB)   range (dB)
+=====================================  ==============  =======  ===================
+rfmode=0, +vd (the bench's preset)     +0.222          0.305    −0.633 to +0.624
+rfmode=1, +vd                          +0.082          0.122    −0.092 to +0.327
+rfmode=1, RMS of +vd and −vd           +0.085          0.010    +0.067 to +0.100
+=====================================  ==============  =======  ===================
+
+The RMS of the two points tracks the reading within 0.02 dB once its
+offset is taken off. It did not shorten the bench. With it the 20 samples
+took 32 rf runs against 30, and 38 CPU minutes against 29, because each
+reversed point at rfmode=1 needs gmin stepping and costs about 25 s more
+than the point at rfmode=0. At 200 mV peak the loop forgets its preset
+within the 300 ns before the window, and a second run is made when the
+common-mode ring-down after the rf starts still drifts in the window. In
+sample 1 the integrator's common mode settles 1.2 mV above the dc-drive
+point and VGP 2.3 mV above it, and VOUT rings by about 0.5 mV at 2.5 MHz
+(a 1.2 us run of that sample's deck), whatever the differential preset.
+The bench therefore keeps the rfmode=0 point as its preset. The readings
+agree within 0.33 mV between the two presets, and the worst sample (16)
+reads 0.41 dB with either.
