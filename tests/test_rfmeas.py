@@ -421,3 +421,23 @@ def test_secant_does_not_read_a_drifting_forgetting_run_alone():
         return Run(0.18 + 1e-7 * preset, next(drifts), {})
     reading = rfmeas.settle(run_at, 0.2, 70e-9, forgets=True)
     assert reading.runs == 2
+
+
+def test_secant_does_not_follow_a_slow_transient_of_forgetting_runs():
+    # both runs rise alike on a slow transient, barely following the preset,
+    # as at ff_hot with the passives at wcs
+    calls = []
+
+    def run_at(preset):
+        calls.append(preset)
+        return Run(0.18841 + 0.07 * (preset - 0.194), 8915 - 1.2e3 * (preset - 0.194), {})
+    with pytest.raises(rfmeas.StillDrifting, match="slower|time constant"):
+        rfmeas.settle(run_at, 0.194, 70e-9, forgets=True)
+    assert len(calls) == 2
+    assert all(0.18 < preset < 0.2 for preset in calls)
+
+
+def test_secant_keeps_a_slow_loop_that_does_not_forget():
+    run_at, calls = first_order_loop(0.0166, 1.5e-6)
+    reading = rfmeas.settle(run_at, 0.9 * 0.0166, 100e-9)
+    assert reading.vout == pytest.approx(0.0166, rel=0.003)

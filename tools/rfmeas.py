@@ -5,6 +5,9 @@ import re
 from dataclasses import dataclass
 
 MAX_RESIDUAL_DB = 0.02
+# how much slower than the guessed loop time constant the drift of runs that
+# forget their preset may be before they count as still drifting
+SLOW_TRANSIENT = 10
 MIN_CYCLES = 100
 
 # A part with a negative offset rests at the sign guard's threshold at no
@@ -252,6 +255,12 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
                 if not settled_before_window(presets, runs):
                     raise
                 forgotten, tau = True, tau_guess
+        # Runs that forget their preset yet drift alike follow a slower
+        # transient than the loop's own, and the line through them would
+        # step the preset far off.
+        if forgets and not forgotten and tau > SLOW_TRANSIENT * tau_guess:
+            raise StillDrifting(f"runs drift alike on a time constant of {tau:.3g} s, more than "
+                                f"{SLOW_TRANSIENT} times the loop's {tau_guess:.3g} s")
         residual, best = min(((residual_db(run.mean, run.drift, tau), run) for run in runs),
                              key=lambda pair: abs(pair[0]))
         # no preset moves runs that forget it, so the best of them is final
