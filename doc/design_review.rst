@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before the first circuit was drawn, by reviewers who
 had only the specification and the plan, and again by a second reading of
 the plan (cases S1 to S3). Each finding below was worked as a concrete case.
-The first cut was then reviewed in turn (cases R12 to R23). The states of
-R1 to R11 are those of the first cut; R12 to R23 give the state after the
-repairs, with the squarers and the fold devices drawn and the rest on the
-schematic.
+The first cut was then reviewed in turn (cases R12 to R23), the drawn core
+on a clean clone (R24 to R28) and the plan revised after it by one more
+reader (R29 to R33). The states of R1 to R11 are those of the first cut;
+R12 onwards give the state after the repairs, with the squarers and the fold
+devices drawn and the rest on the schematic. R25 and R27 to R33 belong to
+later work (the mismatch redesign, the offset trim and the averaging mode)
+and are open.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +51,9 @@ schematic.
      - One long NMOS sink per side, VCMREF from a replica, table at all three
        corners.
      - op bench, failing figure under 50 mV of margin
-     - Open. The CMFB tail and the INTN sink are under 50 mV at 200 mV peak
-       (operating-point page).
+     - Met. Every device that must saturate keeps 50 mV at 200 mV peak at
+       the three corners, the least being the CMFB tail with 53.0 mV at
+       ss_cold (``make op`` on 07cb881).
    * - R4
      - The common-mode loop is faster than the differential one and had
        about 41° of margin.
@@ -104,11 +108,12 @@ schematic.
      - serious
      - rfmode=1 on the squarers in every RF bench.
      - flatness row; ``make sweep-rfmode`` compares rfmode 0 and 1
-     - Built and recorded. With rfmode=1 the 100 mV peak reading at
-       2 GHz is 0.16 dB lower at tt and 0.19 dB lower at ff_hot than with
-       rfmode=0, and the spread over 1 to 3 GHz grows from 0.005 to
-       0.129 dB at tt and from 0.049 to 0.110 dB at ff_hot
-       (``make sweep-rfmode`` on commit 45cb468).
+     - Built and recorded. On the repaired circuit the 100 mV peak reading
+       at 2 GHz is 0.10 dB lower with rfmode=1 than with rfmode=0 at tt and
+       at ff_hot, and the spread over 1 to 3 GHz grows from 0.040 to
+       0.121 dB at tt and from 0.063 to 0.098 dB at ff_hot (``make
+       sweep-rfmode`` on commit 07cb881). On the first cut the reading was
+       0.16 and 0.19 dB lower (commit 45cb468).
    * - R10
      - A bench may start on the wrong branch, or pass a run that stopped
        early.
@@ -167,12 +172,10 @@ schematic.
      - loop bench DC gain at 20 and 200 mV peak; lin.offset_mv within
        ±1 mV; op bench
      - Built. One network sets G_D = 3 and G_C = 1.2, and the sinks run at
-       20 uA over 2.5 kohm. The loop's dc gain at 200 and 20 mV peak is 47.8 and
-       27.8 dB at tt, 52.5 and 33.2 dB at ss_cold, 43.0 and 23.0 dB at ff_hot
-       (loop bench, 96b8fd0 and f4f523d). The intercept is −0.37 mV at tt,
-       +0.26 mV at ss_cold and −0.61 mV at ff_hot (CI run of f4f523d). 20 mV peak reads
-       −0.18 dB from G0 times its level at tt and −0.67 dB at ff_hot, where the
-       corner's own gain is −0.53 dB (pending low-level-gain).
+       15 uA over 3.3 kohm. The loop's dc gain at 200 and 20 mV peak is 49.5
+       and 29.6 dB at tt, 54.3 and 35.0 dB at ss_cold, 45.0 and 24.9 dB at
+       ff_hot, where beta·G_D·R_INT is about 2030 (loop bench on 5c8b0f1).
+       @R12@
    * - R13
      - The PMOS fold sources, not the squarers, set the mismatch.
      - serious
@@ -218,20 +221,21 @@ schematic.
      - moderate
      - CMFB re-biased; DAC units as repeated instances.
      - op bench; cmfb row; test-mode bench under mismatch
-     - Partly built. Every saturated device keeps 50 mV at 200 mV peak at tt
-       and ff_hot; the CMFB tail keeps 42.2 mV at ss_cold (op bench, 96b8fd0,
-       pending op-margins). The DAC's repeated units belong to the test-mode
-       work.
+     - Partly built. Every device that must saturate in normal operation
+       keeps 50 mV at 200 mV peak at every corner; the CMFB tail runs from its
+       own diode at a sixteenth of the unit density and keeps 53.0 mV at
+       ss_cold (``make op`` on 07cb881). The DAC's repeated units belong to
+       the test-mode work.
    * - R18
      - The gate factor k spreads from 0.79 to 0.92 over the corners.
      - moderate
      - A larger coupling capacitor, so that the divider moves by less than
        0.15 dB.
      - transfer row at every corner
-     - Built. The coupling capacitor is 3 pF with R_B = 1 kohm; k from RFIN
-       to the gates is 0.946, 0.954 and 0.937 at tt, ss_cold and ff_hot, a spread
-       of 0.16 dB (band bench, 96b8fd0, pending divider-spread), and the transfer row holds at −0.53 and
-       +0.46 dB (CI run of f4f523d).
+     - Built. The coupling capacitors are 5.9 pF with R_B = 500 ohm and
+       2 pF of feed-forward across each half of the midpoint divider. k from
+       RFIN to the gates is 0.9705, 0.9746 and 0.9656 at tt, ss_cold and
+       ff_hot, a spread of 0.081 dB (``make op`` on 07cb881). @R18@
    * - R19
      - The sign guard's strength and its leakage pull against each other.
      - serious
@@ -281,3 +285,101 @@ schematic.
        low-level points on the positive branch until it carries no current; the
        guard and PG are checked before a margin is printed. The CI run of
        f4f523d notes no transient fallback.
+   * - R24
+     - The kit's rfmode=0 and rfmode=1 draw different mismatch samples under
+       one seed, and the RF benches solved their dc-drive preset at
+       rfmode=0, so in every mismatch sample the preset came from another
+       sample.
+     - serious
+     - Every dc point that shares a sample with an RF reading is solved at
+       rfmode=1. In a mismatch sample the preset is the RMS of the two VOUTs
+       under +vd and −vd, which cancels the one-sided drive's term in vd
+       times the input pair's threshold difference.
+     - a run printing preset against reading for 20 samples at one corner;
+       the runs per sample in the CI page
+     - Measured, not kept. On the 20 samples at tt the RMS of the two
+       points at rfmode=1 lies 0.085 dB above the reading with 0.010 dB of
+       one sigma, against 0.305 dB for the bench's rfmode=0 point. It saved
+       no rf run and cost 38 CPU minutes against 29, since at 200 mV peak
+       the second run follows the common-mode ring-down and not the preset
+       (measurement page, presets in a mismatch sample). ``make
+       mismatch-shares`` has not been run again on corrected points.
+   * - R25
+     - The mismatch row is set by the squarers' thresholds (0.30 of 0.31 dB
+       of one sigma at ff_hot with their mismatch switched off, a run made
+       outside the project), and the design fails about half of all
+       fixed-seed sets.
+     - serious
+     - One sigma at most 0.15 dB at every corner on a dc estimator over 100
+       samples; overdrive held near its tt value (R29); about three times
+       the squarer area.
+     - mismatch row at three corners; the estimator over 100 samples
+     - Open. The estimator, the bias of R29 and the larger squarers are
+       not built. The mismatch row stands in the pending list.
+   * - R26
+     - CI is over its time, with the model, its fault, the test-mode bench
+       and the flow still to come.
+     - moderate
+     - Exact presets (R24), faults aimed at short rows, a time per bench
+       in the CI page.
+     - the clean-clone CI record
+     - @R26@
+   * - R27
+     - Below 200 mV peak the untrimmed reading of a mismatch sample is the
+       squarers' offset (−22 to 92 mV at 20 mV peak on the first cut).
+     - moderate
+     - A one-point offset trim at one fold node, set at no input through
+       the test port, once the specification is built.
+     - ``make mismatch-low`` before and after trim
+     - Open. No trim is built, and ``make mismatch-low`` has not been run
+       again on the repaired circuit.
+   * - R28
+     - The loop follows envelopes slower than a few MHz, so random-phase
+       multitone records read 0.5 to 0.8 dB below CW of equal power.
+     - serious
+     - An averaging mode (R31 to R33) with its own rows.
+     - model rows in the averaging mode; the loop margin with AVG high;
+       a multitone run at a reduced carrier
+     - Open. The averaging mode is not built, and the two-tone case 1 MHz
+       apart stands in the pending list (twotone-slow).
+   * - R29
+     - Holding the overdrive through the replica alone does nothing at
+       ff_hot and starves the steered sources at ss_cold.
+     - serious
+     - One bias current that follows β feeds both the replica and the fixed
+       fold sources.
+     - op margins, cmfb row at ss_cold, fold-cell row, before any change of
+       area
+     - Open. The bias still comes from the beta multiplier, whose current
+       spreads from 6.2 to 15.1 uA over the corners (pending bias-spread).
+   * - R30
+     - A one-sigma budget of 0.18 dB fails a seed set about one time in
+       twenty.
+     - serious
+     - One sigma at most 0.15 dB at every corner on the estimator, the mean
+       within the termination's share plus 0.05 dB.
+     - the estimator over 100 samples at three corners
+     - Open, with R25.
+   * - R31
+     - Thin-oxide MOS averaging capacitors leak 1 to 4 uA into the
+       integrator outputs at ff_hot and kick them on the supply ramp.
+     - serious
+     - A cmim across INTP and INTN, not referred to VDD.
+     - the averaging mode's static gain and 20 mV peak figures
+     - Open, with the averaging mode.
+   * - R32
+     - Switching the averaging mode on shares charge and drops the reading
+       by 12 dB for microseconds.
+     - serious
+     - The switched capacitor is held at FBP − FBN while AVG is low.
+     - a mode-change case at 20 and 100 mV peak
+     - Open, with the averaging mode.
+   * - R33
+     - A transistor two-tone row at 1 MHz spacing is too long for CI and too
+       weak for the averaging mode.
+     - serious
+     - The mode's rows run on the model with the AVG-high loop pole from
+       block benches; the transistors are checked at a reduced carrier by
+       a make target.
+     - model rows; the recorded make target
+     - Open, with the averaging mode and the model.
