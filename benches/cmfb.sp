@@ -100,7 +100,7 @@ foreach point 0 1
     alterparam level = 1
     alterparam rhold = 1e15
     set best_code = 0
-    let idrive_next = 0.92*target_mv*1e-3/1e3
+    let idrive_next = 0.92*target_mv*1e-3/2e3
     set idrive_now = "$&idrive_next"
     foreach pass 1 2 3
       alterparam idrive = $idrive_now

@@ -90,7 +90,7 @@ foreach target_mv 200 20
   let hold_a = 0.3*0.92*$target_mv*1e-3
   set hold_a = "$&hold_a"
   alterparam vhold = $hold_a
-  let idrive_next = 0.92*$target_mv*1e-3/1e3
+  let idrive_next = 0.92*$target_mv*1e-3/2e3
   set idrive_now = "$&idrive_next"
   foreach pass 1 2 3
     alterparam code = 0

@@ -88,7 +88,7 @@ alterparam rfm=0
 alterparam unode=$target
 
 * drive search, three steps on the gate voltage
-let i_next = $target/1e3
+let i_next = $target/2e3
 set i_now = "$&i_next"
 foreach pass 1 2 3
   alterparam idrive=$i_now

@@ -16,8 +16,8 @@ xbp vbp vbp vdd_fix vdd_fix sg13_lv_pmos w=10u l=2u
 * gate network as in the input block, ammeters in series with GA and GB
 vmga ga_dut ga 0
 vmgb gb_dut gb 0
-xrga ga vmid 0 rppd w=2u l=3.8u
-xrgb gb vmid 0 rppd w=2u l=3.8u
+xrga ga vmid 0 rppd w=1u l=3.8u
+xrgb gb vmid 0 rppd w=1u l=3.8u
 voutp outp 0 0.55
 voutn outn 0 0.35
 rmidp outp vmid 10k

@@ -29,63 +29,63 @@ xpulldio NG NG VSS VSS sg13_lv_nmos w=3u l=2u m=12  ; 12 units, matched to the p
 xpulloff NG TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the units off
 
 * push array, binary weighted
-xpush0 PD0 PG VDD VDD sg13_lv_pmos w=12u l=2u ng=2 m=1  ; unit, twice the diode for the 500 ohm gate resistors
-xpush1 PD1 PG VDD VDD sg13_lv_pmos w=12u l=2u ng=2 m=2  ; 2 units
-xpush2 PD2 PG VDD VDD sg13_lv_pmos w=12u l=2u ng=2 m=4  ; 4 units
-xpush3 PD3 PG VDD VDD sg13_lv_pmos w=12u l=2u ng=2 m=8  ; 8 units
-xpush4 PD4 PG VDD VDD sg13_lv_pmos w=12u l=2u ng=2 m=16  ; 16 units
-xpush5 PD5 PG VDD VDD sg13_lv_pmos w=12u l=2u ng=2 m=32  ; 32 units
+xpush0 PD0 PG VDD VDD sg13_lv_pmos w=6u l=2u m=1  ; unit
+xpush1 PD1 PG VDD VDD sg13_lv_pmos w=6u l=2u m=2  ; 2 units
+xpush2 PD2 PG VDD VDD sg13_lv_pmos w=6u l=2u m=4  ; 4 units
+xpush3 PD3 PG VDD VDD sg13_lv_pmos w=6u l=2u m=8  ; 8 units
+xpush4 PD4 PG VDD VDD sg13_lv_pmos w=6u l=2u m=16  ; 16 units
+xpush5 PD5 PG VDD VDD sg13_lv_pmos w=6u l=2u m=32  ; 32 units
 
 * push steering, out to DA or dump to VSS
-xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=6u l=0.13u  ; drop under 10 mV
-xpushout1 DA CODEB1 PD1 VDD sg13_lv_pmos w=6u l=0.13u  ; drop under 10 mV
-xpushout2 DA CODEB2 PD2 VDD sg13_lv_pmos w=6u l=0.13u  ; drop under 10 mV
-xpushout3 DA CODEB3 PD3 VDD sg13_lv_pmos w=12u l=0.13u ng=2  ; scaled with weight
-xpushout4 DA CODEB4 PD4 VDD sg13_lv_pmos w=24u l=0.13u ng=4  ; scaled with weight
-xpushout5 DA CODEB5 PD5 VDD sg13_lv_pmos w=48u l=0.13u ng=8  ; scaled with weight
+xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
+xpushout1 DA CODEB1 PD1 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
+xpushout2 DA CODEB2 PD2 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
+xpushout3 DA CODEB3 PD3 VDD sg13_lv_pmos w=6u l=0.13u  ; scaled with weight
+xpushout4 DA CODEB4 PD4 VDD sg13_lv_pmos w=12u l=0.13u  ; scaled with weight
+xpushout5 DA CODEB5 PD5 VDD sg13_lv_pmos w=24u l=0.13u  ; scaled with weight
 xpushdump0 VSS CODE0 PD0 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
 xpushdump1 VSS CODE1 PD1 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
 xpushdump2 VSS CODE2 PD2 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
 xpushdump3 VSS CODE3 PD3 VDD sg13_lv_pmos w=6u l=0.13u  ; dump, drop uncritical
-xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=12u l=0.13u ng=2  ; dump, drop uncritical
-xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=24u l=0.13u ng=4  ; dump, drop uncritical
+xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=12u l=0.13u  ; dump, drop uncritical
+xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=24u l=0.13u  ; dump, drop uncritical
 
 * pull array, binary weighted
-xpull0 ND0 NG VSS VSS sg13_lv_nmos w=6u l=2u ng=2 m=1  ; unit, twice the diode as on the push side
-xpull1 ND1 NG VSS VSS sg13_lv_nmos w=6u l=2u ng=2 m=2  ; 2 units
-xpull2 ND2 NG VSS VSS sg13_lv_nmos w=6u l=2u ng=2 m=4  ; 4 units
-xpull3 ND3 NG VSS VSS sg13_lv_nmos w=6u l=2u ng=2 m=8  ; 8 units
-xpull4 ND4 NG VSS VSS sg13_lv_nmos w=6u l=2u ng=2 m=16  ; 16 units
-xpull5 ND5 NG VSS VSS sg13_lv_nmos w=6u l=2u ng=2 m=32  ; 32 units
+xpull0 ND0 NG VSS VSS sg13_lv_nmos w=3u l=2u m=1  ; unit
+xpull1 ND1 NG VSS VSS sg13_lv_nmos w=3u l=2u m=2  ; 2 units
+xpull2 ND2 NG VSS VSS sg13_lv_nmos w=3u l=2u m=4  ; 4 units
+xpull3 ND3 NG VSS VSS sg13_lv_nmos w=3u l=2u m=8  ; 8 units
+xpull4 ND4 NG VSS VSS sg13_lv_nmos w=3u l=2u m=16  ; 16 units
+xpull5 ND5 NG VSS VSS sg13_lv_nmos w=3u l=2u m=32  ; 32 units
 
 * pull steering, out from DB or dump from VDD
-xpullout0 DB CODE0 ND0 VSS sg13_lv_nmos w=3u l=0.13u  ; drop under 10 mV
-xpullout1 DB CODE1 ND1 VSS sg13_lv_nmos w=3u l=0.13u  ; drop under 10 mV
-xpullout2 DB CODE2 ND2 VSS sg13_lv_nmos w=3u l=0.13u  ; drop under 10 mV
-xpullout3 DB CODE3 ND3 VSS sg13_lv_nmos w=6u l=0.13u  ; scaled with weight
-xpullout4 DB CODE4 ND4 VSS sg13_lv_nmos w=12u l=0.13u ng=2  ; scaled with weight
-xpullout5 DB CODE5 ND5 VSS sg13_lv_nmos w=24u l=0.13u ng=4  ; scaled with weight
+xpullout0 DB CODE0 ND0 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
+xpullout1 DB CODE1 ND1 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
+xpullout2 DB CODE2 ND2 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
+xpullout3 DB CODE3 ND3 VSS sg13_lv_nmos w=3u l=0.13u  ; scaled with weight
+xpullout4 DB CODE4 ND4 VSS sg13_lv_nmos w=6u l=0.13u  ; scaled with weight
+xpullout5 DB CODE5 ND5 VSS sg13_lv_nmos w=12u l=0.13u  ; scaled with weight
 xpulldump0 VDD CODEB0 ND0 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
 xpulldump1 VDD CODEB1 ND1 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
 xpulldump2 VDD CODEB2 ND2 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
 xpulldump3 VDD CODEB3 ND3 VSS sg13_lv_nmos w=3u l=0.13u  ; dump, drop uncritical
 xpulldump4 VDD CODEB4 ND4 VSS sg13_lv_nmos w=6u l=0.13u  ; dump, drop uncritical
-xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=12u l=0.13u ng=2  ; dump, drop uncritical
+xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=12u l=0.13u  ; dump, drop uncritical
 
 * t-switch to GA
 * The middle node sits at VMID while TEST is low, so the gate-side switch sees no
 * drain-source voltage and cannot leak into the gate.
-xgainn DA TEST MA VSS sg13_lv_nmos w=8u l=0.13u  ; off the gate, wide for headroom
-xgainp DA TESTB MA VDD sg13_lv_pmos w=8u l=0.13u  ; conducts near 0.6 V
-xgaoutn MA TEST GA VSS sg13_lv_nmos w=4u l=0.13u  ; small, on the rf gate
-xgaoutp MA TESTB GA VDD sg13_lv_pmos w=4u l=0.13u  ; small, on the rf gate
+xgainn DA TEST MA VSS sg13_lv_nmos w=4u l=0.13u  ; off the gate, wide for headroom
+xgainp DA TESTB MA VDD sg13_lv_pmos w=4u l=0.13u  ; conducts near 0.6 V
+xgaoutn MA TEST GA VSS sg13_lv_nmos w=2u l=0.13u  ; small, on the rf gate
+xgaoutp MA TESTB GA VDD sg13_lv_pmos w=2u l=0.13u  ; small, on the rf gate
 xgatie MA TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; long, low leakage when off
 
 * t-switch to GB, a copy of the GA side so both gates see the same load
-xgbinn DB TEST MB VSS sg13_lv_nmos w=8u l=0.13u  ; same as xgainn
-xgbinp DB TESTB MB VDD sg13_lv_pmos w=8u l=0.13u  ; same as xgainp
-xgboutn MB TEST GB VSS sg13_lv_nmos w=4u l=0.13u  ; same as xgaoutn
-xgboutp MB TESTB GB VDD sg13_lv_pmos w=4u l=0.13u  ; same as xgaoutp
+xgbinn DB TEST MB VSS sg13_lv_nmos w=4u l=0.13u  ; same as xgainn
+xgbinp DB TESTB MB VDD sg13_lv_pmos w=4u l=0.13u  ; same as xgainp
+xgboutn MB TEST GB VSS sg13_lv_nmos w=2u l=0.13u  ; same as xgaoutn
+xgboutp MB TESTB GB VDD sg13_lv_pmos w=2u l=0.13u  ; same as xgaoutp
 xgbtie MB TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; same as xgatie
 
 * gate common-mode sense
