@@ -321,6 +321,15 @@ Mismatch at ff_hot
     area alone, even without their gate load. The circuit keeps the sizes
     of attempt 2, and the row stays open.
 
+    That split does not hold. Any change of the netlist draws new samples
+    under the same seeds, so attempts 2 and 3 compared two different sets
+    of 20, whose one sigma is known only to about ±16 %. The review of the
+    drawn core (finding R25) solved the loop's dc equilibrium under ±vd in
+    100 samples at ff_hot with the squarers' mismatch switched off
+    (mm_ok=0), in a copy of the netlist outside the project: one sigma fell
+    from 0.314 to 0.080 dB. The squarers therefore set nearly all of the
+    spread. The project's own run of that estimator is not made yet.
+
 Time step of the RF runs
     To shorten CI, the RF runs were first tried with gear integration at 12
     time points per carrier period instead of 20. At tt the 20 mV peak
@@ -440,6 +449,21 @@ Coupling divider over the corners
     4.49 and 5.47 mV at tt, ss_cold and ff_hot, against 5.58, 4.45 and
     5.40 mV before (e662a50 and 0132aa3).
 
+    With the sinks at 15 uA and the CMFB tail's own diode merged as well,
+    the clean-clone CI run of 2b22c5b was stopped after 31 minutes, with 36
+    of the 60 mismatch samples made. At 200 mV peak the samples took five to
+    seven rf runs where the cells of 0132aa3 take one or two, and six of them
+    failed with "runs imply a non-positive loop time constant". The window
+    mean moved against the preset (tt sample 1: presets of 194.0, 182.0 and
+    150.7 mV gave 181.6, 182.2 and 183.9 mV), so a preset error now rings
+    through the common-mode loop and back into VOUT before the window. The
+    likely cause is the gate network on VMID. About 12 pF behind 500 ohm,
+    against 6 pF behind 1 kohm, doubles VMID's time constant through the
+    10 kohm midpoint divider, so the input gates follow the outputs' common
+    mode later. This was not isolated by a run of its own. The coupling network went back to 3 pF and 1 kohm with the test
+    DAC at its old scale, and six samples at tt again took two runs each
+    (mismatch at tt, commit f99a4f5). The spread of the divider stays open.
+
 Sinks still set the static loop gain at ff_hot
     At ff_hot the loop's dc gain at 200 mV peak was 43.2 dB, so
     beta·G_D·R_INT was about 1670, and 20 mV peak read 0.51 dB under G0
@@ -518,5 +542,13 @@ Sinks still set the static loop gain at ff_hot
        ff_hot, beta·G_D·R_INT about 2030 at ff_hot, and 120.9 mV of sink
        margin there (cmfb, loop and op on the cells of 73ec121).
 
-    The cell keeps 15 uA, the one current that holds both the common-mode
-    margin and the plan's loop gain of 2000.
+    With the coupling network back at 3 pF and 1 kohm (previous entry), 15
+    uA gave 51.0 degrees at ss_cold and 62.6 degrees in the buffer at
+    ff_hot (cmfb and buffer on f99a4f5), but its intercept at ff_hot was
+    −0.23 mV, and 20 mV peak read 16.91 mV, −0.59 dB from G0 times its
+    level, against 17.07 mV on the cells of 0132aa3 (lin at ff_hot on each).
+    At 10 uA 20 mV peak reads 17.23 mV (−0.43 dB) with an intercept of
+    +0.05 mV, and the common-mode margin at ss_cold and 200 mV peak is 50.7
+    degrees (lin, cmfb and loop on the cells of the commit that follows
+    f99a4f5). The sinks therefore run at 10 uA, where beta·G_D·R_INT at
+    ff_hot is about 2670.
