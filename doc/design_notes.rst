@@ -549,6 +549,5 @@ Sinks still set the static loop gain at ff_hot
     level, against 17.07 mV on the cells of 0132aa3 (lin at ff_hot on each).
     At 10 uA 20 mV peak reads 17.23 mV (−0.43 dB) with an intercept of
     +0.05 mV, and the common-mode margin at ss_cold and 200 mV peak is 50.7
-    degrees (lin, cmfb and loop on the cells of the commit that follows
-    f99a4f5). The sinks therefore run at 10 uA, where beta·G_D·R_INT at
-    ff_hot is about 2670.
+    degrees (lin, cmfb and loop on the cells of 50c1ba8). The sinks
+    therefore run at 10 uA, where beta·G_D·R_INT at ff_hot is about 2670.

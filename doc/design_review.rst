@@ -52,8 +52,8 @@ and are open.
        corners.
      - op bench, failing figure under 50 mV of margin
      - Met. Every device that must saturate keeps 50 mV at 200 mV peak at
-       the three corners, the least being the CMFB tail with 53.0 mV at
-       ss_cold (``make op`` on 07cb881).
+       the three corners, the least being the CMFB tail with 53.4 mV at
+       ss_cold (``make op`` on 50c1ba8).
    * - R4
      - The common-mode loop is faster than the differential one and had
        about 41° of margin.
@@ -172,9 +172,9 @@ and are open.
      - loop bench DC gain at 20 and 200 mV peak; lin.offset_mv within
        ±1 mV; op bench
      - Built. One network sets G_D = 3 and G_C = 1.2, and the sinks run at
-       15 uA over 3.3 kohm. The loop's dc gain at 200 and 20 mV peak is 49.5
-       and 29.6 dB at tt, 54.3 and 35.0 dB at ss_cold, 45.0 and 24.9 dB at
-       ff_hot, where beta·G_D·R_INT is about 2030 (loop bench on 5c8b0f1).
+       10 uA over 5 kohm. The loop's dc gain at 200 and 20 mV peak is 51.8
+       and 32.0 dB at tt, 56.7 and 37.4 dB at ss_cold, 47.3 and 27.2 dB at
+       ff_hot, where beta·G_D·R_INT is about 2670 (loop bench on 50c1ba8).
        @R12@
    * - R13
      - The PMOS fold sources, not the squarers, set the mismatch.
@@ -223,8 +223,8 @@ and are open.
      - op bench; cmfb row; test-mode bench under mismatch
      - Partly built. Every device that must saturate in normal operation
        keeps 50 mV at 200 mV peak at every corner; the CMFB tail runs from its
-       own diode at a sixteenth of the unit density and keeps 53.0 mV at
-       ss_cold (``make op`` on 07cb881). The DAC's repeated units belong to
+       own diode at a sixteenth of the unit density and keeps 53.4 mV at
+       ss_cold (``make op`` on 50c1ba8). The DAC's repeated units belong to
        the test-mode work.
    * - R18
      - The gate factor k spreads from 0.79 to 0.92 over the corners.
@@ -232,10 +232,13 @@ and are open.
      - A larger coupling capacitor, so that the divider moves by less than
        0.15 dB.
      - transfer row at every corner
-     - Built. The coupling capacitors are 5.9 pF with R_B = 500 ohm and
-       2 pF of feed-forward across each half of the midpoint divider. k from
-       RFIN to the gates is 0.9705, 0.9746 and 0.9656 at tt, ss_cold and
-       ff_hot, a spread of 0.081 dB (``make op`` on 07cb881). @R18@
+     - At the limit. The coupling capacitor is 3 pF with R_B = 1 kohm, and
+       k from RFIN to the gates is 0.9453, 0.9527 and 0.9364 at tt, ss_cold
+       and ff_hot, a spread of 0.1499 dB against less than 0.15 dB
+       (``make op`` on 50c1ba8; pending divider-spread). A third attempt, 5.9 pF with 500 ohm, brought the
+       spread to 0.080 dB but slowed the common-mode transient so that
+       mismatch readings failed, and was taken back (design notes, coupling
+       divider over the corners). @R18@
    * - R19
      - The sign guard's strength and its leakage pull against each other.
      - serious
