@@ -26,13 +26,13 @@ xmbr vbcp vbcp srep vdd sg13_lv_pmos w=2.5u l=0.5u mm_ok=0
 icas vbcp 0 2.5u
 
 * sink replica, half of one sink
-isnk vdd vbs 5u
+isnk vdd vbs 10u
 xmsd vbs vbs ssd 0 sg13_lv_nmos w=80u l=4u ng=8 mm_ok=0
-xrsd ssd 0 0 rppd w=1u l=38.4u mm_ok=0
+xrsd ssd 0 0 rppd w=1u l=19.2u mm_ok=0
 
-* sink degeneration, 5 kohm each
-xrsi ssi 0 0 rppd w=1u l=19.2u mm_ok=0
-xrsr ssr 0 0 rppd w=1u l=19.2u mm_ok=0
+* sink degeneration, 2.5 kohm each
+xrsi ssi 0 0 rppd w=1u l=9.6u mm_ok=0
+xrsr ssr 0 0 rppd w=1u l=9.6u mm_ok=0
 
 * fold and integrator nodes held
 vfi foldi 0 {0.69*vdd}

@@ -12,10 +12,10 @@ xmpi FOLDI VGP VDD VDD sg13_lv_pmos w=40u l=1u ng=4  ; 80 uA nominal, 160 uA at 
 xmpr FOLDR VGP VDD VDD sg13_lv_pmos w=40u l=1u ng=4  ; matched to xmpi
 
 * pmos cascodes, foldi drives intn so a rising input raises u
-xmci INTN VBCP FOLDI VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; 10 uA at a low vsg
+xmci INTN VBCP FOLDI VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; 20 uA at a low vsg
 xmcr INTP VBCP FOLDR VDD sg13_lv_pmos w=20u l=0.5u ng=4  ; matched to xmci
 
-* nmos sinks at a fixed 10 uA
-xmsi INTN VBS SSI VSS sg13_lv_nmos w=160u l=4u ng=16  ; a sixteenth density, long for output resistance
+* nmos sinks at a fixed 20 uA
+xmsi INTN VBS SSI VSS sg13_lv_nmos w=160u l=4u ng=16  ; eighth density, long for output resistance
 xmsr INTP VBS SSR VSS sg13_lv_nmos w=160u l=4u ng=16  ; matched to xmsi
 .ends almos_fold

@@ -14,16 +14,15 @@ xfold VDD VSS FOLDI FOLDR INTP INTN VGF VGP VBCP VBS SSI SSR almos_fold
 xcfi FOLDI VSS cap_cmim w=25.8u l=25.8u  ; 1 pf, rf ripple of the input pair
 xcfr FOLDR VSS cap_cmim w=25.8u l=25.8u  ; equal load on the reference side
 
-* nmos sinks at a fixed 10 uA
+* nmos sinks at a fixed 20 uA
 * The sinks' output conductance turns the INTP to INTN voltage into a
 * differential error current that sets the loop's static gain, so each sink
-* runs at low current and is degenerated. At ff_hot they still give most of
-* the conductance at each integrator output, the cascodes the rest.
-xrsi SSI VSS VSS rppd w=1u l=19.2u  ; 5 kohm, 50 mV drop
-xrsr SSR VSS VSS rppd w=1u l=19.2u  ; matched to xrsi
-xmsp VBS VBP VDD VDD sg13_lv_pmos w=5u l=2u  ; 5 ua copy
+* runs at low current and is degenerated.
+xrsi SSI VSS VSS rppd w=1u l=9.6u  ; 2.5 kohm, 50 mV drop
+xrsr SSR VSS VSS rppd w=1u l=9.6u  ; matched to xrsi
+xmsp VBS VBP VDD VDD sg13_lv_pmos w=10u l=2u  ; 10 ua copy
 xmsd VBS VBS SSD VSS sg13_lv_nmos w=80u l=4u ng=8  ; sink replica, half of one sink
-xrsd SSD VSS VSS rppd w=1u l=38.4u  ; 10 kohm, same drop as xrsi
+xrsd SSD VSS VSS rppd w=1u l=19.2u  ; 5 kohm, same drop as xrsi
 
 * averaging capacitors
 xcai INTN VSS cap_cmim w=231u l=231u  ; 80 pf, sets the common-mode crossover near 8 mhz
@@ -32,9 +31,6 @@ xcar INTP VSS cap_cmim w=231u l=231u  ; matched to xcai
 * cascode bias
 * the fold nodes follow a fixed share of vdd, because the headroom window
 * moves with the supply more than with the thresholds
-* xmbr keeps the density of cascodes at 20 uA. With the sinks at 10 uA the
-* fold nodes therefore sit a little under that share, which leaves the
-* fixed sources more headroom.
 xrft VDD SREP VSS rppd w=0.5u l=37u  ; 19 kohm, with xrfb puts srep near 0.72 vdd
 xrfb SREP VSS VSS rppd w=0.5u l=95u  ; 50 kohm
 xmbr VBCP VBCP SREP VDD sg13_lv_pmos w=2.5u l=0.5u  ; cascode replica at the cascodes' density
@@ -59,5 +55,5 @@ xmgi2 GY GX VDD VDD sg13_lv_pmos w=1u l=0.5u  ; squares gx up
 xmgi3 GZ GY VSS VSS sg13_lv_nmos w=0.5u l=0.5u  ; rail-to-rail switch drive
 xmgi4 GZ GY VDD VDD sg13_lv_pmos w=1u l=0.5u  ; rail-to-rail switch drive
 xmgw GINJ GZ VDD VDD sg13_lv_pmos w=20u l=0.3u ng=2  ; injection switch on the supply side, no body effect
-xmgs INTP VBP GINJ VDD sg13_lv_pmos w=60u l=2u ng=6  ; 60 uA, beats the 10 uA sink
+xmgs INTP VBP GINJ VDD sg13_lv_pmos w=60u l=2u ng=6  ; 60 uA, beats the 20 uA sink
 .ends almos_integrator

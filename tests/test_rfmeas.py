@@ -441,3 +441,22 @@ def test_secant_keeps_a_slow_loop_that_does_not_forget():
     run_at, calls = first_order_loop(0.0166, 1.5e-6)
     reading = rfmeas.settle(run_at, 0.9 * 0.0166, 100e-9)
     assert reading.vout == pytest.approx(0.0166, rel=0.003)
+
+
+def test_secant_stops_when_forgetting_runs_move_against_the_preset():
+    # a lower preset gives a higher window mean, as a common-mode ring-down
+    # after the rf starts does at 200 mV peak
+    calls = []
+
+    def run_at(preset):
+        calls.append(preset)
+        return Run(0.186978 - 0.0154 * (preset - 0.18095), -1.29e4 + 0.57e6 * (preset - 0.18095), {})
+    with pytest.raises(rfmeas.StillDrifting, match="against the preset"):
+        rfmeas.settle(run_at, 0.18095, 70e-9, forgets=True)
+    assert len(calls) == 2
+
+
+def test_secant_reads_a_slow_loop_from_above_its_equilibrium():
+    run_at, calls = first_order_loop(0.0166, 1.5e-6)
+    reading = rfmeas.settle(run_at, 1.1 * 0.0166, 100e-9)
+    assert reading.vout == pytest.approx(0.0166, rel=0.003)

@@ -275,6 +275,11 @@ def settle(run_at, first_preset, tau_guess, max_runs=5, target_db=MAX_RESIDUAL_D
         follow = 1.0
         if presets[-1] != presets[-2]:
             follow = (runs[-1].mean - runs[-2].mean) / (presets[-1] - presets[-2])
+        # A window mean that moves against the preset in runs that forget it
+        # rides on a common-mode ring-down, which no preset settles.
+        if forgets and follow < 0:
+            raise StillDrifting(f"window means move against the preset (follow {follow:.3g}) "
+                                f"and still drift {residual:+.3f} dB")
         follow = min(max(follow, 0.05), 1.5)
         preset = presets[-1] + (final - runs[-1].mean) / follow
     if abs(residual) > MAX_RESIDUAL_DB:
