@@ -83,7 +83,8 @@ single transient from time zero. The carrier is 100 MHz instead of 2 GHz.
 The loop settles at MHz rates, and 100 MHz lies well above the loop and
 above the gates' coupling corner near 40 MHz, so the settled mean is of the
 same kind with a twentieth of the time points. The step is held at 1/20 of
-the carrier period. The four cases run side by side, one ngspice each.
+the carrier period. The three cases that start on their own run side by
+side, and the overload case follows the power-up case.
 
 ==========  ====================================================  ==========
 case        start                                                 time from
@@ -92,19 +93,12 @@ power_up    supply ramps from 0 V to VDD in 1 us, no input until  start of
             the ramp ends, then 20 mV peak with a 10 ns edge      the ramp
 rail_low    supply at VDD, INTP at 0 V and INTN 50 mV below VDD   start
 rail_high   supply at VDD, INTP 50 mV below VDD and INTN at 0 V   start
-overload    supply at VDD, INTP and INTN at the dc-drive point    end of the
-            of 316 mV peak, 0 dBm (316 mV peak) for 2 us, then    burst
-            20 mV peak with a 10 ns edge
+overload    power_up's last INTP and INTN, 0 dBm (316 mV peak)    end of the
+            for 2 us, then 20 mV peak with a 10 ns edge           burst
 ==========  ====================================================  ==========
 
-The rail and overload starts use ``.ic``, so the operating point is solved
-with INTP and INTN held there. The overload case once started from the
-power-up case's last state and ran after it. The burst, not its start, sets
-the state that the case recovers from, so it now starts from the dc-drive
-point of the burst's own level and runs beside the others, which took the
-bench at tt from 4.96 to 2.21 minutes with the same figures but an
-overload time of 0.831 us against 0.839 us (``signoff sim`` of the startup
-bench at tt on the cells of 0132aa3, both runs beside other jobs). The high rail sits 50 mV inside VDD, because an exact VDD
+The rail starts use ``.ic``, so the operating point is solved with INTP and
+INTN held there. The high rail sits 50 mV inside VDD, because an exact VDD
 start stopped with "timestep too small" at ff_hot.
 
 Each case reads its own settled value, the mean of VOUT over the last 0.5 us
