@@ -114,9 +114,12 @@ foreach point 0 1
       alter vrf acmag = 0
       let idrive_next = $idrive_now*k_now*target_mv*1e-3/$vd
       echo "drive: $idrive_now A, gate drive $vd V"
+      set idrive_used = "$idrive_now"
       set idrive_now = "$&idrive_next"
     end
-    alterparam idrive = $idrive_now
+    * The last pass's drive, whose operating point has converged: at
+    * ss_cold_bcs a drive 1e-6 apart from it failed every fallback.
+    alterparam idrive = $idrive_used
   end
 
   * operating point
