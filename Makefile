@@ -18,7 +18,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-transfer:
+transfer: netlist
 	signoff sim $(CONFIG) lin --corner tt
 
 op:
@@ -36,20 +36,27 @@ blocks:
 		done; \
 	done
 
-sweep-rfmode:
+# The RF benches simulate the squarers' extracted netlist, so these targets
+# build it first. signoff sim also exits with 1 for a row missed at a corner
+# that the row does not name (transfer_typical away from tt), so a target
+# fails on a run that gave no value or a missing figure line instead.
+sweep-rfmode: netlist
 	mkdir -p doc/runs
 	{ echo "written by make sweep-rfmode on commit $$(git rev-parse --short HEAD), rfmode 0 then 1 at each corner"; \
 	for corner in tt ff_hot; do \
 		ALMOS_RFMODE=0 signoff sim $(CONFIG) band --corner $$corner; \
 		signoff sim $(CONFIG) band --corner $$corner; \
 	done; } 2>&1 | tee doc/runs/rfmode.log
+	! grep -q "not measured" doc/runs/rfmode.log
+	test "$$(grep -c '^band [a-z_]*: vout_mv_1g=' doc/runs/rfmode.log)" = 4
 
-mismatch-low:
+mismatch-low: netlist
 	mkdir -p doc/runs
 	{ echo "written by make mismatch-low on commit $$(git rev-parse --short HEAD)"; \
 	for corner in tt ss_cold ff_hot; do \
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
 	done; } 2>&1 | tee doc/runs/mismatch_low.log
+	! grep -q "not measured" doc/runs/mismatch_low.log
 
 # the device currents are probed by name, so the squarers run from their
 # schematic; the log is written first and shown after, so that a failed

@@ -483,7 +483,7 @@ Sinks still set the static loop gain at ff_hot
 
     The ranges cover both outputs at 200 and 20 mV peak. At 20 uA each sink
     showed 15 uS of gds against 0.53 mS of gm over 2.3 kohm, because its
-    drain sits only 110 mV above VDSsat. The sinks now run at 10 uA over 5
+    drain sits only 110 mV above VDSsat. The sinks were set to 10 uA over 5
     kohm, with the replica's copy and resistor scaled alike, so the drop
     stays near 50 mV. The cascode bias is unchanged, and the fold nodes fall
     by 25 to 45 mV. Figures on the schematic, before on 0132aa3 and after on
@@ -549,5 +549,41 @@ Sinks still set the static loop gain at ff_hot
     level, against 17.07 mV on the cells of 0132aa3 (lin at ff_hot on each).
     At 10 uA 20 mV peak reads 17.23 mV (−0.43 dB) with an intercept of
     +0.05 mV, and the common-mode margin at ss_cold and 200 mV peak is 50.7
-    degrees (lin, cmfb and loop on the cells of 50c1ba8). The sinks
-    therefore run at 10 uA, where beta·G_D·R_INT at ff_hot is about 2670.
+    degrees (lin, cmfb and loop on the cells of 50c1ba8).
+
+    In the clean-clone CI run of c1b9e13, with the sinks at 10 uA, five of
+    the first 20 mismatch samples at tt took five or six rf runs at 200 mV
+    peak, where the cells of 0132aa3 take one or two. As with the 5.9 pF
+    coupling capacitors, the window mean moved against the preset (tt
+    sample 4: presets of 181.0, 186.1 and 163.7 mV gave 186.98, 186.90 and
+    187.28 mV), and only a run with twice the settling time read it (tt
+    sample 16, 172.78 mV with no drift left). The run was stopped. Such runs
+    now count as still drifting after the second run, which brought the 20
+    samples at tt to 39 rf runs, five of them long (mismatch at tt on
+    1d841a3's measurement code with these cells), against 30 on 0132aa3.
+    That is too slow for CI, so the sinks went back to 20 uA over 2.5 kohm,
+    and the reading at 20 mV peak at ff_hot stays open (pending
+    low-level-gain). A lower sink current needs the common-mode loop's
+    ring-down after the rf starts to be damped first.
+
+Overload case from its own point
+    To shorten the start-up bench, the overload case was started from its
+    own dc-drive point at 20 mV peak, beside the power-up and rail cases,
+    instead of from the power-up case's end. It saved about 2.7 minutes a
+    start-up job, but with the sign guard's inputs swapped the dc-drive
+    point has no solution, the bench stopped with "no dc-drive point", and
+    the planted fault crashed the bench instead of failing the startup row,
+    so the faults check failed (clean-clone CI run of 1d841a3). The overload
+    case again starts from the power-up case's end (commit ddf2eaa); with
+    it, the guard fault fails the row at tt, ss_cold and ff_hot and the
+    hold-switch fault at ff_hot (the fault runs of a faults check of ddf2eaa
+    in a clean clone, stopped before its clean run of the spec ended).
+
+Common-mode bench at a crossing
+    At ss_cold_bcs the cmfb testbench's three drive passes for 200 mV peak
+    converged, but its last operating point, at a drive a millionth away
+    from the third pass's, failed gmin stepping, source stepping and the
+    transient fallback, so the bench reported its point off the positive
+    branch (make crossings on 1d841a3, stopped). It now measures at the
+    third pass's drive, whose point has converged, and reads 52.9 degrees
+    there (make crossings on 974b70c).

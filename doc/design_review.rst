@@ -52,8 +52,8 @@ and are open.
        corners.
      - op bench, failing figure under 50 mV of margin
      - Met. Every device that must saturate keeps 50 mV at 200 mV peak at
-       the three corners, the least being the CMFB tail with 53.4 mV at
-       ss_cold (``make op`` on 50c1ba8).
+       the three corners, the least being the CMFB tail with 52.6 mV at
+       ss_cold (``make op`` on 974b70c).
    * - R4
      - The common-mode loop is faster than the differential one and had
        about 41° of margin.
@@ -109,10 +109,10 @@ and are open.
      - rfmode=1 on the squarers in every RF bench.
      - flatness row; ``make sweep-rfmode`` compares rfmode 0 and 1
      - Built and recorded. On the repaired circuit the 100 mV peak reading
-       at 2 GHz is 0.10 dB lower with rfmode=1 than with rfmode=0 at tt and
-       at ff_hot, and the spread over 1 to 3 GHz grows from 0.040 to
-       0.121 dB at tt and from 0.063 to 0.098 dB at ff_hot (``make
-       sweep-rfmode`` on commit 07cb881). On the first cut the reading was
+       at 2 GHz is 0.096 dB lower with rfmode=1 than with rfmode=0 at tt and
+       0.112 dB lower at ff_hot, and the spread over 1 to 3 GHz grows from
+       0.024 to 0.116 dB at tt and from 0.038 to 0.100 dB at ff_hot (``make
+       sweep-rfmode`` on commit 53a6d1f). On the first cut the reading was
        0.16 and 0.19 dB lower (commit 45cb468).
    * - R10
      - A bench may start on the wrong branch, or pass a run that stopped
@@ -171,11 +171,18 @@ and are open.
        saturated.
      - loop bench DC gain at 20 and 200 mV peak; lin.offset_mv within
        ±1 mV; op bench
-     - Built. One network sets G_D = 3 and G_C = 1.2, and the sinks run at
-       10 uA over 5 kohm. The loop's dc gain at 200 and 20 mV peak is 51.8
-       and 32.0 dB at tt, 56.7 and 37.4 dB at ss_cold, 47.3 and 27.2 dB at
-       ff_hot, where beta·G_D·R_INT is about 2670 (loop bench on 50c1ba8).
-       @R12@
+     - Built; 20 mV peak at ff_hot open. One network sets G_D = 3 and
+       G_C = 1.2, and the sinks run at 20 uA over 2.5 kohm. The loop's dc
+       gain at 200 and 20 mV peak is 47.7 and 27.8 dB at tt, 52.5 and
+       33.2 dB at ss_cold and 43.2 and 22.9 dB at ff_hot, where
+       beta·G_D·R_INT is about 1680. The intercept is −0.26, +0.05 and
+       −0.47 mV at tt, ss_cold and ff_hot, within ±1 mV, and 20 mV peak
+       reads −0.07 dB from G0 times its level at tt and −0.55 dB at ff_hot,
+       against 0.5 dB (CI run of 1d841a3; pending low-level-gain). Sinks at 10 uA raised beta·G_D·R_INT at
+       ff_hot to about 2670 and brought 20 mV peak to −0.43 dB there, but a
+       preset error then rang through the common-mode loop and mismatch
+       readings took up to six runs, so they were taken back (design notes,
+       sinks still set the static loop gain).
    * - R13
      - The PMOS fold sources, not the squarers, set the mismatch.
      - serious
@@ -223,8 +230,8 @@ and are open.
      - op bench; cmfb row; test-mode bench under mismatch
      - Partly built. Every device that must saturate in normal operation
        keeps 50 mV at 200 mV peak at every corner; the CMFB tail runs from its
-       own diode at a sixteenth of the unit density and keeps 53.4 mV at
-       ss_cold (``make op`` on 50c1ba8). The DAC's repeated units belong to
+       own diode at a sixteenth of the unit density and keeps 52.6 mV at
+       ss_cold (``make op`` on 974b70c). The DAC's repeated units belong to
        the test-mode work.
    * - R18
      - The gate factor k spreads from 0.79 to 0.92 over the corners.
@@ -232,13 +239,15 @@ and are open.
      - A larger coupling capacitor, so that the divider moves by less than
        0.15 dB.
      - transfer row at every corner
-     - At the limit. The coupling capacitor is 3 pF with R_B = 1 kohm, and
-       k from RFIN to the gates is 0.9453, 0.9527 and 0.9364 at tt, ss_cold
-       and ff_hot, a spread of 0.1499 dB against less than 0.15 dB
-       (``make op`` on 50c1ba8; pending divider-spread). A third attempt, 5.9 pF with 500 ohm, brought the
-       spread to 0.080 dB but slowed the common-mode transient so that
-       mismatch readings failed, and was taken back (design notes, coupling
-       divider over the corners). @R18@
+     - Missed by 0.0001 dB. The coupling capacitor is 3 pF with R_B =
+       1 kohm, and k from RFIN to the gates is 0.94549, 0.95294 and 0.93662
+       at tt, ss_cold and ff_hot, a spread of 0.1501 dB against less than
+       0.15 dB (``make op`` on 974b70c; pending divider-spread). The
+       transfer row holds within ±1 dB at every corner (CI run of 1d841a3). A third
+       attempt, 5.9 pF with 500 ohm, brought the spread to 0.080 dB but
+       slowed the common-mode transient so that mismatch readings failed,
+       and was taken back (design notes, coupling divider over the
+       corners).
    * - R19
      - The sign guard's strength and its leakage pull against each other.
      - serious
@@ -326,7 +335,8 @@ and are open.
      - Exact presets (R24), faults aimed at short rows, a time per bench
        in the CI page.
      - the clean-clone CI record
-     - @R26@
+     - Partly built. Time per bench in the CI page; the clean-clone CI run
+       of 1d841a3 took over 30 minutes (pending ci-time).
    * - R27
      - Below 200 mV peak the untrimmed reading of a mismatch sample is the
        squarers' offset (−22 to 92 mV at 20 mV peak on the first cut).

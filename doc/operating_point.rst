@@ -25,7 +25,7 @@ Runs
 ----
 
 Every figure comes from the schematic view, one run per corner, made by
-``make op`` on commit 50c1ba8, which runs ``signoff sim signoff/almos.toml op --schematic`` at tt, ss_cold
+``make op`` on commit 974b70c, which runs ``signoff sim signoff/almos.toml op --schematic`` at tt, ss_cold
 and ff_hot and writes the tables below with ``tools/op_tables.py``. The
 figure ``op.min_margin_mv`` is the smallest margin at 200 mV peak over the
 devices that must saturate in normal operation, and the log names the device.
@@ -35,10 +35,11 @@ bench, so ``signoff run`` does not run it. Its shortfalls are listed in
 ``signoff/pending``.
 
 Every device that must saturate in normal operation keeps the 50 mV margin
-at 200 mV peak at every corner. The smallest margins are 103.9 mV at tt and
-53.4 mV at ss_cold (both the CMFB tail, xcmfb.xmt) and 103.8 mV at ff_hot
-(xbuf.xmirrorp). The gate factor k_rfin from RFIN to the gates is 0.9453,
-0.9527 and 0.9364 at tt, ss_cold and ff_hot, a spread of 0.1499 dB. Only
+at 200 mV peak at every corner. The smallest margins are 102.4 mV at tt and
+52.6 mV at ss_cold (both the CMFB tail, xcmfb.xmt) and 104.1 mV at ff_hot
+(xbuf.xmirrorp). The gate factor k_rfin from RFIN to the gates is 0.94549,
+0.95294 and 0.93662 at tt, ss_cold and ff_hot, a spread of 0.1501 dB
+against the review's less than 0.15 dB (pending divider-spread). Only
 test-mode devices of the test DAC miss the margin, at ss_cold.
 
 .. include:: operating_point_tables.rst
