@@ -567,17 +567,21 @@ Sinks still set the static loop gain at ff_hot
     ring-down after the rf starts to be damped first.
 
 Overload case from its own point
-    To shorten the start-up bench, the overload case was started from its
-    own dc-drive point at 20 mV peak, beside the power-up and rail cases,
+    To shorten the start-up bench, the overload case was started from the
+    dc-drive point of its burst level, beside the power-up and rail cases,
     instead of from the power-up case's end. It saved about 2.7 minutes a
     start-up job, but with the sign guard's inputs swapped the dc-drive
-    point has no solution, the bench stopped with "no dc-drive point", and
-    the planted fault crashed the bench instead of failing the startup row,
-    so the faults check failed (clean-clone CI run of 1d841a3). The overload
-    case again starts from the power-up case's end (commit ddf2eaa); with
-    it, the guard fault fails the row at tt, ss_cold and ff_hot and the
-    hold-switch fault at ff_hot (the fault runs of a faults check of ddf2eaa
-    in a clean clone, stopped before its clean run of the spec ended).
+    point has no solution on the positive branch, the bench stopped with
+    "no dc-drive point", and the planted fault crashed the bench instead of
+    failing the startup row, so the faults check failed (clean-clone CI run
+    of 1d841a3). The overload case now starts from the power-up case's end
+    only where that point has no solution, after that case. With it the
+    guard fault fails the row at tt (the dc-drive point lies on the
+    negative branch, VOUT −0.767 V, and the rail cases end at −837 and
+    +1039 mV), the hold-switch fault still fails it at ff_hot (power-up
+    ends at −24.5 mV), and the unfaulted bench at ss_cold reads 4.864 us as
+    before (``signoff sim`` of the startup bench on copies with each patch
+    applied, and on the working tree, all three side by side).
 
 Common-mode bench at a crossing
     At ss_cold_bcs the cmfb testbench's three drive passes for 200 mV peak

@@ -83,8 +83,8 @@ single transient from time zero. The carrier is 100 MHz instead of 2 GHz.
 The loop settles at MHz rates, and 100 MHz lies well above the loop and
 above the gates' coupling corner near 40 MHz, so the settled mean is of the
 same kind with a twentieth of the time points. The step is held at 1/20 of
-the carrier period. The three cases that start on their own run side by
-side, and the overload case follows the power-up case.
+the carrier period. The four cases run side by side, one ngspice each,
+unless the overload case has no start of its own (below).
 
 ==========  ====================================================  ==========
 case        start                                                 time from
@@ -93,13 +93,24 @@ power_up    supply ramps from 0 V to VDD in 1 us, no input until  start of
             the ramp ends, then 20 mV peak with a 10 ns edge      the ramp
 rail_low    supply at VDD, INTP at 0 V and INTN 50 mV below VDD   start
 rail_high   supply at VDD, INTP 50 mV below VDD and INTN at 0 V   start
-overload    power_up's last INTP and INTN, 0 dBm (316 mV peak)    end of the
-            for 2 us, then 20 mV peak with a 10 ns edge           burst
+overload    supply at VDD, INTP and INTN at the dc-drive point    end of the
+            of 316 mV peak, 0 dBm (316 mV peak) for 2 us, then    burst
+            20 mV peak with a 10 ns edge
 ==========  ====================================================  ==========
 
-The rail starts use ``.ic``, so the operating point is solved with INTP and
-INTN held there. The high rail sits 50 mV inside VDD, because an exact VDD
-start stopped with "timestep too small" at ff_hot.
+The rail and overload starts use ``.ic``, so the operating point is solved
+with INTP and INTN held there. The burst, not its start, sets the state
+that the overload case recovers from, so it starts from the dc-drive point
+of the burst's own level and runs beside the others, which took the bench
+at tt from 4.96 to 2.21 minutes with the same figures but an overload time
+of 0.831 us against 0.839 us (``signoff sim`` of the startup bench at tt on
+the cells of 0132aa3, both runs beside other jobs). A loop that has no
+dc-drive point at that level, as with the sign guard's inputs swapped,
+starts the overload case from the power-up case's last INTP and INTN
+instead, after that case, and the bench prints a note. Without that
+fallback the bench stopped on such a loop instead of failing the row. The
+high rail sits 50 mV inside VDD, because an exact VDD start stopped with
+"timestep too small" at ff_hot.
 
 Each case reads its own settled value, the mean of VOUT over the last 0.5 us
 of the run. The means of the three last 0.5 us windows must step towards the

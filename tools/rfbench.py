@@ -586,13 +586,24 @@ def bench_startup(detector):
     burst_end = OVERLOAD_TIME + STARTUP_EDGE
     overload = [(0, 0), (STARTUP_EDGE, OVERLOAD_LEVEL), (OVERLOAD_TIME, OVERLOAD_LEVEL), (burst_end, STARTUP_LEVEL)]
 
+    # The overload case starts where the 0 dBm burst holds the loop, from
+    # that level's dc-drive point, so that it runs beside the other cases.
+    # A loop with no such point (the sign guard's inputs swapped) starts it
+    # from the power-up case's end instead, after that case.
+    try:
+        point = detector.operating_point(cw(OVERLOAD_LEVEL, STARTUP_CARRIER))
+        overload_start = (point["intp"], point["intn"])
+    except MeasureError as error:
+        print(f"note: {error}; the overload case starts from the power-up case's end")
+        overload_start = "power_up"
+
     # name, supply, envelope, start of INTP and INTN, event, stop
     cases = [
         ("power_up", f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
          [(0, 0), (SUPPLY_RAMP, 0), (SUPPLY_RAMP + STARTUP_EDGE, STARTUP_LEVEL)], None, 0.0, 18e-6),
         ("rail_low", "{vdd}", on, (0.0, high), 0.0, 14e-6),
         ("rail_high", "{vdd}", on, (high, 0.0), 0.0, 14e-6),
-        ("overload", "{vdd}", overload, "power_up", burst_end, burst_end + 13e-6),
+        ("overload", "{vdd}", overload, overload_start, burst_end, burst_end + 13e-6),
     ]
     tables = startup_tables(sim, cases)
     worst = 0.0
