@@ -571,17 +571,20 @@ Overload case from its own point
     dc-drive point of its burst level, beside the power-up and rail cases,
     instead of from the power-up case's end. It saved about 2.7 minutes a
     start-up job, but with the sign guard's inputs swapped the dc-drive
-    point has no solution on the positive branch, the bench stopped with
-    "no dc-drive point", and the planted fault crashed the bench instead of
-    failing the startup row, so the faults check failed (clean-clone CI run
-    of 1d841a3). The overload case now starts from the power-up case's end
-    only where that point has no solution, after that case. With it the
-    guard fault fails the row at tt (the dc-drive point lies on the
-    negative branch, VOUT −0.767 V, and the rail cases end at −837 and
-    +1039 mV), the hold-switch fault still fails it at ff_hot (power-up
-    ends at −24.5 mV), and the unfaulted bench at ss_cold reads 4.864 us as
-    before (``signoff sim`` of the startup bench on copies with each patch
-    applied, and on the working tree, all three side by side).
+    point lies on the negative branch (VOUT −0.767 V at tt), the bench
+    stopped with "no dc-drive point", and the planted fault crashed the
+    bench instead of failing the startup row, so the faults check failed
+    (clean-clone CI run of 1d841a3). The overload case then went back after
+    the power-up case (commit ddf2eaa). It now starts from the dc-drive
+    point again, and where that point has no solution on the positive
+    branch the case cannot run and fails as unsettled. Side by side, the
+    guard fault fails the row at tt (the rail cases end at −837 and
+    +1039 mV as well), the hold-switch fault still fails it at ff_hot
+    (power-up ends at −24.5 mV), and the unfaulted bench reads 4.855 us at
+    ff_hot, each in about 3.2 minutes against 5.0 minutes for the guard
+    fault with the overload case after the power-up case (``signoff sim``
+    of the startup bench on the working tree and on copies with each patch
+    applied, three runs side by side, twice).
 
 Common-mode bench at a crossing
     At ss_cold_bcs the cmfb testbench's three drive passes for 200 mV peak

@@ -83,8 +83,7 @@ single transient from time zero. The carrier is 100 MHz instead of 2 GHz.
 The loop settles at MHz rates, and 100 MHz lies well above the loop and
 above the gates' coupling corner near 40 MHz, so the settled mean is of the
 same kind with a twentieth of the time points. The step is held at 1/20 of
-the carrier period. The four cases run side by side, one ngspice each,
-unless the overload case has no start of its own (below).
+the carrier period. The four cases run side by side, one ngspice each.
 
 ==========  ====================================================  ==========
 case        start                                                 time from
@@ -105,11 +104,11 @@ of the burst's own level and runs beside the others, which took the bench
 at tt from 4.96 to 2.21 minutes with the same figures but an overload time
 of 0.831 us against 0.839 us (``signoff sim`` of the startup bench at tt on
 the cells of 0132aa3, both runs beside other jobs). A loop that has no
-dc-drive point at that level, as with the sign guard's inputs swapped,
-starts the overload case from the power-up case's last INTP and INTN
-instead, after that case, and the bench prints a note. Without that
-fallback the bench stopped on such a loop instead of failing the row. The
-high rail sits 50 mV inside VDD, because an exact VDD start stopped with
+dc-drive point on its positive branch at that level, as with the sign
+guard's inputs swapped, gives the case no start: the bench prints a note
+and overload_us = 1000, so the case fails as unsettled. The bench first
+stopped with an error on such a loop, so that planted fault crashed the
+bench instead of failing the row. The high rail sits 50 mV inside VDD, because an exact VDD start stopped with
 "timestep too small" at ff_hot.
 
 Each case reads its own settled value, the mean of VOUT over the last 0.5 us

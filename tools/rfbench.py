@@ -547,26 +547,15 @@ def startup_case(sim, name, supply, envelope, start, stop):
 
 
 def startup_tables(sim, cases):
-    """Tables of the start-up cases, those that start from another case's end after it.
-
-    The cases that start on their own run side by side, one ngspice each.
-    """
-    first = [case for case in cases if not isinstance(case[3], str)]
-    later = [case for case in cases if isinstance(case[3], str)]
-    tables = {}
-    if isinstance(sim, Simulator):
-        simulators = [Simulator(prefix=f"{case[0]}_") for case in first]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(first)) as pool:
-            futures = {name: pool.submit(startup_case, worker, name, supply, envelope, start, stop)
-                       for worker, (name, supply, envelope, start, _, stop) in zip(simulators, first)}
-            tables = {name: future.result() for name, future in futures.items()}
-    else:
-        for name, supply, envelope, start, _, stop in first:
-            tables[name] = startup_case(sim, name, supply, envelope, start, stop)
-    for name, supply, envelope, start, _, stop in later:
-        end = (tables[start]["intp"][-1], tables[start]["intn"][-1])
-        tables[name] = startup_case(sim, name, supply, envelope, end, stop)
-    return tables
+    """Tables of the start-up cases, run side by side, one ngspice each."""
+    if not isinstance(sim, Simulator):
+        return {name: startup_case(sim, name, supply, envelope, start, stop)
+                for name, supply, envelope, start, _, stop in cases}
+    simulators = [Simulator(prefix=f"{case[0]}_") for case in cases]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        futures = {name: pool.submit(startup_case, worker, name, supply, envelope, start, stop)
+                   for worker, (name, supply, envelope, start, _, stop) in zip(simulators, cases)}
+        return {name: future.result() for name, future in futures.items()}
 
 
 # printed time of a case that never settles, beyond every run
@@ -586,27 +575,30 @@ def bench_startup(detector):
     burst_end = OVERLOAD_TIME + STARTUP_EDGE
     overload = [(0, 0), (STARTUP_EDGE, OVERLOAD_LEVEL), (OVERLOAD_TIME, OVERLOAD_LEVEL), (burst_end, STARTUP_LEVEL)]
 
-    # The overload case starts where the 0 dBm burst holds the loop, from
-    # that level's dc-drive point, so that it runs beside the other cases.
-    # A loop with no such point (the sign guard's inputs swapped) starts it
-    # from the power-up case's end instead, after that case.
-    try:
-        point = detector.operating_point(cw(OVERLOAD_LEVEL, STARTUP_CARRIER))
-        overload_start = (point["intp"], point["intn"])
-    except MeasureError as error:
-        print(f"note: {error}; the overload case starts from the power-up case's end")
-        overload_start = "power_up"
-
     # name, supply, envelope, start of INTP and INTN, event, stop
     cases = [
         ("power_up", f"pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
          [(0, 0), (SUPPLY_RAMP, 0), (SUPPLY_RAMP + STARTUP_EDGE, STARTUP_LEVEL)], None, 0.0, 18e-6),
         ("rail_low", "{vdd}", on, (0.0, high), 0.0, 14e-6),
         ("rail_high", "{vdd}", on, (high, 0.0), 0.0, 14e-6),
-        ("overload", "{vdd}", overload, overload_start, burst_end, burst_end + 13e-6),
     ]
-    tables = startup_tables(sim, cases)
     worst = 0.0
+
+    # The overload case starts where the 0 dBm burst holds the loop, from
+    # that level's dc-drive point, so that it runs beside the other cases.
+    # A loop with no such point on its positive branch (the sign guard's
+    # inputs swapped) gives the case no state to start from: it cannot run,
+    # and it fails as unsettled.
+    try:
+        point = detector.operating_point(cw(OVERLOAD_LEVEL, STARTUP_CARRIER))
+        cases.append(("overload", "{vdd}", overload, (point["intp"], point["intn"]),
+                      burst_end, burst_end + 13e-6))
+    except MeasureError as error:
+        print(f"note: {error}; the overload case cannot run and counts as unsettled")
+        emit("overload_us", UNSETTLED * 1e6)
+        worst = UNSETTLED
+
+    tables = startup_tables(sim, cases)
     reference = None
     for name, supply, envelope, start, event, stop in cases:
         table = tables[name]
