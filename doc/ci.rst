@@ -10,40 +10,66 @@ netlist (``make netlist``), then runs ``signoff run`` on every configuration
 in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The run of commit 944b150 in a fresh clone with an empty HOME on 8 cores
-took 30.8 minutes (``.ci/run`` prints whole minutes, 30), just over the 30
-minutes aimed at (pending ci-time). It ended in SIGNOFF OPEN for almos.toml
-and almos_fold.toml and SIGNOFF PASS for almos_squarers.toml. The spec
-check of almos.toml took 1375 s and its faults 446 s, since the two
-start-up faults rerun the start-up bench at three corners each. The spec
-check ran one job per corner or mismatch sample, eight at a time; the lin
-and band benches read their levels in parallel within a job, and the
-start-up bench runs its first three cases side by side:
+The run of commit b94db85 in a fresh clone with an empty HOME on 8 cores,
+with nothing else running, took 31.4 minutes (``.ci/run`` prints whole
+minutes, 31), over the 30 minutes aimed at (pending ci-time). It ended in
+SIGNOFF OPEN for almos.toml and almos_fold.toml and SIGNOFF PASS for
+almos_squarers.toml. The spec check of almos.toml took 1460 s and its
+faults check 398 s; the unit tests, the layout, the squarers' extraction
+and the two drawn cells' configurations took about 1.5 minutes together.
 
-=========  ====  ==================  ===========
+The spec check runs one job per corner or mismatch sample, eight at a time,
+in the order of the rows in the locked limits (linearity first, start-up
+last), whatever the order of the benches in the configuration: a run with
+the bench tables reordered (commit 2e912df, stopped after 10 minutes) ran
+the lin, band, twotone, noise and mismatch jobs first all the same. The lin
+and band benches read their levels in parallel within a job, and the
+start-up bench runs its four cases side by side:
+
+=========  ====  ===================  ===========
 bench      jobs  job minutes, summed  longest job
-=========  ====  ==================  ===========
-lin           3                23.3     8.9 min
-band          3                18.2     6.3 min
-twotone       1                 6.0     6.0 min
-mismatch     60                87.3     7.2 min
-supply        1                 2.6     2.6 min
-startup       3                14.1     5.9 min
-loop          3                 0.7     0.4 min
-cmfb          3                 1.8     0.9 min
-buffer        3                 0.2     0.1 min
-noise         1                 0.7     0.7 min
-=========  ====  ==================  ===========
+=========  ====  ===================  ===========
+lin           3                 23.5      7.9 min
+band          3                 20.0      7.1 min
+twotone       1                  7.2      7.2 min
+noise         1                  0.9      0.9 min
+mismatch     60                111.2      5.4 min
+supply        1                  3.3      3.3 min
+loop          3                  0.8      0.4 min
+buffer        3                  0.2      0.1 min
+cmfb          3                  1.5      0.6 min
+startup       3                 10.2      3.8 min
+=========  ====  ===================  ===========
 
 The times are the spans of the file times in each job's folder, with eight
-jobs sharing the cores, so a lone job runs faster. The run of f4f523d took
-56 minutes, with 183 job minutes of mismatch. Three changes took it to
-944b150: the RF runs use trapezoidal steps of 1/12 period in place of gear
-at 1/20, a 200 mV peak run that has settled for four loop time constants is
-read alone when its drift allows, and the start-up cases run side by side.
-A failed dc-drive point is also no longer solved again for every run of a
-reading. Mismatch still takes more than half of the job minutes, and the
-start-up bench, whose rows come last, ends the spec check.
+jobs sharing the cores, so a lone job runs faster. The mismatch samples
+took 38.9 job minutes at tt, 57.2 at ss_cold and 15.2 at ff_hot. Each
+sample solves one dc-drive point and then makes rf runs at 200 mV peak
+until its reading settles:
+
+=======  =========================================  ============
+corner   samples with 1, 2, 3 and 4 rf runs         rf runs
+=======  =========================================  ============
+tt       3, 17, 0, 0                                 37
+ss_cold  6, 7, 6, 1                                  42
+ff_hot   20, 0, 0, 0                                 20
+=======  =========================================  ============
+
+The faults check reruns the start-up bench at three corners for each of the
+two planted faults, six jobs of three or four ngspice each on the 8 cores;
+each took 6.3 to 6.6 minutes. With the sign guard's inputs swapped the
+overload case has no dc-drive point on the positive branch at tt and
+ff_hot and fails without a run.
+
+Earlier runs: 944b150 took 30.8 minutes (spec 1375 s, faults 446 s), with
+the overload case after the power-up case and mismatch at three corners;
+f4f523d took 56 minutes, with 183 job minutes of mismatch, before the RF
+runs moved to trapezoidal steps of 1/12 period and settled 200 mV peak runs
+were read alone. The run of 1d841a3 ended in SIGNOFF FAIL: its overload
+case started from its own dc-drive point and stopped the bench under the
+guard fault (design notes, overload case from its own point). The spec
+check takes 179 job minutes, which on 8 cores is 22.4 minutes before any
+wait, and mismatch is 62 % of them.
 
 The first cut's CI run, of commit 659cb2f, took 23 minutes, and the run of
 c3212c7 19 minutes, with a loop twice as slow at 200 mV peak, 150 ns of
@@ -54,15 +80,15 @@ three corners, writes the tables of the operating-point page),
 ``make blocks`` (bias and test-DAC benches at three corners),
 ``make sweep-rfmode`` (rfmode 1 against 0) and ``make mismatch-low`` (the
 20 mV peak reading of every mismatch sample at three corners).
-``make sweep-rfmode`` and ``make mismatch-low`` were run on the first cut,
-commit 45cb468, and keep their logs under ``doc/runs``; neither was run
-again on the repaired circuit. ``make mismatch-low`` took
-21 minutes on 8 cores, and ``make sweep-rfmode`` 13.5 minutes on one.
+``make transfer``, ``make sweep-rfmode`` and ``make mismatch-low`` build the
+squarers' extracted netlist first, and the last two fail when a run gives
+no value. ``make mismatch-low`` was run on the first cut, commit 45cb468,
+and keeps its log under ``doc/runs``.
 ``make crossings`` runs the short block testbenches at three crossing
 corners from its own configuration, ``crossings/crossings.toml``, which is
-kept outside ``signoff/`` so that CI does not run it. Its run on the first
-cut, commit 8c080ec, took 8.3 minutes on one core and keeps its log under
-``doc/runs``; it was not run again on the repaired circuit.
+kept outside ``signoff/`` so that CI does not run it. Its run on commit
+974b70c took 797 s on one core, beside a faults check, and keeps its log
+under ``doc/runs``. ``make op`` was run on 974b70c.
 ``make mismatch-shares`` prints the per-sample current differences at tt
 (see its page).
 The Crossing corners page gives its results.

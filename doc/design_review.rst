@@ -178,7 +178,7 @@ and are open.
        beta·G_D·R_INT is about 1680. The intercept is −0.26, +0.05 and
        −0.47 mV at tt, ss_cold and ff_hot, within ±1 mV, and 20 mV peak
        reads −0.07 dB from G0 times its level at tt and −0.55 dB at ff_hot,
-       against 0.5 dB (CI run of 1d841a3; pending low-level-gain). Sinks at 10 uA raised beta·G_D·R_INT at
+       against 0.5 dB (CI run of b94db85; pending low-level-gain). Sinks at 10 uA raised beta·G_D·R_INT at
        ff_hot to about 2670 and brought 20 mV peak to −0.43 dB there, but a
        preset error then rang through the common-mode loop and mismatch
        readings took up to six runs, so they were taken back (design notes,
@@ -206,8 +206,8 @@ and are open.
        settled value is read with a tail under 0.1 dB, time from the start
        of the supply ramp.
      - startup row at every corner
-     - Built and met: 4.35 us at tt, 4.87 us at ss_cold and 4.85 us at
-       ff_hot (CI run of f4f523d). A case that ends off the positive branch, or
+     - Built and met: 4.36 us at tt, 4.86 us at ss_cold and 4.86 us at
+       ff_hot (CI run of b94db85). A case that ends off the positive branch, or
        away from the power-up case's value, is printed as unsettled.
    * - R16
      - CI took 38.5 minutes and more.
@@ -219,9 +219,9 @@ and are open.
        lin and band benches read their levels in parallel, and the 20 mV reading
        of each mismatch sample is a make target. The RF runs use trapezoidal
        steps of 1/12 period, settled 200 mV peak runs are read alone and the
-       start-up cases run side by side. The CI run of 944b150 took 30.8
-       minutes (sign-off of the spec rows 1375 s), just over the 30 minutes
-       (pending ci-time).
+       four start-up cases run side by side. The CI run of b94db85 took 31.4
+       minutes (spec rows 1460 s, faults 398 s), over the 30 minutes
+       (pending ci-time; CI page).
    * - R17
      - The CMFB tail is in triode at ss_cold, and the test DAC's arrays use
        m=, which shares one mismatch draw.
@@ -243,7 +243,7 @@ and are open.
        1 kohm, and k from RFIN to the gates is 0.94549, 0.95294 and 0.93662
        at tt, ss_cold and ff_hot, a spread of 0.1501 dB against less than
        0.15 dB (``make op`` on 974b70c; pending divider-spread). The
-       transfer row holds within ±1 dB at every corner (CI run of 1d841a3). A third
+       transfer row holds within ±1 dB at every corner (CI run of b94db85). A third
        attempt, 5.9 pF with 500 ohm, brought the spread to 0.080 dB but
        slowed the common-mode transient so that mismatch readings failed,
        and was taken back (design notes, coupling divider over the
@@ -255,7 +255,7 @@ and are open.
        switch.
      - start-up rail cases; the guard's off-state current at ff_hot
      - Built. The guard's off-state current into INTP is 7.3 nA at ff_hot
-       (op bench, 8735393). Its trip point moved to about −5.5 mV in u, so that
+       (``make op`` on 974b70c). Its trip point moved to about −5.5 mV in u, so that
        it is fully off where u rests at no input.
    * - R20
      - The larger fold sources load VGP and cost the common-mode margin.
@@ -265,26 +265,27 @@ and are open.
      - cmfb row at no input and at 200 mV peak at every corner
      - Built. Each fold source has a fixed 264 uA part and a steered part of
        80 uA nominal; the cmfb row is met at no input and at 200 mV peak at every
-       corner, 51.6 degrees at worst, at ss_cold (CI run of f4f523d).
+       corner, 51.5 degrees at worst, at ss_cold (CI run of b94db85).
    * - R21
      - The mismatch budget does not close at ff_hot.
      - serious
      - One sigma at most 0.165 dB at ff_hot.
      - mismatch row at three corners
      - Open. One sigma is 0.33 dB at ff_hot and the worst of 20 samples
-       reads 1.14 dB (CI run of f4f523d), against the budget of 0.165 dB.
+       reads 1.14 dB (CI run of b94db85), against the budget of 0.165 dB.
    * - R22
      - The hold-switch fault may pass the startup row.
      - moderate
      - The bench prints the lowest VOUT during power-up; a sign-guard fault
        is planted as well.
      - two faults against the startup row
-     - Built. Both planted faults fail the startup row (CI run of
-       f4f523d). With the guard's inputs swapped no corner settles. Without
-       the hold switch the power-up case ends at ff_hot on the point held
-       by the guard (VOUT −17.4 mV) and never reaches the positive branch;
-       at tt it settles in 3.11 us against 4.35 us with the switch, and the
-       lowest VOUT falls from −39 to −219 mV.
+     - Built. Both planted faults fail the startup row (faults check of the
+       CI run of b94db85). With the guard's inputs swapped no corner settles:
+       the low-rail case ends off the positive branch at every corner.
+       Without the hold switch the power-up case ends at ff_hot on the point
+       held by the guard (VOUT −24.5 mV) and never reaches the positive
+       branch; at tt it settles in 3.12 us against 4.36 us with the switch,
+       and the lowest VOUT falls from −42 to −220 mV.
    * - R23
      - The loop and cmfb benches' operating points converged only through
        the transient fallback.
@@ -296,7 +297,8 @@ and are open.
        points: bench currents set the levels, and a dc-only choke holds the
        low-level points on the positive branch until it carries no current; the
        guard and PG are checked before a margin is printed. The CI run of
-       f4f523d notes no transient fallback.
+       b94db85 notes no transient fallback, and its loop and cmfb logs show
+       none.
    * - R24
      - The kit's rfmode=0 and rfmode=1 draw different mismatch samples under
        one seed, and the RF benches solved their dc-drive preset at
@@ -335,8 +337,12 @@ and are open.
      - Exact presets (R24), faults aimed at short rows, a time per bench
        in the CI page.
      - the clean-clone CI record
-     - Partly built. Time per bench in the CI page; the clean-clone CI run
-       of 1d841a3 took over 30 minutes (pending ci-time).
+     - Partly built. The CI page gives the time of each bench and the rf
+       runs per mismatch sample. The start-up cases all run side by side,
+       and a loop with no dc-drive point at the burst level fails the
+       overload case instead of running it after the power-up case. The
+       clean-clone CI run of b94db85 took 31.4 minutes (pending ci-time).
+       Exact presets (R24) were measured and not kept.
    * - R27
      - Below 200 mV peak the untrimmed reading of a mismatch sample is the
        squarers' offset (−22 to 92 mV at 20 mV peak on the first cut).

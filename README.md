@@ -26,25 +26,27 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The squarers and the integrator's fold devices are drawn, and every bench simulates their extracted netlists (each cell also has its own sign-off configuration, see the layout page). The other blocks are simulated from their schematics with estimated wiring between the blocks, so each figure below is of that mixed view: extracted core, schematic rest. G0, the nominal conversion gain, is 0.905 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-All figures come from one `signoff run` of commit 944b150 in a clean clone (the CI run). Worst is over the corners that the row names.
+Every row below comes from the CI run of commit b94db85 (`signoff run signoff/almos.toml` in a clean clone). Its view is the extracted squarers and fold devices with the rest from the schematic ("mixed"). Worst is over the corners that the row names.
 
-| row | limit | worst | corner | state |
-|---|---|---|---|---|
-| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.19 dB | ff_hot | met (tt 0.05 dB, ss_cold 0.12 dB); intercept −0.27 mV at tt, within ±0.48 mV at every corner |
-| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | met |
-| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | met |
-| transfer against G0, every corner | within 1 dB | −0.52 dB | ff_hot | met (ss_cold +0.47 dB) |
-| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | met |
-| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.41 mV rms | tt | met |
-| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | missed, 1 of 60 samples (tt 0.41 dB, ss_cold 0.61 dB); four attempts in the design notes |
-| supply current | at most 1.2 mA | 1.08 mA | tt | met |
-| loop phase margin at 200 mV peak | at least 50° | 63.7° | ss_cold | met |
-| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | met |
-| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.6° | ss_cold | met |
-| start-up settling, worst of four cases | at most 20 us | 4.87 us | ss_cold | met (tt 4.35 us, ff_hot 4.85 us) |
-| model agreement, sequencer, flow | | not built | | open |
+| row | limit | worst | corner | view | run | state |
+|---|---|---|---|---|---|---|
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.15 dB | ff_hot | mixed | CI b94db85 | met (tt 0.05 dB, ss_cold 0.12 dB); intercept −0.26, +0.05 and −0.47 mV at tt, ss_cold and ff_hot |
+| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | mixed | CI b94db85 | met |
+| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | mixed | CI b94db85 | met |
+| transfer against G0, every corner | within 1 dB | −0.52 dB | ff_hot | mixed | CI b94db85 | met (ss_cold +0.47 dB) |
+| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | mixed | CI b94db85 | met |
+| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.42 mV rms | tt | mixed | CI b94db85 | met |
+| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | mixed | CI b94db85 | missed, 1 of 60 samples (tt 0.41 dB, ss_cold 0.61 dB); four attempts in the design notes |
+| supply current | at most 1.2 mA | 1.09 mA | tt | mixed | CI b94db85 | met |
+| loop phase margin at 200 mV peak | at least 50° | 63.9° | ss_cold | mixed | CI b94db85 | met |
+| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | mixed | CI b94db85 | met |
+| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.5° | ss_cold | mixed | CI b94db85 | met |
+| start-up settling, worst of four cases | at most 20 us | 4.86 us | ss_cold | mixed | CI b94db85 | met (tt 4.36 us, ff_hot 4.86 us) |
+| model agreement, sequencer, flow | | not built | | | | open |
 
-The drawn cells' own rows: the squarers' square-law error at 2 GHz is within ±0.25 dB at every corner (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
+Figures that no row judges come from make targets on the schematic: the saturation margins and the gate divider from `make op` on 974b70c (operating-point page), the crossing corners from `make crossings` on 974b70c.
+
+The drawn cells' own rows, each on its extracted cell alone: the squarers' square-law error at 2 GHz is −0.058 dB at worst, at tt, against ±0.25 dB (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (0.444 uA at ff_hot) (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
 
 The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. The planted fault that swaps the sign guard's inputs fails the row at every corner, and the one that removes the start-up hold switch fails it at ff_hot, where power-up then ends on the point held by the sign guard.
 
