@@ -57,7 +57,7 @@ ff_hot   20, 0, 0, 0                                 20
 
 The faults check reruns the start-up bench at three corners for each of the
 two planted faults, six jobs of three or four ngspice each on the 8 cores;
-each took 6.3 to 6.6 minutes. With the sign guard's inputs swapped the
+the longest took 6.6 minutes. With the sign guard's inputs swapped the
 overload case has no dc-drive point on the positive branch at tt and
 ff_hot and fails without a run.
 
@@ -82,8 +82,12 @@ three corners, writes the tables of the operating-point page),
 20 mV peak reading of every mismatch sample at three corners).
 ``make transfer``, ``make sweep-rfmode`` and ``make mismatch-low`` build the
 squarers' extracted netlist first, and the last two fail when a run gives
-no value. ``make mismatch-low`` was run on the first cut, commit 45cb468,
-and keeps its log under ``doc/runs``.
+no value. ``make mismatch-low`` on commit c3925b1 took 51 minutes on 8
+cores (16, 24 and 11 minutes at tt, ss_cold and ff_hot; at ss_cold a sample
+takes up to eleven runs in all), and keeps its log under
+``doc/runs``.
+``make sweep-rfmode`` on c3925b1 took about 6 minutes after it, and keeps
+its log under ``doc/runs`` (figures in the design review, R9).
 ``make crossings`` runs the short block testbenches at three crossing
 corners from its own configuration, ``crossings/crossings.toml``, which is
 kept outside ``signoff/`` so that CI does not run it. Its run on commit

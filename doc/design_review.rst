@@ -112,7 +112,7 @@ and are open.
        at 2 GHz is 0.096 dB lower with rfmode=1 than with rfmode=0 at tt and
        0.112 dB lower at ff_hot, and the spread over 1 to 3 GHz grows from
        0.024 to 0.116 dB at tt and from 0.038 to 0.100 dB at ff_hot (``make
-       sweep-rfmode`` on commit 53a6d1f). On the first cut the reading was
+       sweep-rfmode`` on commit c3925b1). On the first cut the reading was
        0.16 and 0.19 dB lower (commit 45cb468).
    * - R10
      - A bench may start on the wrong branch, or pass a run that stopped
@@ -131,11 +131,14 @@ and are open.
      - None within the specification. An offset trim is the first addition.
      - mismatch bench prints each sample's 20 mV reading, gating nothing
      - Built. The 20 mV reading is made by ``make mismatch-low`` outside
-       CI (R16). On commit 45cb468 it ranged from −13.5 to 80.4 mV at tt
-       (one sigma 27.4 mV), −9.9 to 64.8 mV at ss_cold and −22.5 to
-       92.4 mV at ff_hot. In 6, 5 and 7 of the 20 samples the loop rests
-       at the sign guard with VOUT below zero, and no sample settles to
-       0.02 dB within the two runs that the reading is given.
+       CI (R16). On the repaired circuit (commit c3925b1) it ranges from
+       −15.1 to 54.0 mV at tt (one sigma 20.7 mV), −9.0 to 44.8 mV at
+       ss_cold (15.6 mV) and −19.8 to 64.3 mV at ff_hot (27.3 mV), against
+       about 18 mV without mismatch. In 4, 2 and 6 of the 20 samples VOUT
+       rests below zero, and 4, 5 and 5 samples settle within the two runs
+       that the reading is given. On the first cut (commit 45cb468) it
+       ranged from −13.5 to 80.4 mV at tt (27.4 mV), −9.9 to 64.8 mV at
+       ss_cold and −22.5 to 92.4 mV at ff_hot.
    * - S1
      - The loop follows envelopes slower than a few MHz, so a two-tone
        signal 1 MHz apart reads low and ripples.
@@ -350,8 +353,9 @@ and are open.
      - A one-point offset trim at one fold node, set at no input through
        the test port, once the specification is built.
      - ``make mismatch-low`` before and after trim
-     - Open. No trim is built, and ``make mismatch-low`` has not been run
-       again on the repaired circuit.
+     - Open. No trim is built. Untrimmed, 20 mV peak reads −19.8 to
+       64.3 mV at ff_hot on the repaired circuit (``make mismatch-low`` on
+       c3925b1, R11).
    * - R28
      - The loop follows envelopes slower than a few MHz, so random-phase
        multitone records read 0.5 to 0.8 dB below CW of equal power.
