@@ -57,6 +57,7 @@ mismatch-low: netlist
 		ALMOS_MISMATCH_LOW=1 signoff sim $(CONFIG) mismatch --corner $$corner --out build/mismatch-low/$$corner; \
 	done; } 2>&1 | tee doc/runs/mismatch_low.log
 	! grep -q "not measured" doc/runs/mismatch_low.log
+	test "$$(grep -c '^mismatch [a-z_]* mismatch: vout_mv=' doc/runs/mismatch_low.log)" = 3
 
 # the device currents are probed by name, so the squarers run from their
 # schematic; the log is written first and shown after, so that a failed
