@@ -122,24 +122,80 @@ def test_base_point_fails_when_no_level_converges():
 
 
 class DriftingDetector(rfbench.Detector):
-    """Runs that still drift unless they are made longer."""
+    """Runs that drift until settle_at, and are read at the last pause they reach."""
 
-    def __init__(self):
+    def __init__(self, settle_at=None):
         super().__init__(FakeSimulator({}))
-        self.stops = []
+        self.settle_at = settle_at
+        self.calls = []
 
-    def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
-        self.stops.append(stop)
-        drift = 0.0 if stop else 5e5
-        return rfmeas.Run(0.1 + 1e-7 * preset, drift, {})
+    def transient(self, tones, preset, period, cycles, stop=None, check_vout=True, pauses=None, tau=None):
+        self.calls.append((preset, stop, pauses))
+        if pauses:
+            reached = [pause for pause in pauses if self.settle_at and pause >= self.settle_at]
+            stop = reached[0] if reached else pauses[-1]
+        drift = 0.0 if self.settle_at and (stop or rfbench.SETTLE) >= self.settle_at else 5e5
+        return rfmeas.Run(0.1 + 1e-7 * preset, drift, {"stop": stop})
 
 
 def test_reading_runs_longer_when_the_runs_still_drift():
-    detector = DriftingDetector()
+    detector = DriftingDetector(settle_at=2 * rfbench.SETTLE + 100 * 0.5e-9)
     reading = detector.reading(rfbench.cw(0.2), 0.5e-9, 100, expected=0.09)
     assert reading.vout == pytest.approx(0.1, rel=1e-5)
-    assert detector.stops[0] is None
-    assert detector.stops[-1] == pytest.approx(2 * rfbench.SETTLE + 100 * 0.5e-9)
+    assert reading.runs == 1
+    assert detector.calls[0][2][0] == pytest.approx(rfbench.SETTLE + 100 * 0.5e-9)
+    assert detector.calls[0][2][-1] == pytest.approx(2 * rfbench.SETTLE + 100 * 0.5e-9)
+    assert len(detector.calls) == 1
+
+
+def test_a_continued_run_stops_at_the_first_settled_pause():
+    window = 100 * 0.5e-9
+    detector = DriftingDetector(settle_at=rfbench.SETTLE + 2 * window)
+    reading = detector.reading(rfbench.cw(0.2), 0.5e-9, 100, expected=0.09)
+    assert reading.runs == 1
+    assert reading.run.extra["stop"] == pytest.approx(rfbench.SETTLE + 2 * window)
+    pauses = detector.calls[0][2]
+    assert [b - a for a, b in zip(pauses, pauses[1:])] == pytest.approx([window / 2] * (len(pauses) - 1))
+
+
+def test_a_run_still_drifting_at_its_last_pause_starts_the_secant_there():
+    detector = DriftingDetector()
+    with pytest.raises(rfmeas.StillDrifting):
+        detector.reading(rfbench.cw(0.2), 0.5e-9, 100, expected=0.09)
+    # the continued run is the secant's first, not made again
+    assert detector.calls[0][0] == 0.09 and detector.calls[0][2]
+    assert all(preset != 0.09 and stop == pytest.approx(2 * rfbench.SETTLE + 100 * 0.5e-9) and not pauses
+               for preset, stop, pauses in detector.calls[1:])
+    assert len(detector.calls) >= 2
+
+
+@pytest.mark.parametrize("level", [0.1125, 0.02])
+def test_readings_below_the_top_are_not_continued(level):
+    detector = DriftingDetector(settle_at=1e-9)
+    detector.reading(rfbench.cw(level), 0.5e-9, 100, expected=0.9 * level)
+    assert all(pauses is None for _, _, pauses in detector.calls)
+
+
+def test_pause_script_goes_on_only_while_the_residual_is_large():
+    pauses = [350e-9, 375e-9, 400e-9]
+    lines = rfbench.pause_control(4e-11, pauses, 0.5e-9, 100, 70e-9, 0.008)
+    assert lines[:3] == ["stop when time > 3.5e-07", "tran 4e-11 4e-07", "let go = 1"]
+    # a pause window is the read window before it, in two halves
+    assert "  meas tran pause_p1 avg v(outp) from=3e-07 to=3.25e-07" in lines
+    assert "  meas tran pause_n2 avg v(outn) from=3.5e-07 to=3.75e-07" in lines
+    assert "      if abs(20*log10(pause_final/pause_mean)) le 0.008" in lines
+    # the last stretch runs to the end with no breakpoint, and is not measured
+    assert lines[-4:] == ["if go = 1", "  delete all", "  resume", "end"]
+    assert lines.count("  resume") == 2
+    assert "  stop when time > 3.75e-07" in lines and "  stop when time > 4e-07" not in lines
+
+
+def test_paused_at_names_the_last_pause_passed():
+    pauses = [350e-9, 375e-9, 400e-9]
+    assert rfbench.paused_at([0.0, 3.76e-7], pauses) == pytest.approx(375e-9)
+    assert rfbench.paused_at([0.0, 4e-7], pauses) == pytest.approx(400e-9)
+    with pytest.raises(MeasureError, match="before its first pause"):
+        rfbench.paused_at([0.0, 3e-7], pauses)
 
 
 class FakeProcess:
@@ -223,6 +279,7 @@ def test_readings_forget_their_preset_only_near_the_top(monkeypatch, level, forg
         seen["forgets"] = forgets
         return rfmeas.Reading(expected, 0.0, 1)
     monkeypatch.setattr(rfbench.rfmeas, "settle", fake_settle)
-    detector = rfbench.Detector(FakeSimulator({}))
+    # runs that never settle, so that a continued run hands on to the secant
+    detector = DriftingDetector()
     detector.reading(rfbench.cw(level), 0.5e-9, 100, expected=0.9 * level)
     assert seen["forgets"] is forgets

@@ -32,6 +32,12 @@ STEPS_PER_CYCLE = 12
 # behind (under 2 % of the preset's error at 200 mV peak), so a second run
 # from another preset tells nothing new.
 FORGET_TAUS = 4
+# Such a run is continued rather than made again: a second run from another
+# preset settles to the same window mean, so only more settling time helps.
+# It pauses every half window from the end of SETTLE and stops at the first
+# pause whose residual over the loop's time constant is within this share of
+# the single-run target, or at twice SETTLE.
+CONTINUE_SHARE = 0.8
 TONE_SPACING = 10e6
 RAMP = 2e-9
 
@@ -259,12 +265,16 @@ class Detector:
         self._failures[key] = f"no dc-drive point ({'; '.join(failures)})"
         raise MeasureError(self._failures[key])
 
-    def transient(self, tones, preset, period, cycles, stop=None, check_vout=True):
-        """One run from a preset VOUT; returns the Run and its table."""
+    def transient(self, tones, preset, period, cycles, stop=None, check_vout=True, pauses=None, tau=None):
+        """One run from a preset VOUT; returns the Run and its table.
+
+        With pauses (times, the last one the run's end) the run stops at the
+        first pause where its residual over tau is within CONTINUE_SHARE of
+        the single-run target, and is read there.
+        """
         point, _ = self.base_point(tones, check_vout)
         common = (point["intp"] + point["intn"]) / 2
-        stop = stop or SETTLE + cycles * period
-        window = rfmeas.rf_window(stop, period, cycles)
+        stop = pauses[-1] if pauses else stop or SETTLE + cycles * period
         step = min([1 / frequency for _, frequency in tones] or [period]) / STEPS_PER_CYCLE
         half = preset / BUFFER_GAIN / 2
         # the fold nodes too, since without the rf the input pair's branch
@@ -273,9 +283,14 @@ class Detector:
                                      f" v(xdut.vgp)={point['vgp']:.6f} v(xdut.foldi)={point['foldi']:.6f}"
                                      f" v(xdut.foldr)={point['foldr']:.6f}")
         body = "\n".join([body, *self.additions])
+        if pauses:
+            analysis = pause_control(step, pauses, period, cycles, tau,
+                                     CONTINUE_SHARE * rfmeas.MAX_RESIDUAL_DB / 2)
+        else:
+            analysis = [f"tran {step:.4g} {stop:.6g}"]
         control = "\n".join([
             " ".join(["save outp outn rfin vdd#branch", *self.probes.values()]),
-            f"tran {step:.4g} {stop:.6g}",
+            *analysis,
             "let vout = v(outp)-v(outn)",
             "let idd = -i(vdd)",
             "let rfin = v(rfin)",
@@ -287,6 +302,9 @@ class Detector:
         name, text = self.sim.run(self.sim.deck("almos rf run", body, control))
         try:
             table = rfmeas.read_wrdata(text, ["vout", "idd", "rfin", *self.probes])
+            if pauses:
+                stop = paused_at(table["time"], pauses)
+            window = rfmeas.rf_window(stop, period, cycles)
             run = rfmeas.read_run(table, window, stop, check_vout)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
@@ -294,6 +312,7 @@ class Detector:
         run.extra["rfin"] = rfmeas.peak_between(table["time"], table["rfin"], window.start, window.stop)
         run.extra["table"] = table
         run.extra["window"] = window
+        run.extra["stop"] = stop
         self.last_run = run
         return run
 
@@ -327,12 +346,35 @@ class Detector:
             expected = point["vout"] if own else G0 * level
         tau_guess = 70e-9 * 0.2 / max(level, 0.01)
 
+        made = {}
+
         def run_at(preset):
+            if preset in made:
+                return made.pop(preset)
             return self.transient(tones, preset, period, cycles, stop, check_vout)
 
         def settled(settling):
             return rfmeas.settle(run_at, expected, tau_guess, max_runs=max_runs,
                                  forgets=settling >= FORGET_TAUS * tau_guess)
+
+        # A run that forgets its preset is continued up to twice the settling
+        # time, and read alone where its residual meets the single-run target.
+        # One that reaches twice the settling time still drifting is the
+        # first run of the secant there.
+        target = rfmeas.MAX_RESIDUAL_DB / 2
+        if stop is None and SETTLE >= FORGET_TAUS * tau_guess:
+            window = cycles * period
+            count = int(round(SETTLE / (window / 2)))
+            pauses = [SETTLE + window + k * window / 2 for k in range(count + 1)]
+            first = self.transient(tones, expected, period, cycles, check_vout=check_vout,
+                                   pauses=pauses, tau=tau_guess)
+            residual = rfmeas.residual_db(first.mean, first.drift, tau_guess)
+            if abs(residual) <= target:
+                return rfmeas.Reading(first.mean, residual, 1, first)
+            if first.extra["stop"] == pauses[-1]:
+                stop = pauses[-1]
+                made[expected] = first
+                return settled(2 * SETTLE)
 
         # A slow common-mode transient after the rf starts can outlast the
         # settling time (200 mV peak at ss_cold), so runs that still drift
@@ -344,6 +386,53 @@ class Detector:
                 raise
             stop = 2 * SETTLE + cycles * period
             return settled(2 * SETTLE)
+
+
+def pause_control(step, pauses, period, cycles, tau, target_db):
+    """ngspice script: a run that pauses at each of the times in pauses and
+    goes on while the residual of its last window over tau exceeds target_db.
+
+    The window is the last cycles periods before the pause, in two halves,
+    as rfmeas.read_run reads it; VOUT's means are taken from OUTP and OUTN.
+    """
+    lines = [f"stop when time > {pauses[0]:.9g}", f"tran {step:.4g} {pauses[-1]:.9g}", "let go = 1"]
+    for index, pause in enumerate(pauses):
+        if index:
+            lines += ["if go = 1", "  delete all"]
+            if index < len(pauses) - 1:
+                lines.append(f"  stop when time > {pause:.9g}")
+            lines += ["  resume", "end"]
+        if index == len(pauses) - 1:
+            break
+        window = rfmeas.rf_window(pause, period, cycles)
+        lines += [
+            "if go = 1",
+            f"  meas tran pause_p1 avg v(outp) from={window.start:.9g} to={window.middle:.9g}",
+            f"  meas tran pause_n1 avg v(outn) from={window.start:.9g} to={window.middle:.9g}",
+            f"  meas tran pause_p2 avg v(outp) from={window.middle:.9g} to={window.stop:.9g}",
+            f"  meas tran pause_n2 avg v(outn) from={window.middle:.9g} to={window.stop:.9g}",
+            "  let pause_mean = (pause_p1 - pause_n1 + pause_p2 - pause_n2)/2",
+            f"  let pause_final = pause_mean + (pause_p2 - pause_n2 - pause_p1 + pause_n1)"
+            f"/{window.middle - window.start:.9g}*{tau:.6g}",
+            "  if pause_mean > 0",
+            "    if pause_final > 0",
+            f"      if abs(20*log10(pause_final/pause_mean)) le {target_db:.6g}",
+            "        let go = 0",
+            "      end",
+            "    end",
+            "  end",
+            f"  echo pause at {pause:.9g} s: mean $&pause_mean, equilibrium $&pause_final",
+            "end",
+        ]
+    return lines
+
+
+def paused_at(time, pauses):
+    """The pause that a run stopped at: the last one that its time passed."""
+    reached = [pause for pause in pauses if time and time[-1] >= pause * (1 - 1e-9)]
+    if not reached:
+        raise MeasureError(f"run ended at {time[-1] if time else 0:g} s, before its first pause at {pauses[0]:g} s")
+    return reached[-1]
 
 
 def cw(level, frequency=CARRIER):
