@@ -594,3 +594,38 @@ Common-mode bench at a crossing
     branch (make crossings on 1d841a3, stopped). It now measures at the
     third pass's drive, whose point has converged, and reads 52.9 degrees
     there (make crossings on 974b70c).
+
+Readings at 200 mV peak made again instead of continued
+    The clean-clone CI run of b94db85 took 31.4 minutes, and its 60
+    mismatch samples 107 of the spec check's 190 core minutes (ngspice run
+    times weighted by the runs sharing the cores). At tt 17 samples and at
+    ss_cold 14 made a second run at 200 mV peak, and seven at ss_cold a run
+    of twice the settling time after two or three short ones. The loop forgets
+    its preset there, so the second run from the first run's mean gave the
+    same window mean within 0.05 mV; what was left in its drift was the
+    common-mode ring-down, which only more settling time removes. The
+    first run is now continued: ngspice pauses it every 25 ns from 350 ns
+    on, measures its window, and stops where the residual is under
+    0.008 dB (RF measurement page). On the headers and netlists of that CI
+    run the samples that had needed the most runs (tt 1 and 4, ss_cold 2, 4
+    and 16) each read in one run stopped between 425 and 500 ns, and the 20
+    samples at ss_cold took 29.3 minutes of CPU time against about 57 (``signoff sim``
+    of the mismatch bench at ss_cold with the measurement code of fe5845d
+    and the cells of 3d8668f, 4.9 minutes on 8 cores; worst 0.584 dB,
+    sample 8). The run stops at the first flat point of the ring-down, its
+    first trough: a 1.5 us run of ss_cold sample 2 settles at 192.795 mV, where the
+    continued run read 192.506 mV (−0.013 dB), the CI's 650 ns run
+    192.857 mV (+0.003 dB) and a 350 ns window 193.460 mV (+0.030 dB).
+
+Start-up cases run past their settling
+    Each start-up case ran to a fixed stop, 18 us for power-up and 13 to
+    14 us for the others, long enough for the slowest corner's tail, and
+    the faults check reran the bench at three corners for each planted
+    fault: 398 s of the CI run of b94db85, bound by CPU. Read at the end of
+    each 0.5 us window, the runs of that CI had settled by the bench's rule
+    (tail within 0.1 dB) between 4.5 and 7.5 us at every corner. The cases
+    now stop there (RF measurement page): at ff_hot they stopped at 8, 6.5,
+    5 and 7.01 us and the row read 4.764 us against 4.855 us, and both
+    planted faults still fail the row, because a case that does not settle
+    on a positive value runs to its stop (``signoff sim`` of the startup
+    bench on the working tree of fe5845d and on copies with each patch).

@@ -61,15 +61,31 @@ Reading
    the runs' means agree whatever the preset. The line then has no meaning,
    and the residual is taken from each run's drift over the guessed time
    constant. Where the settling time is at least four guessed time
-   constants, a first run whose residual on that constant is under
-   0.01 dB is the reading. If the residual is still too large, a slower
-   transient outlasts the settling time, and the runs are made once more
-   with twice that time.
+   constants, the first run is continued instead of being made again: it
+   pauses every half window from the end of its 300 ns, measures its
+   window there with ngspice's ``meas``, and stops at the first pause where
+   the residual on that constant is under 0.008 dB (0.8 of the single-run
+   target), or at twice the settling time. It is read at that pause, and is
+   the reading if its residual is under 0.01 dB. A run that is still
+   drifting at twice the settling time is the first run of the secant
+   there, and a slower transient then outlasts even that time.
 
 The common-mode loop rings for about 600 ns after the rf starts, and the
 ringing is not a first-order drift. At ss_cold it leaves the window mean
 at 300 ns up to 0.05 dB from the settled value at 200 mV peak, whatever the
-residual says (design notes).
+residual says (design notes). Before the runs were continued, a second run
+from the first run's mean gave the same window mean within 0.05 mV, and
+the line through the two runs, near singular, accepted residuals of up to
+0.045 dB on the guessed constant. Continued runs of the CI's mismatch
+samples that had needed two to four runs (tt samples 1 and 4, ss_cold
+samples 2, 4 and 16, CI run of b94db85) stopped between 425 and 500 ns,
+with residuals under 0.004 dB, and read 0.016 to 0.018 dB below the CI's
+readings at tt (350 ns windows) and 0.017 to 0.028 dB below them at ss_cold
+(650 ns runs); ff_hot sample 16 read the same in one run of 350 ns
+(``tools/rfbench.py`` on each sample's header and netlist, run by hand).
+The continued run stops at the ring-down's first trough: ss_cold sample 2
+settles at 192.795 mV in a run of 1.5 us, and the continued run read it
+0.013 dB low (design notes).
 
 A reading fails when a run ends before its stop time, a waveform column is
 missing or not numeric, VOUT is not positive, or the best residual exceeds
@@ -120,9 +136,25 @@ its positive branch, and fails the case. The settling time is the last time
 at which VOUT, averaged over the preceding carrier period, lies outside
 ±1 dB of the settled value, less the case's start time. It must fall before
 the last three windows. A failed case prints no figure and fails the bench.
-The runs are 18 us (power_up), 14 us (rail cases) and 13 us after the burst
-(overload) long, which leaves the tail under 0.1 dB at ff_hot, where the
-loop is slowest at 20 mV peak.
+The runs are at most 18 us (power_up), 14 us (rail cases) and 13 us after
+the burst (overload) long, which leaves the tail under 0.1 dB at ff_hot,
+where the loop is slowest at 20 mV peak. A case stops earlier where it has
+settled: from 4 us after its event on, ngspice pauses it at the end of
+every 0.5 us window, takes the means of its last three windows with
+``meas``, and stops when they have settled on a positive value by the rule
+above with a tail within 0.08 dB (0.8 of the 0.1 dB allowed). The case is
+read at that pause, and each case prints the time it was read to
+(``<case>_run_us``). A case that ngspice stopped but whose settling the
+bench's own reading does not accept there is made again to its full stop
+without pauses. A case that does not settle on a positive value runs to its
+stop, so a loop that ends off its positive branch is read as before. At
+ff_hot the four cases stopped at 8, 6.5, 5 and 7.01 us, the bench took
+1.3 minutes beside the two runs with faults, and the row read 4.764 us against 4.855 us in the CI run of
+b94db85, where each case ran to its stop; with the hold switch left out
+the power-up case ran to 18 us and ended at −24.9 mV, and with the sign
+guard's inputs swapped at tt the low rail case ran to 14 us and ended at
+−836.6 mV (``signoff sim`` of the startup bench on the working tree of
+fe5845d and on copies with each planted fault applied).
 
 Figures
 -------
@@ -149,7 +181,8 @@ supply.idd_ma               mean supply current over the window, the larger of
                             no input and 200 mV peak
 startup.settle_us           largest settling time of the four start-up cases;
                             each case also prints its settling time, settled
-                            VOUT, tail and RFIN peak
+                            VOUT, tail, RFIN peak and the time it was read
+                            to (``<case>_run_us``)
 startup.power_up_lowest_mv  lowest one-period mean of VOUT in the power_up case,
                             which shows the hold switch's effect; it gates
                             nothing

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -283,3 +284,77 @@ def test_readings_forget_their_preset_only_near_the_top(monkeypatch, level, forg
     detector = DriftingDetector()
     detector.reading(rfbench.cw(level), 0.5e-9, 100, expected=0.9 * level)
     assert seen["forgets"] is forgets
+
+
+# start-up cases that stop where they have settled
+
+def test_startup_pauses_run_from_the_first_pause_to_the_stop():
+    pauses = rfbench.startup_pauses(2.01e-6, 15.01e-6)
+    assert pauses[0] == pytest.approx(2.01e-6 + rfbench.STARTUP_FIRST_PAUSE)
+    assert pauses[-1] == pytest.approx(15.01e-6)
+    assert [b - a for a, b in zip(pauses, pauses[1:])] == pytest.approx([rfbench.STARTUP_WINDOW] * (len(pauses) - 1))
+
+
+def test_startup_pauses_end_at_a_stop_off_the_grid():
+    pauses = rfbench.startup_pauses(0.0, 5.2e-6)
+    assert pauses == pytest.approx([4e-6, 4.5e-6, 5e-6, 5.2e-6])
+
+
+def test_settle_pause_script_reads_three_windows_and_stops_only_on_a_positive_value():
+    lines = rfbench.settle_pause_control(5e-10, [4e-6, 4.5e-6, 5e-6], 0.5e-6, 0.08)
+    assert lines[:3] == ["stop when time > 4e-06", "tran 5e-10 5e-06 0 5e-10", "let go = 1"]
+    assert "  meas tran settle_p0 avg v(outp) from=2.5e-06 to=3e-06" in lines
+    assert "  meas tran settle_n2 avg v(outn) from=3.5e-06 to=4e-06" in lines
+    assert "  if settle_m2 > 0" in lines
+    assert "    if abs(settle_second) le 1e-4*settle_m2" in lines
+    assert "            if abs(20*log10(settle_final/settle_m2)) le 0.08" in lines
+    assert lines[-4:] == ["if go = 1", "  delete all", "  resume", "end"]
+    assert lines.count("  resume") == 2
+
+
+def first_order(final, tau, stop, step=0.5e-9):
+    count = int(round(stop / step))
+    time = [index * step for index in range(count + 1)]
+    return {"time": time, "vout": [final * (1 - math.exp(-t / tau)) for t in time]}
+
+
+def test_a_case_read_at_its_pause_is_not_made_again(monkeypatch):
+    calls = []
+
+    def fake_case(sim, name, supply, envelope, start, stop, pauses=None):
+        calls.append(pauses)
+        return first_order(0.0116, 0.5e-6, 6e-6), 6e-6
+    monkeypatch.setattr(rfbench, "startup_case", fake_case)
+    table, reached, result = rfbench.startup_read(None, "rail_low", "{vdd}", [], None, 0.0, 14e-6)
+    assert reached == 6e-6 and len(calls) == 1 and calls[0]
+    assert result.value == pytest.approx(0.0116, rel=1e-3)
+
+
+def test_a_case_that_the_full_rule_rejects_at_its_pause_is_made_again_to_its_stop(monkeypatch):
+    calls = []
+
+    def fake_case(sim, name, supply, envelope, start, stop, pauses=None):
+        calls.append(pauses)
+        if pauses:
+            # still rising by far more than the tail allows
+            return first_order(0.0116, 3e-6, 6e-6), 6e-6
+        return first_order(0.0116, 0.5e-6, stop), stop
+    monkeypatch.setattr(rfbench, "startup_case", fake_case)
+    table, reached, result = rfbench.startup_read(None, "rail_low", "{vdd}", [], None, 0.0, 14e-6)
+    assert len(calls) == 2 and calls[0] and calls[1] is None
+    assert reached == 14e-6
+    assert result.value == pytest.approx(0.0116, rel=1e-4)
+
+
+def test_a_case_off_the_positive_branch_is_handed_back(monkeypatch):
+    monkeypatch.setattr(rfbench, "startup_case",
+                        lambda sim, name, supply, envelope, start, stop, pauses=None: (first_order(-0.02, 0.5e-6, stop), stop))
+    _, reached, result = rfbench.startup_read(None, "power_up", "{vdd}", [], None, 0.0, 18e-6)
+    assert isinstance(result, rfmeas.OffBranch) and reached == 18e-6
+
+
+def test_a_full_case_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(rfbench, "startup_case",
+                        lambda sim, name, supply, envelope, start, stop, pauses=None: (first_order(0.0116, 6e-6, stop), stop))
+    with pytest.raises(MeasureError):
+        rfbench.startup_read(None, "power_up", "{vdd}", [], None, 0.0, 18e-6)

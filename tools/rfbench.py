@@ -609,16 +609,88 @@ def envelope_line(points):
             "rsource src rfin 50")
 
 
-def startup_case(sim, name, supply, envelope, start, stop):
-    """One start-up run; returns its table of vout, intp, intn and rfin."""
+# A case pauses every window from this long after its event on, and stops
+# at the first pause where its last three windows have settled on a positive
+# value by rfmeas.settled_value's rule, its tail within this share of
+# MAX_EXTRAPOLATION_DB, or at its stop.
+STARTUP_FIRST_PAUSE = 4e-6
+STARTUP_PAUSE_SHARE = 0.8
+
+
+def startup_pauses(event, stop):
+    """Pause times of a case: every STARTUP_WINDOW from STARTUP_FIRST_PAUSE after the event to its stop."""
+    first = event + STARTUP_FIRST_PAUSE
+    count = int(math.floor((stop - first) / STARTUP_WINDOW + 1e-9))
+    pauses = [first + k * STARTUP_WINDOW for k in range(count + 1)]
+    if stop - pauses[-1] > 1e-12:
+        pauses.append(stop)
+    return pauses
+
+
+def settle_pause_control(step, pauses, window, tail_db):
+    """ngspice script: a run that pauses at each of the times in pauses and
+    goes on unless its last three windows have settled on a positive value:
+    the last step between their means under 1e-4 of the value, or steps that
+    shrink with one sign and leave a tail within tail_db.
+    """
+    lines = [f"stop when time > {pauses[0]:.9g}", f"tran {step:.4g} {pauses[-1]:.9g} 0 {step:.4g}", "let go = 1"]
+    for index, pause in enumerate(pauses):
+        if index:
+            lines += ["if go = 1", "  delete all"]
+            if index < len(pauses) - 1:
+                lines.append(f"  stop when time > {pause:.9g}")
+            lines += ["  resume", "end"]
+        if index == len(pauses) - 1:
+            break
+        lines.append("if go = 1")
+        for k in range(3):
+            start, end = pause - (3 - k) * window, pause - (2 - k) * window
+            lines += [f"  meas tran settle_p{k} avg v(outp) from={start:.9g} to={end:.9g}",
+                      f"  meas tran settle_n{k} avg v(outn) from={start:.9g} to={end:.9g}",
+                      f"  let settle_m{k} = settle_p{k} - settle_n{k}"]
+        lines += [
+            "  let settle_first = settle_m1 - settle_m0",
+            "  let settle_second = settle_m2 - settle_m1",
+            "  if settle_m2 > 0",
+            "    if abs(settle_second) le 1e-4*settle_m2",
+            "      let go = 0",
+            "    end",
+            "    if settle_first ne 0",
+            "      let settle_ratio = settle_second/settle_first",
+            "      if settle_ratio > 0",
+            "        if settle_ratio < 1",
+            "          let settle_final = settle_m2 + settle_second*settle_ratio/(1 - settle_ratio)",
+            "          if settle_final > 0",
+            f"            if abs(20*log10(settle_final/settle_m2)) le {tail_db:.6g}",
+            "              let go = 0",
+            "            end",
+            "          end",
+            "        end",
+            "      end",
+            "    end",
+            "  end",
+            f"  echo pause at {pause:.9g} s: window means $&settle_m0 $&settle_m1 $&settle_m2",
+            "end",
+        ]
+    return lines
+
+
+def startup_case(sim, name, supply, envelope, start, stop, pauses=None):
+    """One start-up run; returns its table of vout, intp, intn and rfin, and
+    the time it was read to: its stop, or the pause where it settled."""
     period = 1 / STARTUP_CARRIER
     step = period / STARTUP_STEPS_PER_CYCLE
     body = envelope_line(envelope)
     if start is not None:
         body += f"\n.ic v(xdut.intp)={start[0]:.6f} v(xdut.intn)={start[1]:.6f}"
+    if pauses:
+        analysis = settle_pause_control(step, pauses, STARTUP_WINDOW,
+                                        STARTUP_PAUSE_SHARE * rfmeas.MAX_EXTRAPOLATION_DB)
+    else:
+        analysis = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
     control = "\n".join([
         "save outp outn rfin xdut.intp xdut.intn",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        *analysis,
         "let vout = v(outp)-v(outn)",
         "let intp = v(xdut.intp)",
         "let intn = v(xdut.intn)",
@@ -630,20 +702,42 @@ def startup_case(sim, name, supply, envelope, start, stop):
     run, text = sim.run(sim.deck(f"almos start-up, {name.replace('_', ' ')}", body, control, supply,
                                  options=STARTUP_OPTIONS))
     try:
-        return rfmeas.read_wrdata(text, ["vout", "intp", "intn", "rfin"])
+        table = rfmeas.read_wrdata(text, ["vout", "intp", "intn", "rfin"])
+        return table, paused_at(table["time"], pauses) if pauses else stop
     except MeasureError as error:
         raise MeasureError(f"{run}: {error}") from None
 
 
+def startup_read(sim, name, supply, envelope, start, event, stop):
+    """A case's table, the time it was read to and its settling.
+
+    A case that stopped at a pause but whose settling the full rule does not
+    accept there is made again to its stop without pauses.
+    """
+    period = 1 / STARTUP_CARRIER
+    table, reached = startup_case(sim, name, supply, envelope, start, stop, startup_pauses(event, stop))
+    try:
+        return table, reached, rfmeas.settling(table, period, event, reached, STARTUP_WINDOW)
+    except rfmeas.OffBranch as error:
+        return table, reached, error
+    except MeasureError as error:
+        if reached >= stop:
+            raise
+        print(f"note: {name} stopped at {reached * 1e6:.1f} us but {error}; made again to {stop * 1e6:.0f} us")
+    table, reached = startup_case(sim, name, supply, envelope, start, stop)
+    try:
+        return table, reached, rfmeas.settling(table, period, event, reached, STARTUP_WINDOW)
+    except rfmeas.OffBranch as error:
+        return table, reached, error
+
+
 def startup_tables(sim, cases):
-    """Tables of the start-up cases, run side by side, one ngspice each."""
+    """Tables, read times and settling of the start-up cases, run side by side, one ngspice each."""
     if not isinstance(sim, Simulator):
-        return {name: startup_case(sim, name, supply, envelope, start, stop)
-                for name, supply, envelope, start, _, stop in cases}
+        return {case[0]: startup_read(sim, *case) for case in cases}
     simulators = [Simulator(prefix=f"{case[0]}_") for case in cases]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {name: pool.submit(startup_case, worker, name, supply, envelope, start, stop)
-                   for worker, (name, supply, envelope, start, _, stop) in zip(simulators, cases)}
+        futures = {case[0]: pool.submit(startup_read, worker, *case) for worker, case in zip(simulators, cases)}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -690,16 +784,15 @@ def bench_startup(detector):
     tables = startup_tables(sim, cases)
     reference = None
     for name, supply, envelope, start, event, stop in cases:
-        table = tables[name]
+        table, stop, result = tables[name]
+        emit(f"{name}_run_us", stop * 1e6)
 
         # a case that ends off the positive branch never settles, and its
         # time is printed beyond every run so that the row fails
-        try:
-            result = rfmeas.settling(table, period, event, stop, STARTUP_WINDOW)
-        except rfmeas.OffBranch as error:
-            print(f"note: {name} ends off the positive branch at {error.value * 1000:.1f} mV")
+        if isinstance(result, rfmeas.OffBranch):
+            print(f"note: {name} ends off the positive branch at {result.value * 1000:.1f} mV")
             emit(f"{name}_us", UNSETTLED * 1e6)
-            emit(f"{name}_mv", error.value * 1000)
+            emit(f"{name}_mv", result.value * 1000)
             worst = max(worst, UNSETTLED)
             continue
         # every case must settle where the power-up case does, not at a rail
