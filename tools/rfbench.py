@@ -395,18 +395,9 @@ def pause_control(step, pauses, period, cycles, tau, target_db):
     The window is the last cycles periods before the pause, in two halves,
     as rfmeas.read_run reads it; VOUT's means are taken from OUTP and OUTN.
     """
-    lines = [f"stop when time > {pauses[0]:.9g}", f"tran {step:.4g} {pauses[-1]:.9g}", "let go = 1"]
-    for index, pause in enumerate(pauses):
-        if index:
-            lines += ["if go = 1", "  delete all"]
-            if index < len(pauses) - 1:
-                lines.append(f"  stop when time > {pause:.9g}")
-            lines += ["  resume", "end"]
-        if index == len(pauses) - 1:
-            break
+    def check(pause):
         window = rfmeas.rf_window(pause, period, cycles)
-        lines += [
-            "if go = 1",
+        return [
             f"  meas tran pause_p1 avg v(outp) from={window.start:.9g} to={window.middle:.9g}",
             f"  meas tran pause_n1 avg v(outn) from={window.start:.9g} to={window.middle:.9g}",
             f"  meas tran pause_p2 avg v(outp) from={window.middle:.9g} to={window.stop:.9g}",
@@ -422,8 +413,23 @@ def pause_control(step, pauses, period, cycles, tau, target_db):
             "    end",
             "  end",
             f"  echo pause at {pause:.9g} s: mean $&pause_mean, equilibrium $&pause_final",
-            "end",
         ]
+    return paused_tran(f"tran {step:.4g} {pauses[-1]:.9g}", pauses, check)
+
+
+def paused_tran(analysis, pauses, check):
+    """ngspice script: the transient analysis, paused at each time in pauses
+    but the last, where the lines of check(pause) run and set go to 0 to end
+    it there; otherwise it resumes, up to the last pause, its stop."""
+    lines = [f"stop when time > {pauses[0]:.9g}", analysis, "let go = 1"]
+    for index, pause in enumerate(pauses):
+        if index:
+            lines += ["if go = 1", "  delete all"]
+            if index < len(pauses) - 1:
+                lines.append(f"  stop when time > {pause:.9g}")
+            lines += ["  resume", "end"]
+        if index < len(pauses) - 1:
+            lines += ["if go = 1", *check(pause), "end"]
     return lines
 
 
@@ -633,16 +639,8 @@ def settle_pause_control(step, pauses, window, tail_db):
     the last step between their means under 1e-4 of the value, or steps that
     shrink with one sign and leave a tail within tail_db.
     """
-    lines = [f"stop when time > {pauses[0]:.9g}", f"tran {step:.4g} {pauses[-1]:.9g} 0 {step:.4g}", "let go = 1"]
-    for index, pause in enumerate(pauses):
-        if index:
-            lines += ["if go = 1", "  delete all"]
-            if index < len(pauses) - 1:
-                lines.append(f"  stop when time > {pause:.9g}")
-            lines += ["  resume", "end"]
-        if index == len(pauses) - 1:
-            break
-        lines.append("if go = 1")
+    def check(pause):
+        lines = []
         for k in range(3):
             start, end = pause - (3 - k) * window, pause - (2 - k) * window
             lines += [f"  meas tran settle_p{k} avg v(outp) from={start:.9g} to={end:.9g}",
@@ -670,9 +668,9 @@ def settle_pause_control(step, pauses, window, tail_db):
             "    end",
             "  end",
             f"  echo pause at {pause:.9g} s: window means $&settle_m0 $&settle_m1 $&settle_m2",
-            "end",
         ]
-    return lines
+        return lines
+    return paused_tran(f"tran {step:.4g} {pauses[-1]:.9g} 0 {step:.4g}", pauses, check)
 
 
 def startup_case(sim, name, supply, envelope, start, stop, pauses=None):
