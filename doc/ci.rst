@@ -10,12 +10,11 @@ netlist (``make netlist``), then runs ``signoff run`` on every configuration
 in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The run of commit b94db85 in a fresh clone with an empty HOME on 8 cores,
-with nothing else running, took 31.4 minutes (``.ci/run`` prints whole
-minutes, 31), over the 30 minutes aimed at (pending ci-time). It ended in
-SIGNOFF OPEN for almos.toml and almos_fold.toml and SIGNOFF PASS for
-almos_squarers.toml. The spec check of almos.toml took 1460 s and its
-faults check 398 s; the unit tests, the layout, the squarers' extraction
+The run of commit bfecc71 in a fresh clone with an empty HOME on 8 cores,
+with nothing else running, took 21.3 minutes (``.ci/run`` prints 21). It
+ended in SIGNOFF OPEN for almos.toml and almos_fold.toml and SIGNOFF PASS
+for almos_squarers.toml. The spec check of almos.toml took 1033 s and its
+faults check 221 s; the unit tests, the layout, the squarers' extraction
 and the two drawn cells' configurations took about 1.5 minutes together.
 
 The spec check runs one job per corner or mismatch sample, eight at a time,
@@ -29,39 +28,55 @@ start-up bench runs its four cases side by side:
 =========  ====  ===================  ===========
 bench      jobs  job minutes, summed  longest job
 =========  ====  ===================  ===========
-lin           3                 23.5      7.9 min
-band          3                 20.0      7.1 min
-twotone       1                  7.2      7.2 min
-noise         1                  0.9      0.9 min
-mismatch     60                111.2      5.4 min
-supply        1                  3.3      3.3 min
+lin           3                 21.5      7.3 min
+band          3                 18.8      6.5 min
+twotone       1                  6.5      6.5 min
+noise         1                  0.8      0.8 min
+mismatch     60                 67.2      3.4 min
+supply        1                  1.8      1.8 min
 loop          3                  0.8      0.4 min
 buffer        3                  0.2      0.1 min
 cmfb          3                  1.5      0.6 min
-startup       3                 10.2      3.8 min
+startup       3                  5.2      2.7 min
 =========  ====  ===================  ===========
 
 The times are the spans of the file times in each job's folder, with eight
 jobs sharing the cores, so a lone job runs faster. The mismatch samples
-took 38.9 job minutes at tt, 57.2 at ss_cold and 15.2 at ff_hot. Each
-sample solves one dc-drive point and then makes rf runs at 200 mV peak
-until its reading settles:
+took 23.8 job minutes at tt, 29.1 at ss_cold and 14.3 at ff_hot. Each
+sample solves one dc-drive point and then makes one rf run at 200 mV peak,
+continued in pauses of 25 ns until its residual is under 0.008 dB (RF
+measurement page); every one of the 60 samples was read from that one run:
 
-=======  =========================================  ============
-corner   samples with 1, 2, 3 and 4 rf runs         rf runs
-=======  =========================================  ============
-tt       3, 17, 0, 0                                 37
-ss_cold  6, 7, 6, 1                                  42
-ff_hot   20, 0, 0, 0                                 20
-=======  =========================================  ============
+=======  ============================================  =======
+corner   samples stopped at 350, 375, 400, 425, 450,   rf runs
+         475, 500 and 525 ns
+=======  ============================================  =======
+tt       2, 5, 3, 8, 2, 0, 0, 0                         20
+ss_cold  5, 0, 2, 0, 3, 3, 4, 3                         20
+ff_hot   20, 0, 0, 0, 0, 0, 0, 0                        20
+=======  ============================================  =======
+
+The start-up cases stop at the first 0.5 us pause where they have settled.
+At tt they were read to 7, 5.5, 5.5 and 6.01 us (power-up, low rail, high
+rail, overload), at ss_cold to 7, 14, 14 and 6.01 us and at ff_hot to 8,
+6.5, 5 and 7.01 us, against 18, 14, 14 and 15 us before.
 
 The faults check reruns the start-up bench at three corners for each of the
 two planted faults, six jobs of three or four ngspice each on the 8 cores;
-the longest took 6.6 minutes. With the sign guard's inputs swapped the
-overload case has no dc-drive point on the positive branch at tt and
-ff_hot and fails without a run.
+the longest took 3.6 minutes. A case that ends off the positive branch
+runs to its stop: with the hold switch left out the power-up case at ff_hot
+ran 18 us and ended at −24.9 mV, and with the sign guard's inputs swapped
+the low rail case ran 14 us at each corner. With the guard's inputs
+swapped the overload case has no dc-drive point on the positive branch at
+tt and ff_hot and fails without a run.
 
-Earlier runs: 944b150 took 30.8 minutes (spec 1375 s, faults 446 s), with
+Earlier runs: b94db85 took 31.4 minutes (spec 1460 s, faults 398 s), with
+111.2 job minutes of mismatch: a sample's second run at 200 mV peak, from
+the first run's mean, read the same window mean again, and at ss_cold seven
+samples then made a run of twice the settling time; its start-up cases ran
+to fixed stops of 14 to 18 us (design notes, readings at 200 mV peak made
+again instead of continued, and start-up cases run past their settling).
+944b150 took 30.8 minutes (spec 1375 s, faults 446 s), with
 the overload case after the power-up case and mismatch at three corners;
 f4f523d took 56 minutes, with 183 job minutes of mismatch, before the RF
 runs moved to trapezoidal steps of 1/12 period and settled 200 mV peak runs

@@ -629,3 +629,15 @@ Start-up cases run past their settling
     planted faults still fail the row, because a case that does not settle
     on a positive value runs to its stop (``signoff sim`` of the startup
     bench on the working tree of fe5845d and on copies with each patch).
+
+Linearity at ss_cold after the continued runs
+    In the CI run of bfecc71 the linearity at ss_cold reads 0.186 dB
+    against 0.121 dB in that of b94db85, with the same readings below
+    200 mV peak. The 200 mV peak reading moved from 189.685 mV, a 350 ns
+    window accepted through the near-singular line of two runs, to
+    188.767 mV, a run continued to 500 ns. A 1.5 us run of that deck
+    settles at 188.98 mV, so the old reading lay 0.032 dB high and the new
+    one lies 0.010 dB low, at the ring-down's first trough. The row holds
+    with a wide margin (at most 1 dB); the figure is the measurement's,
+    not a change of the circuit. The same CI run took 21.3 minutes
+    (spec 1033 s, faults 221 s, CI page).

@@ -181,7 +181,10 @@ and are open.
        beta·G_D·R_INT is about 1680. The intercept is −0.26, +0.05 and
        −0.47 mV at tt, ss_cold and ff_hot, within ±1 mV, and 20 mV peak
        reads −0.07 dB from G0 times its level at tt and −0.55 dB at ff_hot,
-       against 0.5 dB (CI run of b94db85; pending low-level-gain). Sinks at 10 uA raised beta·G_D·R_INT at
+       against 0.5 dB (CI run of b94db85; pending low-level-gain). The CI run
+       of bfecc71, whose 200 mV peak readings are continued runs (R26),
+       reads intercepts of −0.21, +0.29 and −0.47 mV and the same 20 mV
+       peak readings. Sinks at 10 uA raised beta·G_D·R_INT at
        ff_hot to about 2670 and brought 20 mV peak to −0.43 dB there, but a
        preset error then rang through the common-mode loop and mismatch
        readings took up to six runs, so they were taken back (design notes,
@@ -218,13 +221,15 @@ and are open.
      - Start-up at a reduced carrier; the per-sample 20 mV reading moved to
        a make target; presets from a DC-drive estimate.
      - the CI record
-     - Partly built. Presets come from a dc-drive operating point, the
+     - Built. Presets come from a dc-drive operating point, the
        lin and band benches read their levels in parallel, and the 20 mV reading
        of each mismatch sample is a make target. The RF runs use trapezoidal
        steps of 1/12 period, settled 200 mV peak runs are read alone and the
        four start-up cases run side by side. The CI run of b94db85 took 31.4
-       minutes (spec rows 1460 s, faults 398 s), over the 30 minutes
-       (pending ci-time; CI page).
+       minutes (spec rows 1460 s, faults 398 s). The 200 mV peak readings
+       now continue their first run instead of making it again, and the
+       start-up cases stop where they have settled; the CI run of bfecc71
+       took 21.3 minutes (spec rows 1033 s, faults 221 s; CI page).
    * - R17
      - The CMFB tail is in triode at ss_cold, and the test DAC's arrays use
        m=, which shares one mismatch draw.
@@ -282,8 +287,8 @@ and are open.
      - The bench prints the lowest VOUT during power-up; a sign-guard fault
        is planted as well.
      - two faults against the startup row
-     - Built. Both planted faults fail the startup row (faults check of the
-       CI run of b94db85). With the guard's inputs swapped no corner settles:
+     - Built. Both planted faults fail the startup row (faults checks of the
+       CI runs of b94db85 and bfecc71). With the guard's inputs swapped no corner settles:
        the low-rail case ends off the positive branch at every corner.
        Without the hold switch the power-up case ends at ff_hot on the point
        held by the guard (VOUT −24.5 mV) and never reaches the positive
@@ -344,8 +349,13 @@ and are open.
        runs per mismatch sample. The start-up cases all run side by side,
        and a loop with no dc-drive point at the burst level fails the
        overload case instead of running it after the power-up case. The
-       clean-clone CI run of b94db85 took 31.4 minutes (pending ci-time).
-       Exact presets (R24) were measured and not kept.
+       clean-clone CI run of b94db85 took 31.4 minutes. A second run at
+       200 mV peak read the same window mean as the first, so the first run
+       is now continued in pauses until it settles, and each start-up case
+       stops at the first 0.5 us pause where it has settled (design notes).
+       The clean-clone CI run of bfecc71 took 21.3 minutes, every mismatch
+       sample read in one rf run, and both faults still fail the startup
+       row. Exact presets (R24) were measured and not kept.
    * - R27
      - Below 200 mV peak the untrimmed reading of a mismatch sample is the
        squarers' offset (−22 to 92 mV at 20 mV peak on the first cut).

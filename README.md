@@ -26,22 +26,22 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The squarers and the integrator's fold devices are drawn, and every bench simulates their extracted netlists (each cell also has its own sign-off configuration, see the layout page). The other blocks are simulated from their schematics with estimated wiring between the blocks, so each figure below is of that mixed view: extracted core, schematic rest. G0, the nominal conversion gain, is 0.905 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-Every row below comes from the CI run of commit b94db85 (`signoff run signoff/almos.toml` in a clean clone). Its view is the extracted squarers and fold devices with the rest from the schematic ("mixed"). Worst is over the corners that the row names.
+Every row below comes from the CI run of commit bfecc71 (`signoff run signoff/almos.toml` in a clean clone). Its view is the extracted squarers and fold devices with the rest from the schematic ("mixed"). Worst is over the corners that the row names.
 
 | row | limit | worst | corner | view | run | state |
 |---|---|---|---|---|---|---|
-| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.15 dB | ff_hot | mixed | CI b94db85 | met (tt 0.05 dB, ss_cold 0.12 dB); intercept −0.26, +0.05 and −0.47 mV at tt, ss_cold and ff_hot |
-| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | mixed | CI b94db85 | met |
-| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | mixed | CI b94db85 | met |
-| transfer against G0, every corner | within 1 dB | −0.52 dB | ff_hot | mixed | CI b94db85 | met (ss_cold +0.47 dB) |
-| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | mixed | CI b94db85 | met |
-| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.42 mV rms | tt | mixed | CI b94db85 | met |
-| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | mixed | CI b94db85 | missed, 1 of 60 samples (tt 0.41 dB, ss_cold 0.61 dB); four attempts in the design notes |
-| supply current | at most 1.2 mA | 1.09 mA | tt | mixed | CI b94db85 | met |
-| loop phase margin at 200 mV peak | at least 50° | 63.9° | ss_cold | mixed | CI b94db85 | met |
-| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | mixed | CI b94db85 | met |
-| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.5° | ss_cold | mixed | CI b94db85 | met |
-| start-up settling, worst of four cases | at most 20 us | 4.86 us | ss_cold | mixed | CI b94db85 | met (tt 4.36 us, ff_hot 4.86 us) |
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.19 dB | ss_cold | mixed | CI bfecc71 | met (tt 0.05 dB, ff_hot 0.15 dB); intercept −0.21, +0.29 and −0.47 mV at tt, ss_cold and ff_hot |
+| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | mixed | CI bfecc71 | met |
+| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | mixed | CI bfecc71 | met |
+| transfer against G0, every corner | within 1 dB | −0.52 dB | ff_hot | mixed | CI bfecc71 | met (ss_cold +0.47 dB) |
+| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | mixed | CI bfecc71 | met |
+| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.42 mV rms | tt | mixed | CI bfecc71 | met |
+| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | mixed | CI bfecc71 | missed, 1 of 60 samples (tt 0.43 dB, ss_cold 0.58 dB); four attempts in the design notes |
+| supply current | at most 1.2 mA | 1.09 mA | tt | mixed | CI bfecc71 | met |
+| loop phase margin at 200 mV peak | at least 50° | 63.9° | ss_cold | mixed | CI bfecc71 | met |
+| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | mixed | CI bfecc71 | met |
+| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.5° | ss_cold | mixed | CI bfecc71 | met |
+| start-up settling, worst of four cases | at most 20 us | 4.87 us | ss_cold | mixed | CI bfecc71 | met (tt 4.33 us, ff_hot 4.76 us) |
 | model agreement, sequencer, flow | | not built | | | | open |
 
 Figures that no row judges come from make targets on the schematic: the saturation margins and the gate divider from `make op` on 974b70c (operating-point page), the crossing corners from `make crossings` on 974b70c.
