@@ -628,7 +628,8 @@ Start-up cases run past their settling
     5 and 7.01 us and the row read 4.764 us against 4.855 us, and both
     planted faults still fail the row, because a case that does not settle
     on a positive value runs to its stop (``signoff sim`` of the startup
-    bench on the working tree of fe5845d and on copies with each patch).
+    bench on the code of 5140e8b before its commit and on copies with each
+    patch).
 
 Linearity at ss_cold after the continued runs
     In the CI run of bfecc71 the linearity at ss_cold reads 0.186 dB

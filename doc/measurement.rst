@@ -153,8 +153,8 @@ ff_hot the four cases stopped at 8, 6.5, 5 and 7.01 us, the bench took
 b94db85, where each case ran to its stop; with the hold switch left out
 the power-up case ran to 18 us and ended at −24.9 mV, and with the sign
 guard's inputs swapped at tt the low rail case ran to 14 us and ended at
-−836.6 mV (``signoff sim`` of the startup bench on the working tree of
-fe5845d and on copies with each planted fault applied).
+−836.6 mV (``signoff sim`` of the startup bench on the code of 5140e8b before its
+commit and on copies with each planted fault applied).
 
 Figures
 -------
