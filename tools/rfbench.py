@@ -712,21 +712,20 @@ def startup_read(sim, name, supply, envelope, start, event, stop):
     A case that stopped at a pause but whose settling the full rule does not
     accept there is made again to its stop without pauses.
     """
-    period = 1 / STARTUP_CARRIER
+    def read(table, reached):
+        try:
+            return table, reached, rfmeas.settling(table, 1 / STARTUP_CARRIER, event, reached, STARTUP_WINDOW)
+        except rfmeas.OffBranch as error:
+            return table, reached, error
+
     table, reached = startup_case(sim, name, supply, envelope, start, stop, startup_pauses(event, stop))
     try:
-        return table, reached, rfmeas.settling(table, period, event, reached, STARTUP_WINDOW)
-    except rfmeas.OffBranch as error:
-        return table, reached, error
+        return read(table, reached)
     except MeasureError as error:
         if reached >= stop:
             raise
         print(f"note: {name} stopped at {reached * 1e6:.1f} us but {error}; made again to {stop * 1e6:.0f} us")
-    table, reached = startup_case(sim, name, supply, envelope, start, stop)
-    try:
-        return table, reached, rfmeas.settling(table, period, event, reached, STARTUP_WINDOW)
-    except rfmeas.OffBranch as error:
-        return table, reached, error
+    return read(*startup_case(sim, name, supply, envelope, start, stop))
 
 
 def startup_tables(sim, cases):
@@ -750,7 +749,6 @@ def bench_startup(detector):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD is not set")
-    period = 1 / STARTUP_CARRIER
     high = vdd - RAIL_MARGIN
     on = [(0, 0), (STARTUP_EDGE, STARTUP_LEVEL)]
     burst_end = OVERLOAD_TIME + STARTUP_EDGE
