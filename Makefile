@@ -5,7 +5,7 @@ CROSSINGS = crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
 SHARES_OUT ?= build/mismatch-shares
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture datasheet clean
 
 test: unit netlist signoff
 
@@ -106,6 +106,10 @@ netlist: layout
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/almos_squarers.gds doc/almos_squarers.png
 	$(PYTHON_EXE) layout/picture.py build/gds/almos_fold.gds doc/almos_fold.png 600 825
+
+# plots of the datasheet, from the last sign-off run of signoff/almos.toml
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/almos doc/datasheet
 
 clean:
 	rm -rf build build-ci.log
