@@ -1,0 +1,4 @@
+current_design almos_sequencer
+create_clock -name strobe -period 10.0000 [get_ports {STROBE}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
