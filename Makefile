@@ -5,7 +5,7 @@ CROSSINGS = crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
 SHARES_OUT ?= build/mismatch-shares
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture sequencer flow flow-picture clean
 
 test: unit netlist signoff
 
@@ -106,6 +106,18 @@ netlist: layout
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/almos_squarers.gds doc/almos_squarers.png
 	$(PYTHON_EXE) layout/picture.py build/gds/almos_fold.gds doc/almos_fold.png 600 825
+
+# test-mode sequencer: its bench and reset test, then the stock flow into build/flow
+sequencer:
+	signoff sim $(CONFIG) sequencer --corner tt
+
+flow:
+	sh flow/run.sh
+
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/almos_sequencer/base
+
+flow-picture: flow
+	$(PYTHON_EXE) layout/picture.py $(FLOW_RESULTS)/6_final.gds doc/almos_sequencer.png 600 600
 
 clean:
 	rm -rf build build-ci.log

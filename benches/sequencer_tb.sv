@@ -6,6 +6,7 @@ module sequencer_tb;
     localparam real WINDOW_NS = 1000.0;
     localparam real RATIO_TOLERANCE_DB = 0.5;
     localparam real LAW_TOLERANCE = 0.1;
+    localparam real DRIFT_TOLERANCE = 1.0e-3;
 
     logic       strobe;
     logic       rst_n;
@@ -83,6 +84,15 @@ module sequencer_tb;
         mean = sum / 100.0;
     endtask
 
+    // two windows in a row must agree
+    task automatic read_settled(input string what, output real mean);
+        real first;
+        read_vout(first);
+        read_vout(mean);
+        check(mean - first <= DRIFT_TOLERANCE * mean && first - mean <= DRIFT_TOLERANCE * mean,
+              $sformatf("VOUT settled %s", what));
+    endtask
+
     // LAW must follow LAW_EN at once, and only at the three top codes
     task automatic check_law_enable(input int step);
         logic expected;
@@ -141,13 +151,13 @@ module sequencer_tb;
             strobe_to(step);
             check_law_enable(step);
             #(SETTLE_NS);
-            read_vout(vout[step]);
+            read_settled($sformatf("at code %0d", codes[step]), vout[step]);
             expect_outputs(codes[step], 1'b1, 1'b0, 1'b0,
                            $sformatf("code %0d held while reading", codes[step]));
             if (step >= 4) begin
                 law_en = 1'b1;
                 #(SETTLE_NS);
-                read_vout(vout_law[step]);
+                read_settled($sformatf("with LAW at code %0d", codes[step]), vout_law[step]);
                 expect_outputs(codes[step], 1'b1, 1'b1, 1'b0,
                                $sformatf("law reading at code %0d", codes[step]));
                 law_en = 1'b0;

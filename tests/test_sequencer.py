@@ -44,6 +44,7 @@ def run_bench(model, tmp_path):
     ("macro_law_reversed.sv", 4),
     ("macro_weak_inversion.sv", 1),
     ("macro_rise_growing.sv", 1),
+    ("macro_slow_settling.sv", 11),
 ])
 def test_bench_counts_failures(case, failures, tmp_path):
     status, output = run_bench(CASES / case, tmp_path)
@@ -56,6 +57,11 @@ def test_ratio_failure_names_the_code(tmp_path):
     status, output = run_bench(CASES / "macro_code16_doubled.sv", tmp_path)
     assert "ratio of code 16 to code 50" in output
     assert "against code 50 +6.021 dB" in output
+
+
+def test_unsettled_reading_is_named(tmp_path):
+    status, output = run_bench(CASES / "macro_slow_settling.sv", tmp_path)
+    assert "VOUT settled at code 5" in output
 
 
 @pytest.mark.parametrize("case", ["macro_garbled.sv", "no_such_macro.sv"])

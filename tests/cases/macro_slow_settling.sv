@@ -1,0 +1,32 @@
+`timescale 1ns / 1ps
+
+module almos (
+    input  real        RFIN,
+    output real        OUTP,
+    output real        OUTN,
+    input  logic       TEST,
+    input  logic       LAW,
+    input  logic [5:0] CODE,
+    input  real        VDD,
+    input  real        VSS
+);
+
+    localparam real STEP = 4.0e-3;
+    localparam real LAW_RISE = 4.0e-3;
+    localparam real TAU_NS = 5000.0;
+
+    real target;
+    real vout = 0.0;
+
+    // first-order lag, slower than the bench's settling time
+    always #10 begin
+        target = 0.0;
+        if (TEST === 1'b1)
+            target = $sqrt((STEP * CODE) ** 2 + (LAW === 1'b1 ? LAW_RISE : 0.0));
+        vout = vout + (target - vout) * 10.0 / TAU_NS;
+    end
+
+    assign OUTP = 0.45 + vout / 2.0;
+    assign OUTN = 0.45 - vout / 2.0;
+
+endmodule
