@@ -642,3 +642,31 @@ Linearity at ss_cold after the continued runs
     with a wide margin (at most 1 dB); the figure is the measurement's,
     not a change of the circuit. The same CI run took 21.3 minutes
     (spec 1033 s, faults 221 s, CI page).
+
+Reset held from time zero in the sequencer's simulation
+    The first sequencer testbench set its inputs low in their declarations,
+    so TEST was low from time zero with no falling edge, the flops'
+    asynchronous clear never ran, and DONE stayed unknown until the first
+    strobe. The silicon's clear acts on the level and is not affected. The
+    testbench now starts with every input unknown and drives them after
+    time zero, as the reset test does, and the RTL states the rule beside
+    the register. A testbench that drives the sequencer from ngspice must
+    do the same.
+
+Unknown step hidden by the code table
+    The code table's default branch gave code 0 for any step outside 1 to
+    6, an unknown step included, so an unreset register never showed on
+    CODE. With the clear left out of the register's sensitivity list, the
+    reset test counted only DONE (2 unknown bits over its two clearing
+    inputs). Codes 0 and 7 are now listed and the default gives an unknown
+    code, and the same slip shows 14 unknown bits (the planted sequencer
+    fault, ``signoff sim`` of the sequencer bench on a patched copy of
+    commit 8483614).
+
+Stock power grid on the sequencer's small core
+    With the core sized by utilization (30 %, about 36 um wide), the flow
+    stopped at its power grid (PDN-0185, no room for the TopMetal1 straps),
+    and a 55 um core stopped it for TopMetal2. The stock grid needs about
+    54 um of core on each axis for its straps and their offset, so the
+    core is fixed at 70 um square, about 10 % filled by the sequencer's
+    33 cells.
