@@ -52,7 +52,11 @@ rise of VOUT² is the same at the three codes, and a pair that has left the
 square law gives unequal rises.
 
 In simulation the registers' clear acts on a falling edge of TEST, so a
-testbench must take RST_N or TEST_EN low after time zero.
+testbench must take RST_N or TEST_EN low after time zero. Driven from
+ngspice through d_cosim, the inputs start unknown and a clearing input held
+low from time zero does clear the registers. The d_cosim port vectors
+follow the module's port order, with CODE from bit 5 down to bit 0 (a deck
+with adc and dac bridges run by hand on commit dcea6cd).
 
 Production test
 ---------------
