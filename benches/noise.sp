@@ -20,7 +20,7 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
-xdut rfin outp outn test code0 code1 code2 code3 code4 code5 vdd 0 almos rfmode={rfm}
+xdut rfin outp outn test 0 code0 code1 code2 code3 code4 code5 vdd 0 almos rfmode={rfm}
 cloadp outp 0 2p
 cloadn outn 0 2p
 

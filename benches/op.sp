@@ -19,7 +19,7 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
-xdut rfin outp outn test code0 code1 code2 code3 code4 code5 vdd 0 almos rfmode={rfm}
+xdut rfin outp outn test 0 code0 code1 code2 code3 code4 code5 vdd 0 almos rfmode={rfm}
 cloadp outp 0 2p
 cloadn outn 0 2p
 
@@ -40,8 +40,8 @@ set ok = 1
 * Diode-connected devices are left out, since they cannot leave saturation.
 set nmos = ( xbias.xn2 xsq.xmia xsq.xmib xsq.xmra xsq.xmrb xint.xmfn xint.xfold.xmsi xint.xfold.xmsr xint.xmbn xint.xmgt xcmfb.xmq xcmfb.xmt xcmfb.xma xcmfb.xmb xbuf.xsink xbuf.xmirrorp xbuf.xdrivep xbuf.xmirrorn xbuf.xdriven )
 set pmos = ( xbias.xp2 xbias.xp4 xbias.xp8 xint.xfold.xmfi xint.xfold.xmfr xint.xfold.xmpi xint.xfold.xmpr xint.xfold.xmci xint.xfold.xmcr xint.xmbr xint.xmsp xcmfb.xmqs xbuf.xtailp xbuf.xinpp xbuf.xinnp xbuf.xsourcep xbuf.xtailn xbuf.xinpn xbuf.xinnn xbuf.xsourcen )
-set dac_nmos = ( xdac.xpushref xdac.xpulldio xdac.xpull0 xdac.xpull1 xdac.xpull2 xdac.xpull3 xdac.xpull4 xdac.xpull5 xdac.xservomir1 xdac.xservomir2 xdac.xservoref xdac.xservoamp xdac.xtrimtail xdac.xtrimpush xdac.xtrimdump )
-set dac_pmos = ( xdac.xpullref xdac.xpushdio xdac.xpush0 xdac.xpush1 xdac.xpush2 xdac.xpush3 xdac.xpush4 xdac.xpush5 xdac.xservotail xdac.xservoinp xdac.xservoinn xdac.xservorefload xdac.xservoload )
+set dac_nmos = ( xdac.xotasrc xdac.xotaref xdac.xotaset xdac.xpull0 xdac.xpull1 xdac.xpull2 xdac.xpull3 xdac.xpull4 xdac.xpull5 xdac.xservotail xdac.xservoinc xdac.xservoinm xdac.xservoampn xdac.xtrimtail xdac.xtrimon xdac.xtrimoff )
+set dac_pmos = ( xdac.xref xdac.xotamiro xdac.xpush0 xdac.xpush1_1 xdac.xpush2_1 xdac.xpush3_1 xdac.xpush4_1 xdac.xpush5_1 xdac.xpullcopy xdac.xlawcopy xdac.xservomiro xdac.xservorefp xdac.xservoampp xdac.xtrimcopy )
 set nsuffix = .nsg13_lv_nmos
 set psuffix = .nsg13_lv_pmos
 set vds = [vds]

@@ -1,4 +1,4 @@
-.subckt almos_testdac VDD VSS TEST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID VBN VBP
+.subckt almos_testdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID FOLDI VBN
 
 * control inverters
 xtestp TESTB TEST VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic, speed irrelevant
@@ -16,112 +16,195 @@ xcode4n CODEB4 CODE4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; logic
 xcode5p CODEB5 CODE5 VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
 xcode5n CODEB5 CODE5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; logic
 
-* push reference, 8.8 uA plus the servo trim
-xpushref PUSHEN VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=2  ; about 27 uA at its vds, centres the trim at tt
-xpushen PG TEST PUSHEN VSS sg13_lv_nmos w=2u l=0.13u  ; enable, small drop
-xpushdio PG PG VDD VDD sg13_lv_pmos w=6u l=2u m=12  ; 12 units, code 63 reaches 200 mv peak at ss_cold
-xpushoff PG TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; parks the units off
+* reference voltage, half of VDD
+xdiv1 VDD VREF VSS rppd w=0.5u l=190u  ; 100 kohm, two equal segments set the ratio
+xdiv2 VREF DIVEN VSS rppd w=0.5u l=190u  ; matched to xdiv1
+xdiven DIVEN TEST VSS VSS sg13_lv_nmos w=4u l=0.13u  ; about 0.2 % of a segment when on
 
-* pull reference, 12 nmos units at 10 uA
-xpullref PULLEN VBP VDD VDD sg13_lv_pmos w=36u l=2u ng=4  ; 36 uA, code 63 reaches 200 mV peak at ss_cold
-xpullen NG TESTB PULLEN VDD sg13_lv_pmos w=2u l=0.13u  ; enable, small drop
-xpulldio NG NG VSS VSS sg13_lv_nmos w=3u l=2u m=12  ; 12 units, matched to the push side
-xpulloff NG TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the units off
+* reference current, VREF over 50 R_B
+* The push units copy a current that a voltage sets across an rppd matched to
+* R_B, so the step I_LSB*R_B follows VDD and not the bias or the resistor corner.
+xrref SREF VSS VSS rppd w=1u l=190u  ; 50 kohm, R_B's width, 12 uA at tt
+xref SREF PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; eight units
+xrefpark PREF TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; parks the units off
+xotasrc OTASRC VBN VSS VSS sg13_lv_nmos w=2.5u l=2u  ; 5 uA from the bias unit
+xotaen OTATAIL TEST OTASRC VSS sg13_lv_nmos w=2u l=0.13u  ; enable
+xotaref OTAX SREF OTATAIL VSS sg13_lv_nmos w=8u l=2u  ; input near VDD/2
+xotaset PREF VREF OTATAIL VSS sg13_lv_nmos w=8u l=2u  ; matched to xotaref
+xotamirx OTAX OTAX VDD VDD sg13_lv_pmos w=4u l=4u  ; mirror load
+xotamiro PREF OTAX VDD VDD sg13_lv_pmos w=4u l=4u  ; matched to xotamirx
 
-* push array, binary weighted
-xpush0 PD0 PG VDD VDD sg13_lv_pmos w=6u l=2u m=1  ; unit
-xpush1 PD1 PG VDD VDD sg13_lv_pmos w=6u l=2u m=2  ; 2 units
-xpush2 PD2 PG VDD VDD sg13_lv_pmos w=6u l=2u m=4  ; 4 units
-xpush3 PD3 PG VDD VDD sg13_lv_pmos w=6u l=2u m=8  ; 8 units
-xpush4 PD4 PG VDD VDD sg13_lv_pmos w=6u l=2u m=16  ; 16 units
-xpush5 PD5 PG VDD VDD sg13_lv_pmos w=6u l=2u m=32  ; 32 units
+* push units, repeated so that each draws its own mismatch
+xpush0 PD0 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush1_1 PD1 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush1_2 PD1 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush2_1 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush2_2 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush2_3 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush2_4 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_1 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_2 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_3 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_4 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_5 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_6 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_7 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush3_8 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_1 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_2 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_3 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_4 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_5 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_6 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_7 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_8 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_9 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_10 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_11 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_12 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_13 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_14 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_15 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush4_16 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_1 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_2 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_3 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_4 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_5 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_6 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_7 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_8 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_9 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_10 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_11 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_12 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_13 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_14 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_15 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_16 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_17 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_18 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_19 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_20 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_21 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_22 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_23 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_24 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_25 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_26 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_27 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_28 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_29 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_30 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_31 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush5_32 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
 
 * push steering, out to DA or dump to VSS
-xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
-xpushout1 DA CODEB1 PD1 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
-xpushout2 DA CODEB2 PD2 VDD sg13_lv_pmos w=3u l=0.13u  ; drop under 10 mV
-xpushout3 DA CODEB3 PD3 VDD sg13_lv_pmos w=6u l=0.13u  ; scaled with weight
-xpushout4 DA CODEB4 PD4 VDD sg13_lv_pmos w=12u l=0.13u  ; scaled with weight
-xpushout5 DA CODEB5 PD5 VDD sg13_lv_pmos w=24u l=0.13u  ; scaled with weight
-xpushdump0 VSS CODE0 PD0 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
-xpushdump1 VSS CODE1 PD1 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
-xpushdump2 VSS CODE2 PD2 VDD sg13_lv_pmos w=3u l=0.13u  ; dump, drop uncritical
-xpushdump3 VSS CODE3 PD3 VDD sg13_lv_pmos w=6u l=0.13u  ; dump, drop uncritical
-xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=12u l=0.13u  ; dump, drop uncritical
-xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=24u l=0.13u  ; dump, drop uncritical
+xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=1u l=0.13u  ; drop under 10 mV
+xpushout1 DA CODEB1 PD1 VDD sg13_lv_pmos w=2u l=0.13u  ; drop under 10 mV
+xpushout2 DA CODEB2 PD2 VDD sg13_lv_pmos w=4u l=0.13u  ; drop under 10 mV
+xpushout3 DA CODEB3 PD3 VDD sg13_lv_pmos w=8u l=0.13u ng=2  ; scaled with weight
+xpushout4 DA CODEB4 PD4 VDD sg13_lv_pmos w=16u l=0.13u ng=4  ; scaled with weight
+xpushout5 DA CODEB5 PD5 VDD sg13_lv_pmos w=32u l=0.13u ng=8  ; scaled with weight
+xpushdump0 VSS CODE0 PD0 VDD sg13_lv_pmos w=2u l=0.13u  ; dump, drop uncritical
+xpushdump1 VSS CODE1 PD1 VDD sg13_lv_pmos w=2u l=0.13u  ; dump, drop uncritical
+xpushdump2 VSS CODE2 PD2 VDD sg13_lv_pmos w=2u l=0.13u  ; dump, drop uncritical
+xpushdump3 VSS CODE3 PD3 VDD sg13_lv_pmos w=4u l=0.13u  ; dump, drop uncritical
+xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=8u l=0.13u ng=2  ; dump, drop uncritical
+xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=16u l=0.13u ng=4  ; dump, drop uncritical
 
-* pull array, binary weighted
-xpull0 ND0 NG VSS VSS sg13_lv_nmos w=3u l=2u m=1  ; unit
-xpull1 ND1 NG VSS VSS sg13_lv_nmos w=3u l=2u m=2  ; 2 units
-xpull2 ND2 NG VSS VSS sg13_lv_nmos w=3u l=2u m=4  ; 4 units
-xpull3 ND3 NG VSS VSS sg13_lv_nmos w=3u l=2u m=8  ; 8 units
-xpull4 ND4 NG VSS VSS sg13_lv_nmos w=3u l=2u m=16  ; 16 units
-xpull5 ND5 NG VSS VSS sg13_lv_nmos w=3u l=2u m=32  ; 32 units
+* pull reference, trimmed by the servo
+* The servo adds 0 to 12 uA to a 6 uA copy, so the pull side spans 12 uA at
+* its centre with a range of half of that either way.
+xpullcopy NPULL PREF VDD VDD sg13_lv_pmos w=16u l=4u ng=4  ; four units
+xpulldio NPULL NPULL VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; eight nmos units
+xpullpark NPULL TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the units off
+
+* pull bits, one device each
+* The servo trims the pull side to the push side at every code, so the pull
+* bits' own mismatch is taken out and each bit can be one device.
+xpull0 ND0 NPULL VSS VSS sg13_lv_nmos w=2u l=4u  ; unit, small since trimmed
+xpull1 ND1 NPULL VSS VSS sg13_lv_nmos w=4u l=4u ng=2  ; 2 units
+xpull2 ND2 NPULL VSS VSS sg13_lv_nmos w=8u l=4u ng=4  ; 4 units
+xpull3 ND3 NPULL VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; 8 units
+xpull4 ND4 NPULL VSS VSS sg13_lv_nmos w=32u l=4u ng=16  ; 16 units
+xpull5 ND5 NPULL VSS VSS sg13_lv_nmos w=64u l=4u ng=32  ; 32 units
 
 * pull steering, out from DB or dump from VDD
-xpullout0 DB CODE0 ND0 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
-xpullout1 DB CODE1 ND1 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
-xpullout2 DB CODE2 ND2 VSS sg13_lv_nmos w=1.5u l=0.13u  ; drop under 10 mV
-xpullout3 DB CODE3 ND3 VSS sg13_lv_nmos w=3u l=0.13u  ; scaled with weight
-xpullout4 DB CODE4 ND4 VSS sg13_lv_nmos w=6u l=0.13u  ; scaled with weight
-xpullout5 DB CODE5 ND5 VSS sg13_lv_nmos w=12u l=0.13u  ; scaled with weight
-xpulldump0 VDD CODEB0 ND0 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
-xpulldump1 VDD CODEB1 ND1 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
-xpulldump2 VDD CODEB2 ND2 VSS sg13_lv_nmos w=1.5u l=0.13u  ; dump, drop uncritical
-xpulldump3 VDD CODEB3 ND3 VSS sg13_lv_nmos w=3u l=0.13u  ; dump, drop uncritical
-xpulldump4 VDD CODEB4 ND4 VSS sg13_lv_nmos w=6u l=0.13u  ; dump, drop uncritical
-xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=12u l=0.13u  ; dump, drop uncritical
+xpullout0 DB CODE0 ND0 VSS sg13_lv_nmos w=0.5u l=0.13u  ; drop under 10 mV
+xpullout1 DB CODE1 ND1 VSS sg13_lv_nmos w=1u l=0.13u  ; drop under 10 mV
+xpullout2 DB CODE2 ND2 VSS sg13_lv_nmos w=2u l=0.13u  ; drop under 10 mV
+xpullout3 DB CODE3 ND3 VSS sg13_lv_nmos w=4u l=0.13u  ; scaled with weight
+xpullout4 DB CODE4 ND4 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; scaled with weight
+xpullout5 DB CODE5 ND5 VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; scaled with weight
+xpulldump0 VDD CODEB0 ND0 VSS sg13_lv_nmos w=1u l=0.13u  ; dump, drop uncritical
+xpulldump1 VDD CODEB1 ND1 VSS sg13_lv_nmos w=1u l=0.13u  ; dump, drop uncritical
+xpulldump2 VDD CODEB2 ND2 VSS sg13_lv_nmos w=1u l=0.13u  ; dump, drop uncritical
+xpulldump3 VDD CODEB3 ND3 VSS sg13_lv_nmos w=2u l=0.13u  ; dump, drop uncritical
+xpulldump4 VDD CODEB4 ND4 VSS sg13_lv_nmos w=4u l=0.13u  ; dump, drop uncritical
+xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; dump, drop uncritical
 
-* t-switch to GA
-* The middle node sits at VMID while TEST is low, so the gate-side switch sees no
-* drain-source voltage and cannot leak into the gate.
-xgainn DA TEST MA VSS sg13_lv_nmos w=4u l=0.13u  ; off the gate, wide for headroom
-xgainp DA TESTB MA VDD sg13_lv_pmos w=4u l=0.13u  ; conducts near 0.6 V
-xgaoutn MA TEST GA VSS sg13_lv_nmos w=2u l=0.13u  ; small, on the rf gate
-xgaoutp MA TESTB GA VDD sg13_lv_pmos w=2u l=0.13u  ; small, on the rf gate
-xgatie MA TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; long, low leakage when off
-
-* t-switch to GB, a copy of the GA side so both gates see the same load
-xgbinn DB TEST MB VSS sg13_lv_nmos w=4u l=0.13u  ; same as xgainn
-xgbinp DB TESTB MB VDD sg13_lv_pmos w=4u l=0.13u  ; same as xgainp
-xgboutn MB TEST GB VSS sg13_lv_nmos w=2u l=0.13u  ; same as xgaoutn
-xgboutp MB TESTB GB VDD sg13_lv_pmos w=2u l=0.13u  ; same as xgaoutp
-xgbtie MB TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; same as xgatie
+* output switches
+* While TEST is low DA and DB are tied to VMID, so the off switches see no
+* drain-source voltage and cannot leak into the gates. Each gate carries one
+* switch of the same diffusion width as before the law check was added, so the
+* gate divider is unchanged; a PMOS passes the push current near 0.6 V and an
+* NMOS the pull current near 0.35 V.
+xgap DA TESTB GA VDD sg13_lv_pmos w=4u l=0.13u  ; code 63 at DA under 0.85 V at ss_cold
+xgatie DA TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; long, low leakage when off
+xgbn DB TEST GB VSS sg13_lv_nmos w=4u l=0.13u  ; same width as xgap
+xgbtie DB TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; same as xgatie
 
 * gate common-mode sense
-* The switches sit at the midpoint end, where both carry the same voltage, so
-* their on-resistance cannot differ between the GA and GB sides.
-xsensea GA SA VSS rppd w=0.5u l=190u  ; about 100 kohm, 3% of the step
-xsenseb GB SB VSS rppd w=0.5u l=190u  ; matched to xsensea
-xsenseaon SA TEST CM VSS sg13_lv_nmos w=4u l=0.13u  ; error goes as the square of ron
-xsensebon SB TEST CM VSS sg13_lv_nmos w=4u l=0.13u  ; matched to xsenseaon
-xsensetie CM TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; keeps the sense switches at zero bias
+xsensea GA CM VSS rppd w=0.5u l=190u  ; about 100 kohm, loads R_B by 1 %
+xsenseb GB CM VSS rppd w=0.5u l=190u  ; matched to xsensea
+* The servo's other input sees the same source resistance, so the input
+* devices' gate leakage, about 1 nA at ff_hot, cancels.
+xmida VMID MIDREF VSS rppd w=0.5u l=190u  ; matched to xsensea
+xmidb VMID MIDREF VSS rppd w=0.5u l=190u  ; matched to xsenseb
+
+* law reference, an untrimmed copy for the law current and the trim tail
+xlawcopy NLAW PREF VDD VDD sg13_lv_pmos w=16u l=4u ng=4  ; four units
+xlawdio NLAW NLAW VSS VSS sg13_lv_nmos w=8u l=4u ng=4  ; four nmos units
+xlawpark NLAW TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the copies off
 
 * servo first stage
-xservotail TAIL PG VDD VDD sg13_lv_pmos w=6u l=2u  ; 2 uA, three units
-xservoinp X1 CM TAIL TAIL sg13_lv_pmos w=16u l=4u ng=2  ; weak inversion, low vsg at ss_cold
-xservoinn O1 VMID TAIL TAIL sg13_lv_pmos w=16u l=4u ng=2  ; matched to xservoinp
-xservomir1 X1 X1 VSS VSS sg13_lv_nmos w=2u l=8u  ; long for gain
-xservomir2 O1 X1 VSS VSS sg13_lv_nmos w=2u l=8u  ; matched to xservomir1
-xservox1off X1 TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; second stage off in normal mode
-xservoo1off O1 TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; second stage off in normal mode
+xservotail STAIL NLAW VSS VSS sg13_lv_nmos w=4u l=4u ng=2  ; 3 uA, two units
+xservoinc X1 CM STAIL VSS sg13_lv_nmos w=16u l=4u ng=4  ; weak inversion for gm
+xservoinm O1 MIDREF STAIL VSS sg13_lv_nmos w=16u l=4u ng=4  ; matched to xservoinc
+xservomirx X1 X1 VDD VDD sg13_lv_pmos w=2u l=2u  ; small gate for low leakage
+xservomiro O1 X1 VDD VDD sg13_lv_pmos w=2u l=2u  ; matched to xservomirx
+* PMOS gate leakage reaches 15 pA per um2 at ff_hot. Three gates hang on X1 and
+* one on O1, so a gate-only device evens out the leakage of the two nodes.
+xservodummy VDD O1 VDD VDD sg13_lv_pmos w=4u l=2u  ; gate area of two loads
 
 * servo second stage
 * A replica branch driven from X1 gives the reference for the trim pair, so the
 * first stage works at zero systematic offset whatever trim the loop needs.
-xservoref REF X1 VSS VSS sg13_lv_nmos w=4u l=8u  ; 2 uA, mirror density
-xservoamp SERVO O1 VSS VSS sg13_lv_nmos w=4u l=8u  ; matched to xservoref
-xservorefload REF REF VDD VDD sg13_lv_pmos w=4u l=4u  ; mirror load
-xservoload SERVO REF VDD VDD sg13_lv_pmos w=4u l=4u  ; matched to xservorefload
-xservocomp O1 SERVO cap_cmim w=18u l=18u  ; 0.5 pf miller, loop under 1 MHz
+xservorefp REF X1 VDD VDD sg13_lv_pmos w=2u l=2u  ; mirror density
+xservorefn REF REF VSS VSS sg13_lv_nmos w=0.5u l=16u  ; high vgs keeps the trim tail saturated
+xservoampp SERVO O1 VDD VDD sg13_lv_pmos w=2u l=2u  ; matched to xservorefp
+xservoampn SERVO REF VSS VSS sg13_lv_nmos w=0.5u l=16u  ; matched to xservorefn
+xservocomp O1 SERVO cap_cmim w=25.8u l=25.8u  ; 1 pf miller
 
-* trim pair, adds 0 to 14.4 uA to the push reference
-xtrimtail TRIMEN VBN VSS VSS sg13_lv_nmos w=7.2u l=2u  ; 14.4 uA, wide trim range for gm
-xtrimen TRIMTAIL TEST TRIMEN VSS sg13_lv_nmos w=1u l=0.13u  ; enable, small drop
-xtrimpush PG SERVO TRIMTAIL VSS sg13_lv_nmos w=8u l=1u  ; weak inversion for gm
-xtrimdump TRIMDUMP REF TRIMTAIL VSS sg13_lv_nmos w=8u l=1u  ; matched to xtrimpush
-* Without this switch the pair would pass current from VDD into the parked push
-* reference while TEST is low.
-xtrimdumpen TRIMDUMP TESTB VDD VDD sg13_lv_pmos w=1u l=0.13u  ; open in normal mode
+* trim pair, adds 0 to 12 uA to the pull reference
+xtrimtail TRIMTAIL NLAW VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; 12 uA, eight units
+xtrimon TRIMD REF TRIMTAIL VSS sg13_lv_nmos w=16u l=1u ng=4  ; weak inversion for gm
+xtrimoff DUMP SERVO TRIMTAIL VSS sg13_lv_nmos w=16u l=1u ng=4  ; matched to xtrimon
+xtrimdio TRIMD TRIMD VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; eight units
+xtrimcopy NPULL TRIMD VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; 1:1 into the pull reference
+xtrimdump DUMP DUMP VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; matched to xtrimdio
+
+* square-law check current from FOLDI
+* The switch is a PMOS whose gate goes to VDD when off, so it sits at a
+* gate-source voltage of +0.6 V and does not leak into FOLDI. An NMOS with
+* its gate at VSS leaked 20 nA at ff_hot (w = 2 um, l = 0.5 um), more than the
+* 13 nA that moves the 20 mV peak reading by 0.1 dB.
+xlawnandp1 LAWONB TEST VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
+xlawnandp2 LAWONB LAW VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
+xlawnandn1 LAWONB TEST LAWX VSS sg13_lv_nmos w=1u l=0.13u  ; logic, off with TEST whatever LAW does
+xlawnandn2 LAWX LAW VSS VSS sg13_lv_nmos w=1u l=0.13u  ; logic
+xlawsw FOLDI LAWONB LAWD VDD sg13_lv_pmos w=4u l=0.13u  ; passes the sink current near 0.65 V at ss_cold
+xlawsink LAWD NLAW VSS VSS sg13_lv_nmos w=14u l=4u ng=7  ; seven units, 10.5 uA
 
 .ends almos_testdac

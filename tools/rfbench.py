@@ -103,7 +103,7 @@ class Simulator:
             f".options {options}",
             f"vdd vdd 0 {supply}",
             "vtest test 0 0",
-            f"xdut rfin outp outn test 0 0 0 0 0 0 vdd 0 almos rfmode={rfmode}",
+            f"xdut rfin outp outn test 0 0 0 0 0 0 0 vdd 0 almos rfmode={rfmode}",
             "cloadp outp 0 2p",
             "cloadn outn 0 2p",
             body,
