@@ -19,8 +19,9 @@ vshiftp shiftp 0 0.1
 vshiftn shiftn 0 -0.1
 emid vmid 0 vcmref 0 1
 
-* fold node near its operating level
-vfold foldi 0 0.68
+* fold nodes near their operating level
+vfold foldi 0 0.8
+vfoldr foldr 0 0.8
 
 * ammeters in series with GA and GB; vmgb also breaks the servo loop
 vmga ga_dac ga dc 0
@@ -35,7 +36,7 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
-xdut vdd_dac 0 test law code0 code1 code2 code3 code4 code5 ga_dac gb_dac vmid foldi vbn almos_testdac
+xdut vdd_dac 0 test law code0 code1 code2 code3 code4 code5 ga_dac gb_dac vmid foldi foldr vbn almos_testdac
 
 * estimated wire loads
 cwga ga 0 20f
@@ -153,28 +154,34 @@ foreach level 5 63
   end
 end
 
-* square-law check current, on, off in test mode, and with TEST low
+* square-law check current into FOLDI and FOLDR with LAW high and low, and
+* with TEST low
 alterparam code = 28
 alterparam law_on = 1
 reset
 op
 let now = -i(vfold)*1e6
-set law_on_ua = "$&now"
+set fold_on = "$&now"
+let now = -i(vfoldr)*1e6
+set foldr_on = "$&now"
 alterparam law_on = 0
 reset
 op
-let now = -i(vfold)*1e9
-set law_off = "$&now"
+let now = -i(vfold)*1e6
+set fold_off = "$&now"
+let now = -i(vfoldr)*1e6
+set foldr_off = "$&now"
 alterparam test_on = 0
 alterparam law_on = 1
 reset
 op
-let now = -i(vfold)*1e9
+let now = (abs(i(vfold)) + abs(i(vfoldr)))*1e9
 set law_leak = "$&now"
-let law_ua = $law_on_ua
-let law_off_na = $law_off
+let law_ua = ($fold_on - $foldr_on) - ($fold_off - $foldr_off)
+let law_cm_ua = ($fold_on + $foldr_on) - ($fold_off + $foldr_off)
+let law_off_na = ($fold_off - $foldr_off)*1e3
 let law_leak_na = $law_leak
-print law_ua law_off_na law_leak_na
+print law_ua law_cm_ua law_off_na law_leak_na
 
 * gate leakage and supply current with TEST low, the code bits either way
 alterparam law_on = 0

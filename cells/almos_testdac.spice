@@ -1,4 +1,4 @@
-.subckt almos_testdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID FOLDI VBN
+.subckt almos_testdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID FOLDI FOLDR VBN
 
 * control inverters
 xtestp TESTB TEST VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic, speed irrelevant
@@ -113,10 +113,8 @@ xpushdump3 VSS CODE3 PD3 VDD sg13_lv_pmos w=4u l=0.13u  ; dump, drop uncritical
 xpushdump4 VSS CODE4 PD4 VDD sg13_lv_pmos w=8u l=0.13u ng=2  ; dump, drop uncritical
 xpushdump5 VSS CODE5 PD5 VDD sg13_lv_pmos w=16u l=0.13u ng=4  ; dump, drop uncritical
 
-* pull reference, trimmed by the servo
-* The servo adds 0 to 12 uA to a 6 uA copy, so the pull side spans 12 uA at
-* its centre with a range of half of that either way.
-xpullcopy NPULL PREF VDD VDD sg13_lv_pmos w=16u l=4u ng=4  ; four units
+* pull reference
+xpullcopy NPULL PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; eight units
 xpulldio NPULL NPULL VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; eight nmos units
 xpullpark NPULL TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the units off
 
@@ -186,25 +184,52 @@ xservorefn REF REF VSS VSS sg13_lv_nmos w=0.5u l=16u  ; high vgs keeps the trim 
 xservoampp SERVO O1 VDD VDD sg13_lv_pmos w=2u l=2u  ; matched to xservorefp
 xservoampn SERVO REF VSS VSS sg13_lv_nmos w=0.5u l=16u  ; matched to xservorefn
 xservocomp O1 SERVO cap_cmim w=25.8u l=25.8u  ; 1 pf miller
+* Both stages are held balanced while TEST is low, and REF carries a copy of
+* the miller capacitor, so both stages start alike and the trim starts at its
+* centre. Left free, SERVO started near VSS and the gates' common mode sat
+* 6 mV low for 5 us after TEST rose.
+xservohold1 O1 TEST X1 VDD sg13_lv_pmos w=0.5u l=0.13u  ; shorts the first stage
+xservohold2 SERVO TESTB REF VSS sg13_lv_nmos w=0.5u l=0.13u  ; shorts the second stage
+xservocopy X1 REF cap_cmim w=25.8u l=25.8u  ; matched to xservocomp
 
-* trim pair, adds 0 to 12 uA to the pull reference
+* trim, a current of -12 to +12 uA into DB
+* The trim enters at DB and not through the pull reference, so the servo's loop
+* gain is the same at every code. Through the reference it grew with the code,
+* and a crossover safe at code 63 left the servo too slow to settle code 5.
+* Each side of the pair is mirrored into DB, one as a source and one as a
+* sink, so the trim comes up at its centre when TEST rises.
 xtrimtail TRIMTAIL NLAW VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; 12 uA, eight units
-xtrimon TRIMD REF TRIMTAIL VSS sg13_lv_nmos w=16u l=1u ng=4  ; weak inversion for gm
-xtrimoff DUMP SERVO TRIMTAIL VSS sg13_lv_nmos w=16u l=1u ng=4  ; matched to xtrimon
+xtrimon TRIMD SERVO TRIMTAIL VSS sg13_lv_nmos w=16u l=1u ng=4  ; weak inversion for gm
+xtrimoff DUMP REF TRIMTAIL VSS sg13_lv_nmos w=16u l=1u ng=4  ; matched to xtrimon
 xtrimdio TRIMD TRIMD VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; eight units
-xtrimcopy NPULL TRIMD VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; 1:1 into the pull reference
+xtrimcopy DB TRIMD VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; 1:1 into DB
 xtrimdump DUMP DUMP VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; matched to xtrimdio
+xtrimturn TRIMN DUMP VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; 1:1 to the sink's diode
+xtrimndio TRIMN TRIMN VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; eight nmos units
+xtrimsink DB TRIMN VSS VSS sg13_lv_nmos w=16u l=4u ng=8  ; 1:1 out of DB
 
-* square-law check current from FOLDI
-* The switch is a PMOS whose gate goes to VDD when off, so it sits at a
-* gate-source voltage of +0.6 V and does not leak into FOLDI. An NMOS with
-* its gate at VSS leaked 20 nA at ff_hot (w = 2 um, l = 0.5 um), more than the
-* 13 nA that moves the 20 mV peak reading by 0.1 dB.
+* square-law check current
+* Half of the law current is sunk from FOLDI whenever TEST is high, and the
+* other half from FOLDR with LAW low and from FOLDI with LAW high. Both states
+* load the fold nodes alike in common mode, so LAW only moves a differential
+* current that the integrator takes smoothly. Switched alone, the whole
+* current kicked the common-mode loop off its point at codes 50 and 63.
 xlawnandp1 LAWONB TEST VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
 xlawnandp2 LAWONB LAW VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
 xlawnandn1 LAWONB TEST LAWX VSS sg13_lv_nmos w=1u l=0.13u  ; logic, off with TEST whatever LAW does
 xlawnandn2 LAWX LAW VSS VSS sg13_lv_nmos w=1u l=0.13u  ; logic
-xlawsw FOLDI LAWONB LAWD VDD sg13_lv_pmos w=4u l=0.13u  ; passes the sink current near 0.65 V at ss_cold
-xlawsink LAWD NLAW VSS VSS sg13_lv_nmos w=14u l=4u ng=7  ; seven units, 10.5 uA
+xrestnandp1 RESTB TEST VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
+xrestnandp2 RESTB LAWONB VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic
+xrestnandn1 RESTB TEST RESTX VSS sg13_lv_nmos w=1u l=0.13u  ; logic
+xrestnandn2 RESTX LAWONB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; logic
+* The switches are PMOS whose gates go to VDD when off, so they sit at a
+* gate-source voltage of +0.6 V and do not leak into the fold nodes. An NMOS
+* with its gate at VSS leaked 20 nA at ff_hot (w = 2 um, l = 0.5 um), more
+* than the 13 nA that moves the 20 mV peak reading by 0.1 dB.
+xlawfix FOLDI TESTB LAWF VDD sg13_lv_pmos w=2u l=0.13u  ; passes the sink current near 0.65 V at ss_cold
+xlawfixsink LAWF NLAW VSS VSS sg13_lv_nmos w=8u l=4u ng=4  ; four units, 6 uA
+xlawon FOLDI LAWONB LAWS VDD sg13_lv_pmos w=2u l=0.13u  ; same as xlawfix
+xlawrest FOLDR RESTB LAWS VDD sg13_lv_pmos w=2u l=0.13u  ; same as xlawfix
+xlawsink LAWS NLAW VSS VSS sg13_lv_nmos w=8u l=4u ng=4  ; matched to xlawfixsink
 
 .ends almos_testdac
