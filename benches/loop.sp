@@ -24,7 +24,7 @@ xsq foldi foldr ga gb outp outn 0 almos_squarers
 xint vdd 0 foldi foldr intp intn vgp vbn vbq vbp pg outp outn almos_integrator
 xcmfb vdd 0 vmid vcmref vgp vbq almos_cmfb
 xbuf vdd 0 intp intn fbp fbn fbp fbn bufp bufn vbn vbp almos_buffer
-xdac vdd 0 test 0 code0 code1 code2 code3 code4 code5 ga gb vmid foldi foldr vbn almos_testdac
+xdac vdd 0 test 0 code0 code1 code2 code3 code4 code5 ga gb vmid vcmref foldi foldr vbn almos_testdac
 
 * bench drive
 * Both levels are set by equal currents into GA and out of GB with TEST low.

@@ -23,9 +23,11 @@ emid vmid 0 vcmref 0 1
 vfold foldi 0 0.8
 vfoldr foldr 0 0.8
 
-* ammeters in series with GA and GB; vmgb also breaks the servo loop
+* ammeters in series with GA, GB, VMID and VCMREF; vmgb also breaks the servo loop
 vmga ga_dac ga dc 0
 vmgb gb_dac gb dc 0 ac 0
+vmmid vmid_dac vmid dc 0
+vmref vcmref_dac vcmref dc 0
 
 vtest test 0 dc {vdd*test_on} pulse(0 {vdd} 1u 1n 1n 1 2)
 vlaw law 0 {vdd*law_on}
@@ -36,7 +38,7 @@ vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
-xdut vdd_dac 0 test law code0 code1 code2 code3 code4 code5 ga_dac gb_dac vmid foldi foldr vbn almos_testdac
+xdut vdd_dac 0 test law code0 code1 code2 code3 code4 code5 ga_dac gb_dac vmid_dac vcmref_dac foldi foldr vbn almos_testdac
 
 * estimated wire loads
 cwga ga 0 20f
@@ -190,8 +192,12 @@ foreach level 0 63
   reset
   op
   let leak_now = vecmax(abs(i(vmga)) + abs(i(vmgb)))*1e9
+  let mid_now = vecmax(abs(i(vmmid)))*1e9
+  let ref_now = vecmax(abs(i(vmref)))*1e9
+  set ref$level = "$&ref_now"
   let idd_now = -i(vdac)*1e6
   set leak$level = "$&leak_now"
+  set mid$level = "$&mid_now"
   set idd$level = "$&idd_now"
 end
 let leak = vector(2)
@@ -201,8 +207,16 @@ let idd_off = vector(2)
 let idd_off[0] = $idd0
 let idd_off[1] = $idd63
 let leak_na = vecmax(leak)
+let mid_leak = vector(2)
+let mid_leak[0] = $mid0
+let mid_leak[1] = $mid63
+let vmid_leak_na = vecmax(mid_leak)
+let ref_leak = vector(2)
+let ref_leak[0] = $ref0
+let ref_leak[1] = $ref63
+let vcmref_leak_na = vecmax(ref_leak)
 let idd_off_ua = vecmax(idd_off)
-print leak_na idd_off_ua
+print leak_na vmid_leak_na vcmref_leak_na idd_off_ua
 
 * reference start-up, TEST raised at code 63
 alterparam code = 63

@@ -5,7 +5,7 @@ xsq FOLDI FOLDR GA GB OUTP OUTN VSS almos_squarers rfmode={rfmode}
 xint VDD VSS FOLDI FOLDR INTP INTN VGP VBN VBQ VBP PG OUTP OUTN almos_integrator
 xcmfb VDD VSS VMID VCMREF VGP VBQ almos_cmfb
 xbuf VDD VSS INTP INTN FBP FBN FBP FBN OUTP OUTN VBN VBP almos_buffer
-xdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID FOLDI FOLDR VBN almos_testdac
+xdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID VCMREF FOLDI FOLDR VBN almos_testdac
 
 * estimated wiring between the blocks
 * The drawn squarers and fold devices bring their own wiring from extraction.

@@ -1,4 +1,4 @@
-.subckt almos_testdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID FOLDI FOLDR VBN
+.subckt almos_testdac VDD VSS TEST LAW CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 GA GB VMID VCMREF FOLDI FOLDR VBN
 
 * control inverters
 xtestp TESTB TEST VDD VDD sg13_lv_pmos w=1u l=0.13u  ; logic, speed irrelevant
@@ -143,15 +143,18 @@ xpulldump4 VDD CODEB4 ND4 VSS sg13_lv_nmos w=4u l=0.13u  ; dump, drop uncritical
 xpulldump5 VDD CODEB5 ND5 VSS sg13_lv_nmos w=8u l=0.13u ng=2  ; dump, drop uncritical
 
 * output switches
-* While TEST is low DA and DB are tied to VMID, so the off switches see no
-* drain-source voltage and cannot leak into the gates. Each gate carries one
-* switch of the same diffusion width as before the law check was added, so the
-* gate divider is unchanged; a PMOS passes the push current near 0.6 V and an
-* NMOS the pull current near 0.35 V.
+* While TEST is low DA and DB are tied to VCMREF, which the cmfb holds VMID
+* at, so the off switches see no drain-source voltage and cannot leak into the
+* gates. The off arrays leak up to 0.5 uA at ff_hot, so the ties go to the
+* replica's node and not to VMID, where 1 nA moves the 20 mV peak reading by
+* 0.1 dB through the 5 kohm midpoint divider. Each gate carries one switch of
+* the same diffusion width as before the law check was added, so the gate
+* divider is unchanged; a PMOS passes the push current near 0.6 V and an NMOS
+* the pull current near 0.35 V.
 xgap DA TESTB GA VDD sg13_lv_pmos w=4u l=0.13u  ; code 63 at DA under 0.85 V at ss_cold
-xgatie DA TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; long, low leakage when off
+xgatie DA TESTB VCMREF VSS sg13_lv_nmos w=0.5u l=0.5u  ; long, low leakage when off
 xgbn DB TEST GB VSS sg13_lv_nmos w=4u l=0.13u  ; same width as xgap
-xgbtie DB TESTB VMID VSS sg13_lv_nmos w=0.5u l=0.5u  ; same as xgatie
+xgbtie DB TESTB VCMREF VSS sg13_lv_nmos w=0.5u l=0.5u  ; same as xgatie
 
 * gate common-mode sense
 xsensea GA CM VSS rppd w=0.5u l=190u  ; about 100 kohm, loads R_B by 1 %
