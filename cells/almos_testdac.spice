@@ -171,8 +171,8 @@ xlawpark NLAW TESTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; parks the copies off
 
 * servo first stage
 xservotail STAIL NLAW VSS VSS sg13_lv_nmos w=4u l=4u ng=2  ; 3 uA, two units
-xservoinc X1 CM STAIL VSS sg13_lv_nmos w=16u l=4u ng=4  ; weak inversion for gm
-xservoinm O1 MIDREF STAIL VSS sg13_lv_nmos w=16u l=4u ng=4  ; matched to xservoinc
+xservoinc X1 CM STAIL VSS sg13_lv_nmos w=32u l=4u ng=8  ; deep weak inversion, keeps the tail 50 mV above vdsat
+xservoinm O1 MIDREF STAIL VSS sg13_lv_nmos w=32u l=4u ng=8  ; matched to xservoinc
 xservomirx X1 X1 VDD VDD sg13_lv_pmos w=2u l=2u  ; small gate for low leakage
 xservomiro O1 X1 VDD VDD sg13_lv_pmos w=2u l=2u  ; matched to xservomirx
 * PMOS gate leakage reaches 15 pA per um2 at ff_hot. Three gates hang on X1 and
