@@ -4,8 +4,10 @@ CONFIG = signoff/almos.toml
 CROSSINGS = crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
 SHARES_OUT ?= build/mismatch-shares
+TESTDAC_OUT ?= build/testdac-mismatch
+TESTDAC_SAMPLES = 30
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture clean
+.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares testdac-mismatch crossings layout netlist picture clean
 
 test: unit netlist signoff
 
@@ -71,6 +73,17 @@ mismatch-shares:
 	status=$$?; \
 	echo "make mismatch-shares took $$(( $$(date +%s) - start )) s" >> doc/runs/mismatch_shares.log; \
 	cat doc/runs/mismatch_shares.log; exit $$status
+
+# the test DAC's code ratios and gate common-mode error over fixed-seed
+# mismatch samples at tt, one line per sample after signoff's summary
+testdac-mismatch:
+	mkdir -p doc/runs
+	{ echo "written by make testdac-mismatch on commit $$(git rev-parse --short HEAD), $(TESTDAC_SAMPLES) samples at tt"; \
+	signoff sim $(CONFIG) testdac --corner tt --samples $(TESTDAC_SAMPLES) -j 3 --out $(TESTDAC_OUT); \
+	for log in $(TESTDAC_OUT)/spec/testdac/tt_sample_*/run.log; do \
+		echo "$$(basename $$(dirname $$log)): $$(grep -E '^(ratio[0-9]*_db|cm_err5_uv|cm_err50_uv) = ' $$log | tr -s ' ' | tr '\n' ' ')"; \
+	done; } 2>&1 | tee doc/runs/testdac_mismatch.log
+	test "$$(grep -c 'ratio_db = ' doc/runs/testdac_mismatch.log)" = $(TESTDAC_SAMPLES)
 
 # bench warnings copied into the crossings log
 CROSSINGS_NOTES = ^error|^smallest|off the positive|has left u|not printed|more than 10 %|not a negative|timestep too small|aborted
