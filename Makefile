@@ -5,7 +5,7 @@ CROSSINGS = crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
 SHARES_OUT ?= build/mismatch-shares
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture clean
+.PHONY: test unit signoff transfer model op blocks sweep-rfmode mismatch-low mismatch-shares crossings layout netlist picture clean
 
 test: unit netlist signoff
 
@@ -20,6 +20,10 @@ signoff:
 
 transfer: netlist
 	signoff sim $(CONFIG) lin --corner tt
+
+# the real-number model against the transistors, at the typical corner
+model: netlist
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt
 
 op:
 	for corner in tt ss_cold ff_hot; do \

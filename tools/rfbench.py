@@ -460,6 +460,16 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def parallel_jobs(count):
+    """ngspice runs at once for count tasks: all of them, or ALMOS_RF_JOBS where that is set."""
+    value = os.environ.get("ALMOS_RF_JOBS", "")
+    if not value:
+        return count
+    if not value.isdigit() or int(value) < 1:
+        sys.exit(f"rfbench: ALMOS_RF_JOBS must be a positive whole number, not {value!r}")
+    return min(count, int(value))
+
+
 def in_parallel(detector, tasks):
     """Readings of independent (tones, period, cycles) tasks, one ngspice each at a time.
 
@@ -469,14 +479,18 @@ def in_parallel(detector, tasks):
     if not isinstance(detector.sim, Simulator):
         return [detector.reading(*task) for task in tasks]
     detectors = [Detector(Simulator(prefix=f"t{index}_")) for index in range(len(tasks))]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel_jobs(len(tasks))) as pool:
         futures = [pool.submit(worker.reading, *task) for worker, task in zip(detectors, tasks)]
         return [future.result() for future in futures]
 
 
+def read_levels(detector, levels):
+    """Settled VOUT of CW at the carrier, one reading per level, read side by side."""
+    return in_parallel(detector, [(cw(level), 1 / CARRIER, cycles_for(CARRIER, level)) for level in levels])
+
+
 def bench_lin(detector):
-    levels = [level_mv / 1000 for level_mv in LEVELS_MV]
-    results = in_parallel(detector, [(cw(level), 1 / CARRIER, cycles_for(CARRIER, level)) for level in levels])
+    results = read_levels(detector, [level_mv / 1000 for level_mv in LEVELS_MV])
     readings = []
     for level_mv, reading in zip(LEVELS_MV, results):
         readings.append(reading.vout)
