@@ -25,12 +25,13 @@ TESTBENCH = ROOT / "model" / "almos_tb.sv"
 VIEW = ("real-number model model/almos.sv, its parameters fitted at this corner to the transistors "
         "with the squarers and fold devices drawn and extracted, the rest schematic")
 
-# Device and held currents are read to about 1e-5 of the pairs' current, so
-# the block benches' tolerances sit far below the rf benches'. The whole
-# macro's operating point does not converge that tightly, and the gate
-# network needs only its ac gain.
+# Device currents are read to about 1e-5 of their 200 uA, so the device
+# bench's tolerances sit far below the rf benches'. The integrator's held
+# current is read from its servo's node, not as a difference of currents, and
+# at ss_cold tighter tolerances than these left many of its points to
+# ngspice's transient fallback, which lands at a rail.
 DEVICE_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-10"
-INTEGRATOR_OPTIONS = "method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"
+INTEGRATOR_OPTIONS = "method=gear reltol=1e-4"
 GATE_OPTIONS = "method=gear reltol=1e-4"
 
 # gate network at the dc-drive point of this level, or of twice and four times it
@@ -44,7 +45,7 @@ RECTIFY_STEPS = 400
 
 # integrator, held by bench servos on VOUT and on VMID
 SERVO_VOUT = 0.018
-COMMON_RANGE = (0.30, 0.62)
+COMMON_SPAN = 0.15
 GRID_COMMON = (-0.04, -0.03, -0.02, -0.01, 0.0, 0.01)
 GRID_VOUT = (0.01, 0.21, 0.02)
 # Under the guard's trip point no bench current holds VOUT, so the trip is
@@ -107,9 +108,20 @@ def block_deck(sim, title, body, control, options):
 
 # gate network
 
+# inner nodes of the macro whose values at the gate bench's point start the
+# integrator's operating points
+START_NODES = ("vbn", "vbp", "vbq", "vcmref", "vgp", "pg", "xint.pgb", "xint.gx", "xint.gy", "xint.gz",
+               "xint.vgf", "xint.vbcp", "xint.vbs", "xbias.timer", "xbias.timer_n", "xbias.kick")
+
+
+def start_name(node):
+    return "start_" + node.replace(".", "_")
+
+
 def gate_bench(sim):
     """RFIN and gate A per volt of level at 2 GHz, and the loop's nodes at a dc-drive point."""
     probes = {"vmid": "v(xdut.vmid)", "gate_a": "v(xdut.ga)", "gate_b": "v(xdut.gb)"}
+    probes.update({start_name(node): f"v(xdut.{node})" for node in START_NODES})
     ac = "\n".join([
         f"ac lin 1 {CARRIER:g} {CARRIER:g}",
         "let rfin_ac = mag(v(rfin))",
@@ -258,13 +270,15 @@ def open_macro(text):
     return subckt, instance
 
 
-def integrator_body(sim):
+def integrator_body(sim, start):
+    """The macro less its squarers, with servos on VOUT and VMID; start is the gate
+    bench's point, from which every sweep starts."""
     subckt, instance = open_macro((ROOT / "cells" / "almos.spice").read_text())
     path = sim.folder / "almos_open.spice"
     path.write_text(subckt + "\n")
     return "\n".join([
         f".include {path}",
-        f".param vtarget={SERVO_VOUT:g} vcommon=0.45 acd=0 acc=0",
+        f".param vtarget={start['vout']:.6f} vcommon={start['vmid']:.6f} acd=0 acc=0",
         "vdd vdd 0 {vdd}",
         "rsource rfin 0 50",
         instance,
@@ -290,18 +304,18 @@ def integrator_body(sim):
         "iaci foldi 0 dc 0 ac {acc}",
         "iacr foldr 0 dc 0 ac {acc}",
         # Each sweep starts cold, so the guesses follow the bench's targets.
-        ".nodeset v(sc)=0.33 v(sd)={vtarget*1.6}",
+        # Guesses for the servos' own nodes and the integrator outputs kept
+        # Newton off the operating point at ss_cold, so those start free.
         ".nodeset v(outp)={vcommon+vtarget/2} v(outn)={vcommon-vtarget/2}",
-        ".nodeset v(xdut.intp)={vcommon/1.2+vtarget/6} v(xdut.intn)={vcommon/1.2-vtarget/6}",
         ".nodeset v(xdut.vmid)={vcommon} v(ga)={vcommon} v(gb)={vcommon}",
-        ".nodeset v(xdut.vbn)=0.36 v(xdut.vbp)={vdd-0.56} v(xdut.vbq)=0.27 v(xdut.vcmref)=0.42 v(xdut.vgp)={vdd-0.6}",
-        ".nodeset v(foldi)={0.69*vdd} v(foldr)={0.69*vdd}",
-        ".nodeset v(xdut.pg)={vdd} v(xdut.xint.pgb)=0 v(xdut.xint.gx)={vdd} v(xdut.xint.gy)=0 v(xdut.xint.gz)={vdd}",
-        ".nodeset v(xdut.xbias.timer)={vdd} v(xdut.xbias.timer_n)=0 v(xdut.xbias.kick)=0",
+        f".nodeset v(foldi)={start['foldi']:.6f} v(foldr)={start['foldr']:.6f}",
+        ".nodeset " + " ".join(f"v(xdut.{node})={start[start_name(node)]:.6f}" for node in START_NODES),
     ])
 
 
 HELD = ["held", "icm", "vout", "vmid", "foldi", "foldr"]
+# a point counts as held when its servos come this close to their targets
+HOLD_TOLERANCE = 1e-3
 HELD_VECTORS = "\n".join([
     "let held = v(sd)*1e-6",
     "let icm = v(sc)*1e-3",
@@ -320,34 +334,49 @@ def held_sweep(key, source, start, stop, step, **values):
     return lines
 
 
-def read_held(text):
+def read_held(text, target, fixed):
+    """Points of a held sweep over the named target, the other target fixed at its value.
+
+    A point whose servos miss a target is left out of a sweep over vcommon,
+    which may run past the common-mode feedback's range, and fails any other.
+    """
     table = modelfit.read_sweep(text, HELD)
-    return [dict(zip(HELD, values)) for values in zip(*(table[name] for name in HELD))]
+    points = []
+    for scale, *values in zip(table["scale"], *(table[name] for name in HELD)):
+        point = dict(zip(HELD, values))
+        vcommon, vtarget = (scale, fixed) if target == "vcommon" else (fixed, scale)
+        if abs(point["vmid"] - vcommon) > HOLD_TOLERANCE or abs(point["vout"] - vtarget) > HOLD_TOLERANCE:
+            if target == "vcommon":
+                continue
+            raise MeasureError(f"the servos did not hold VMID {vcommon:g} V and VOUT {vtarget:g} V "
+                               f"(reached {point['vmid']:g} V and {point['vout']:g} V)")
+        points.append(point)
+    return points
 
 
-def common_bench(sim):
-    """Each fold node's common current that holds VMID, over a wide range of VMID."""
-    low, high = COMMON_RANGE
-    control = [*held_sweep("up", "vcommon", 0.45, high, 0.01, vcommon=0.45),
-               *held_sweep("down", "vcommon", 0.45, low, -0.01, vcommon=0.45)]
+def common_bench(sim, start):
+    """Each fold node's common current that holds VMID, over a range around the gate bench's VMID."""
+    center = round(start["vmid"], 2)
+    control = [*held_sweep("up", "vcommon", center, center + COMMON_SPAN, 0.01, vcommon=center),
+               *held_sweep("down", "vcommon", center, center - COMMON_SPAN, -0.01, vcommon=center)]
     texts = run_deck(sim, "common", block_deck(sim, "almos model bench, integrator common mode",
-                                               integrator_body(sim), "\n".join(control), INTEGRATOR_OPTIONS),
+                                               integrator_body(sim, start), "\n".join(control), INTEGRATOR_OPTIONS),
                      ("up", "down"))
-    points = read_held(texts["up"]) + read_held(texts["down"])
+    points = read_held(texts["up"], "vcommon", start["vout"]) + read_held(texts["down"], "vcommon", start["vout"])
     return sorted({round(p["vmid"], 9): p for p in points}.values(), key=lambda p: p["vmid"])
 
 
-def integrator_bench(sim, center):
+def integrator_bench(sim, start, center):
     """Held current difference over VOUT and VMID near the bias, the guard, and the ac responses."""
-    start, stop, step = GRID_VOUT
+    first, last, step = GRID_VOUT
     control = []
     outputs = []
     for index, offset in enumerate(GRID_COMMON):
         outputs.append(f"grid_{index}")
-        control += held_sweep(f"grid_{index}", "vtarget", start, stop, step, vcommon=center + offset, vtarget=start)
-    start, stop, step = GUARD_VOUT
+        control += held_sweep(f"grid_{index}", "vtarget", first, last, step, vcommon=center + offset, vtarget=first)
+    first, last, step = GUARD_VOUT
     outputs += ["guard", "differential", "common"]
-    control += [*held_sweep("guard", "vtarget", start, stop, step, vcommon=center, vtarget=start),
+    control += [*held_sweep("guard", "vtarget", first, last, step, vcommon=center, vtarget=first),
                 f"alterparam vtarget = {SERVO_VOUT:g}",
                 "alterparam acd = 1",
                 "reset",
@@ -361,10 +390,15 @@ def integrator_bench(sim, center):
                 "let magnitude = mag(v(xdut.vmid))",
                 "wrdata @COMMON@ magnitude"]
     texts = run_deck(sim, "integrator", block_deck(sim, "almos model bench, integrator",
-                                                   integrator_body(sim), "\n".join(control), INTEGRATOR_OPTIONS),
+                                                   integrator_body(sim, start), "\n".join(control), INTEGRATOR_OPTIONS),
                      outputs)
-    grid = [point for index in range(len(GRID_COMMON)) for point in read_held(texts[f"grid_{index}"])]
-    guard = read_held(texts["guard"])
+    grid = [point for index, offset in enumerate(GRID_COMMON)
+            for point in read_held(texts[f"grid_{index}"], "vtarget", center + offset)]
+    # under the guard's trip point VOUT no longer follows its target
+    guard = modelfit.read_sweep(texts["guard"], HELD)
+    guard = [dict(zip(HELD, values)) for values in zip(*(guard[name] for name in HELD))]
+    if any(abs(point["vmid"] - center) > HOLD_TOLERANCE for point in guard):
+        raise MeasureError("the common-mode servo did not hold VMID in the guard's sweep")
     responses = {}
     for key in ("differential", "common"):
         table = modelfit.read_sweep(texts[key], ["magnitude"])
@@ -591,9 +625,9 @@ def main():
     amplitudes = [gate["gate_a_ac"] * level for level in RECTIFY_LEVELS]
     curves, rises = squarer_bench(sim, gate["vmid"], gate["foldi"], gate["foldr"], amplitudes)
     devices = Devices(curves, gate["foldi"], gate["foldr"])
-    common = common_bench(sim)
+    common = common_bench(sim, gate)
     center, _ = bias_point(devices, common)
-    grid, guard, responses = integrator_bench(sim, center)
+    grid, guard, responses = integrator_bench(sim, gate, center)
     parameters, figures = fit(gate, devices, rises, common, grid, guard, responses)
 
     # transistors at the five levels, read as the lin bench reads them
