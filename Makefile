@@ -7,7 +7,7 @@ SHARES_OUT ?= build/mismatch-shares
 TESTDAC_OUT ?= build/testdac-mismatch
 TESTDAC_SAMPLES = 30
 
-.PHONY: test unit signoff transfer op blocks sweep-rfmode mismatch-low mismatch-shares testdac-mismatch crossings layout netlist picture sequencer flow flow-picture datasheet clean
+.PHONY: test unit signoff transfer model op blocks sweep-rfmode mismatch-low mismatch-shares testdac-mismatch crossings layout netlist picture sequencer flow flow-picture datasheet clean
 
 test: unit netlist signoff
 
@@ -22,6 +22,10 @@ signoff:
 
 transfer: netlist
 	signoff sim $(CONFIG) lin --corner tt
+
+# the real-number model against the transistors, at the typical corner
+model: netlist
+	signoff sim $(CONFIG) model --corner tt --out build/model/tt
 
 op:
 	for corner in tt ss_cold ff_hot; do \
