@@ -27,6 +27,7 @@ vstrobe strobe 0 pwl(0 0 4u 0 4.002u {vdd} 4.5u {vdd} 4.502u 0 14u 0 14.002u {vd
 * counts 0 to x and x to 1 as two rising edges.
 ain [strobe rst_n test_en law_en] [dstrobe drst dtesten dlawen] bridgein
 .model bridgein adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+* d_cosim maps the ports in the module's order, CODE most significant bit first
 aseq [dstrobe drst dtesten dlawen] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dtest dlaw ddone] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["almos_sequencer.vvp"]
 aout [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dtest dlaw ddone] [code5 code4 code3 code2 code1 code0 test law done] bridgeout

@@ -642,3 +642,117 @@ Linearity at ss_cold after the continued runs
     with a wide margin (at most 1 dB); the figure is the measurement's,
     not a change of the circuit. The same CI run took 21.3 minutes
     (spec 1033 s, faults 221 s, CI page).
+
+Test mode
+---------
+
+These failures were met while the test DAC, its servo, the square-law check
+current and the test-mode bench were built. Figures are from ``signoff sim``
+of the testdac and testmode benches, or from ngspice on the decks that those
+runs wrote, at the corner named.
+
+Servo out of gain and out of trim
+    The first DAC took its step from the bias, pushed from a PMOS array
+    mirrored from VBN and pulled from an NMOS array mirrored from VBP, and
+    its servo trimmed the push reference. The two references drift apart
+    over the corners, so the trim ran out at ss_cold (9.0 mV at code 50),
+    and at code 5 the servo needed 54 mV at its trim pair through a gain
+    of about 3200, which left 19 uV at tt. Both sides now copy one reference
+    set by VDD over an rppd, and the trim acts on the pull side only.
+
+Pull units of unequal finger width
+    With the pull bits drawn as 1 um fingers and the pull diode as 4 um
+    fingers, the narrow-width effect put the two about 10 % apart and the
+    trim had to cover it. Every pull device now has fingers of the unit's
+    width.
+
+Output switch headroom
+    The T-switch from the first DAC, 2 um NMOS and PMOS on the gate side and
+    4 um on the array side, dropped 0.27 V at code 63 at tt and 0.35 V at
+    ss_cold, where the PMOS barely conducts near 0.6 V at a 1.08 V supply,
+    and the push units left saturation. The array side's switch is gone:
+    DA and DB are tied off directly, and each gate carries one 4 um switch,
+    a PMOS on GA and an NMOS on GB, the same diffusion width as before, so
+    the gate divider moved by 0.015 %.
+
+Trim through the pull reference
+    Trimming the pull reference scales every active pull unit, so the
+    servo's loop gain grew 63 times from code 1 to code 63. Compensated for
+    code 63 it crossed at 0.11 MHz at code 5; at code 0 it had nothing to
+    trim and ran to a rail, and took 8 us at code 5 to come back. The trim
+    is now a current of up to ±12 uA injected at DB, whose gain does not
+    depend on the code (0.4 MHz at codes 5 and 63).
+
+Trim pair in triode at ff_hot
+    With the trim pair sinking from the pull diode, its source sat near
+    REF − VGS and its drain at the diode's VGS, about 0.3 V, so at ff_hot the
+    pair had no drain-source voltage and needed 140 mV of drive. The pair now
+    works into PMOS diodes and its currents are mirrored into DB.
+
+Servo start-up
+    At TEST high SERVO started near VSS, held there through the Miller
+    capacitor as the first stage came up, so the trim sat at one end and the
+    gates' common mode was 6 mV low for 5 us. That dropped the input pair's
+    current by about 17 uA, and FOLDR collapsed to 0.12 V. Both stages are
+    now held balanced while TEST is low, REF carries a copy of the Miller
+    capacitor, and each half of the trim pair is mirrored into DB, one as a
+    source and one as a sink, so the trim starts at its centre.
+
+Law current switched alone
+    A 12 uA current switched onto FOLDI alone kicked the common-mode loop
+    off its point at codes 50 and 63 (tt): FOLDI swung from 0.9 to 0.1 V and
+    the reading fell below zero. Halving it to 5 uA still left a 0.9 mV
+    excursion of the gates' common mode at code 63. The current is now split
+    into two halves: one is sunk from FOLDI whenever TEST is high, the other
+    from FOLDR with LAW low and from FOLDI with LAW high, so LAW moves only a
+    differential current.
+
+Law switch leakage
+    An NMOS switch (w = 2 um, l = 0.5 um) with its gate at VSS leaked 20 nA
+    out of FOLDI at ff_hot, above the 13 nA that moves the 20 mV peak reading
+    by 0.1 dB. The switches are PMOS, off with their gates at VDD, and leak
+    25 pA at ff_hot.
+
+Ties into VMID
+    With DA and DB tied to VMID while TEST is low, the off arrays' leakage
+    flowed into VMID: 20.5 nA at tt and 526 nA at ff_hot with the code bits
+    high. VMID's 5 kohm divider turns that into a common-mode difference
+    between the two pairs, and the 100 mV peak reading at tt moved by
+    −0.09 mV. The ties now go to VCMREF, the leakage into VMID is 3 pA at tt
+    and 41 pA at ff_hot, and the reading moved by +0.014 mV against the
+    macro before the law check was added (a 350 ns run at 2 GHz).
+
+Gate common mode against VMID
+    The servo holds (GA + GB)/2 at VMID within 2.1 uV at every corner, but
+    the pairs see the difference between the gates' mean and the outputs'
+    mean. A net current into the gate network flows through R_B/2 (500 ohm)
+    and on through the 5 kohm divider, so VMID sits ten times further from
+    the outputs' mean than the gates sit from VMID: −12.9 uV at code 5 at
+    tt, −0.35 dB of that code's reading. Three attempts did not remove it.
+    Referring the servo to the outputs' midpoint, through two 100 kohm
+    resistors from OUTP and OUTN, made the servo's loop gain eleven times
+    larger through the cmfb, and the macro oscillated at every corner
+    (gates' common mode swinging ±10 to ±60 mV, fold nodes down to 0.1 V),
+    also with the first stage's current halved and a 4 pF Miller capacitor.
+    A first-stage mirror of l = 8 um halved the servo's random offset over 9
+    samples (one sigma 914 to 469 uV) but raised the nominal residual from
+    1.1 to 5.4 uV and cut the servo's margin to 55 degrees, so it was not
+    kept. Under mismatch the servo's offset, amplified by the divider,
+    exceeds the squarers' own.
+
+Sequencer bridge
+    With the input bridge's two thresholds at 0.3 and 0.7 of VDD, each 2 ns
+    edge passed through the unknown state, and the sequencer counted 0 to x
+    and x to 1 as two rising edges, so one strobe moved two codes. The
+    bench's bridge has one threshold at VDD/2. A tester's strobe into the
+    macro needs a clean edge for the same reason.
+
+Code 5 at ff_hot
+    At ff_hot the macro rests at no input on the point held by the sign
+    guard (VOUT near −21 mV, u near −10 mV). At code 5, u² = 78e-6 V², below
+    the square of that point, so the loop stays there unless it is moved off
+    it: with the design of 1cde33a code 5 read VOUT = −25 mV for 10 us; with
+    the servo input pair of 7e65d2a, which changes only the start-up
+    transient at TEST high, it reached 16.8 mV. The reading at code 5 at
+    ff_hot therefore depends on where the loop stands when the code is
+    applied.
