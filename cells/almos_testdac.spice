@@ -34,70 +34,24 @@ xotaset PREF VREF OTATAIL VSS sg13_lv_nmos w=8u l=2u  ; matched to xotaref
 xotamirx OTAX OTAX VDD VDD sg13_lv_pmos w=4u l=4u  ; mirror load
 xotamiro PREF OTAX VDD VDD sg13_lv_pmos w=4u l=4u  ; matched to xotamirx
 
-* push units, repeated so that each draws its own mismatch
+* push units, each an instance of its own so that each draws its own mismatch
+* Bits 3 to 5 are built from a unit of eight, whose area gives it the spread of
+* eight single units, so every bit has the statistics of its count of units
+* Sixty-three single units would lengthen every rf run by about a sixth.
 xpush0 PD0 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
 xpush1_1 PD1 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush1_2 PD1 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush1_2 PD1 PREF VDD VDD sg13_lv_pmos w=4u l=4u
 xpush2_1 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush2_2 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush2_3 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush2_4 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_1 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_2 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_3 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_4 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_5 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_6 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_7 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush3_8 PD3 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_1 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_2 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_3 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_4 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_5 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_6 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_7 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_8 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_9 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_10 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_11 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_12 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_13 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_14 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_15 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush4_16 PD4 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_1 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_2 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_3 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_4 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_5 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_6 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_7 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_8 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_9 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_10 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_11 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_12 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_13 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_14 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_15 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_16 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_17 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_18 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_19 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_20 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_21 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_22 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_23 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_24 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_25 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_26 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_27 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_28 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_29 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_30 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_31 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
-xpush5_32 PD5 PREF VDD VDD sg13_lv_pmos w=4u l=4u  ; unit
+xpush2_2 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u
+xpush2_3 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u
+xpush2_4 PD2 PREF VDD VDD sg13_lv_pmos w=4u l=4u
+xpush3_1 PD3 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8  ; unit of eight, 4 um fingers
+xpush4_1 PD4 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+xpush4_2 PD4 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+xpush5_1 PD5 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+xpush5_2 PD5 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+xpush5_3 PD5 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8
+xpush5_4 PD5 PREF VDD VDD sg13_lv_pmos w=32u l=4u ng=8
 
 * push steering, out to DA or dump to VSS
 xpushout0 DA CODEB0 PD0 VDD sg13_lv_pmos w=1u l=0.13u  ; drop under 10 mV

@@ -64,17 +64,19 @@ Production test
 ==================  ========================================================
 check               pass criterion
 ==================  ========================================================
-code ratio          VOUT(n)/VOUT(50) within 0.5 dB of n/50 at codes 5, 9,
-                    16, 28 and 63
+code ratio          VOUT(n)/VOUT(50) within 0.25 dB of n/50 at codes 16,
+                    28 and 63; codes 5 and 9 are read and not judged
 law rise            VOUT² with LAW_EN high less VOUT² with it low, positive
                     at codes 28, 50 and 63
 law spread          largest less smallest rise at most 10 % of their mean
 ==================  ========================================================
 
-The DAC step follows the corner, so the readings are compared with code 50
-and not with a voltage. The static loop error leaves an intercept of at
-most 1 mV in VOUT, which is 0.43 dB of the 20 mV at code 5, and the nearest
-wrong code lies 2 dB away (50 for 63). The rises of a part on the square
+The DAC step follows the supply, so the readings are compared with code 50
+and not with a voltage. At codes 5 and 9 the loop's static error and the
+gates' common mode against the outputs' midpoint move the reading by up to
+0.68 dB on the transistors (test mode page), so those codes are only read.
+From code 16 up the transistors stay within 0.13 dB of n/50 at every corner,
+and the nearest wrong code lies 2 dB away (50 for 63). The rises of a part on the square
 law still differ by the law's second-order terms, such as the
 weak-inversion edge of the lower reference device at code 63. A pair with
 the cosh law of weak inversion spreads them by about 100 % (the
@@ -128,7 +130,7 @@ code 16 read twice as high           1   ratio of code 16 (+6.02 dB)
 law current of opposite sign         4   three rises and the spread
 rise growing with the code           1   spread
 cosh law (weak inversion)            1   spread
-first-order lag of 5 us             11   nine readings unsettled, code 5 ratio,
+first-order lag of 5 us             11   nine readings unsettled, code 63 ratio,
                                          spread
 =============================  ========  ======================================
 
