@@ -43,8 +43,14 @@ larger. The resistor corner cancels, and the step follows VDD within
 the top of the RF range, 186, 211 and 236 mV peak equivalent at ss_cold, tt
 and ff_hot.
 
-The 63 push units are repeated instances, so each draws its own mismatch;
-the pull side is one NMOS device per bit. A servo compares the gates' mean,
+The push side is built from PMOS units of one LSB (bits 0 to 2) and of
+eight LSBs (bits 3 to 5), 14 instances in all, each drawing its own
+mismatch. The unit of eight has eight times the area, so under the kit's
+area-scaled mismatch each bit spreads as its count of single units would.
+Sixty-three single units gave the same statistics but lengthened every RF
+run, in which the idle DAC is simulated too, by 14 to 20 % (user CPU of one
+2 GHz run at tt, against 0 to 2 % for one device per bit). The pull side is
+one NMOS device per bit. A servo compares the gates' mean,
 sensed through two 100 kohm resistors, with VMID and trims the pull side by
 up to ±12 uA injected at its output, so the pull side's own mismatch is
 taken out at every code and the push units alone set the step. The trim
@@ -159,7 +165,7 @@ Mismatch
 at tt and records the code ratios and the gate common mode of each sample
 in ``doc/runs/testdac_mismatch.log``. On commit 7e65d2a the DAC's ratio error
 at code 5 lies between +0.006 and +0.081 dB (one sigma 0.022 dB), and no
-code is off by more than 0.081 dB, so the repeated units serve the
+code is off by more than 0.081 dB, so the push units serve the
 production test. The servo's own offset, however, puts the gates' common
 mode 0.8 mV from VMID (one sigma), which the midpoint divider turns into
 about 9 mV between the two pairs. Six samples of the testmode bench at tt
