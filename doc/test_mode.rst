@@ -163,13 +163,16 @@ Mismatch
 
 ``make testdac-mismatch`` runs the testdac bench over 30 fixed-seed samples
 at tt and records the code ratios and the gate common mode of each sample
-in ``doc/runs/testdac_mismatch.log``. On commit 7e65d2a the DAC's ratio error
-at code 5 lies between +0.006 and +0.081 dB (one sigma 0.022 dB), and no
-code is off by more than 0.081 dB, so the push units serve the
-production test. The servo's own offset, however, puts the gates' common
-mode 0.8 mV from VMID (one sigma), which the midpoint divider turns into
-about 9 mV between the two pairs. Six samples of the testmode bench at tt
-(``signoff sim`` with ``--samples 6``, not a make target) read code 5
+in ``doc/runs/testdac_mismatch.log``. On commit 4fee7b0, with the push side
+built from units of one and eight, the DAC's ratio error at code 5 lies
+between +0.011 and +0.089 dB (one sigma 0.021 dB), and no code is off by
+more than 0.089 dB; the same run on 7e65d2a, with 63 single units, gave
++0.006 to +0.081 dB and one sigma of 0.022 dB. The DAC therefore serves
+the production test. The servo's own offset, however, puts the gates'
+common mode 0.67 mV from VMID (one sigma, 4fee7b0), which the midpoint
+divider turns into about 7 mV between the two pairs. Six samples of the
+testmode bench at tt on 7e65d2a (``signoff sim`` with ``--samples 6``, not
+a make target) read code 5
 12.5 to 14.6 dB high or off the positive branch, and two of the six left
 the positive branch up to code 28, while the rise of VOUT² at codes 28 to
 63 still agreed within 4.4 % in the five samples that stayed on it. The

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Model bench of the ALMOS macro, run by signoff as a command bench.
 
-usage: model_bench.py
+usage: model_bench.py [parameters]
+
+With 'parameters' it runs the block benches and prints the fitted
+parameters only, as the bench modelfit.
 """
 
 import concurrent.futures
@@ -611,14 +614,19 @@ def tag(level_mv):
     return f"{level_mv:.4g}".replace(".", "p")
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["parameters"]):
+        raise MeasureError(f"usage: model_bench.py [parameters], not {' '.join(argv[1:])}")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD is not set")
     sim = rfbench.Simulator(prefix="model_")
 
-    print(f"note: every model.* figure but transistor_mv_* comes from the {VIEW}; "
-          "transistor_mv_* are that view's transistors, read as the lin bench reads them")
+    if argv[1:] == ["parameters"]:
+        print(f"note: every modelfit.* figure is a parameter of the {VIEW}")
+    else:
+        print(f"note: every model.* figure but transistor_mv_* comes from the {VIEW}; "
+              "transistor_mv_* are that view's transistors, read as the lin bench reads them")
 
     # block benches
     gate = gate_bench(sim)
@@ -629,6 +637,9 @@ def main():
     center, _ = bias_point(devices, common)
     grid, guard, responses = integrator_bench(sim, gate, center)
     parameters, figures = fit(gate, devices, rises, common, grid, guard, responses)
+    if argv[1:] == ["parameters"]:
+        emit_parameters(parameters, figures)
+        return
 
     # transistors at the five levels, read as the lin bench reads them
     levels = [level_mv / 1000 for level_mv in LEVELS_MV]
@@ -672,7 +683,13 @@ def main():
     emit("multitone_mv", multitone * 1000)
     emit("multitone_db", abs(rfmeas.db(multitone / multitone_cw)))
 
-    # fitted parameters, printed only
+    emit("loop_mhz_20", loop_pole(parameters, model[0]) / 1e6)
+    emit("loop_mhz_200", loop_pole(parameters, model[-1]) / 1e6)
+    emit_parameters(parameters, figures)
+
+
+def emit_parameters(parameters, figures):
+    """Fitted parameters, printed only."""
     emit("k_gate", parameters["K_GATE"])
     for name, value in figures.items():
         emit(name, value)
@@ -684,8 +701,6 @@ def main():
     emit("offset_na", parameters["I_OFFSET"] * 1e9)
     emit("static_kohm", 1 / parameters["G_STATIC"] / 1000)
     emit("pole_khz", parameters["POLE_HZ"] / 1000)
-    emit("loop_mhz_20", loop_pole(parameters, model[0]) / 1e6)
-    emit("loop_mhz_200", loop_pole(parameters, model[-1]) / 1e6)
     emit("vcm_mv", parameters["VCM_ZERO"] * 1000)
     emit("icm_ua", parameters["I_CM_ZERO"] * 1e6)
     emit("rcm_kohm", parameters["R_CM"] / 1000)
@@ -696,7 +711,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except MeasureError as error:
         print(f"model_bench: failed: {error}", file=sys.stderr)
         sys.exit(1)
