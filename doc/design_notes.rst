@@ -642,3 +642,57 @@ Linearity at ss_cold after the continued runs
     with a wide margin (at most 1 dB); the figure is the measurement's,
     not a change of the circuit. The same CI run took 21.3 minutes
     (spec 1033 s, faults 221 s, CI page).
+
+Real-number model
+-----------------
+
+These were met while the model and its bench were built. Figures are from
+``signoff sim`` of the model bench, or from the bench's decks run alone, on
+the commit named.
+
+Integrator operating points at ss_cold
+    The integrator bench holds VOUT and VMID with two servos, and each of
+    its dc sweeps starts cold. At ss_cold, with reltol = 1e-6, most of
+    those starts and many points within a sweep failed Newton, gmin and
+    source stepping, and ngspice's transient fallback then froze the
+    servos' chokes and landed at a rail (VMID 1.01 V). Guesses for the
+    servos' own nodes and for INTP and INTN made it worse. At reltol = 1e-4
+    and with those guesses left out, every grid point holds, and at tt the
+    fitted parameters moved by under 1e-4 of their values (decks of
+    e0c1d3a's bench run alone). The held current is read from the servo's
+    node, so the looser tolerance costs it nothing measurable.
+
+Overflow in the device law
+    With a narrow weak-inversion edge the model's exponential overflowed,
+    and the output became NaN, which the first form of the bench took as
+    a drifting reading. The soft overdrive is now written in two halves,
+    and the bench fails a model run that prints anything but a number.
+
+Readings at 20 mV peak on the common-mode ring-down
+    At tt and ff_hot the model read 20 mV peak 0.16 and 0.28 dB under the
+    transistors' reading, and within 0.03 dB at the other levels (model
+    bench on e0c1d3a). The transistors' reading is the lin bench's, and it
+    was taken on the ring-down after the preset: the same deck run for
+    2.5 us (tt) and 3 us (ff_hot) in gear steps of 1/40 period settles at
+    17.630 and about 16.48 mV, where the lin bench read 17.965 and 16.987 mV
+    in 500 ns runs and the model reads 17.632 and 16.445 mV. The reading
+    method is shared with the lin bench, so model.agree_db carries this
+    error and the lin rows read 20 mV peak 0.19 dB (tt) and 0.26 dB
+    (ff_hot) high. It is not mended here.
+
+Drain conductance of the pairs
+    Each squarer device shows about 40 uS of drain conductance at its bias,
+    and the fold nodes part by about 8.6 mV per volt of VOUT. With that
+    term in the held current the model read the transistors' dc-drive
+    points at tt from 9 to 34 mV 0.02 to 0.20 dB low, without it within
+    ±0.034 dB, so the model leaves it out, with the drain voltages taken at
+    the no-input point at low level (decks of e0c1d3a).
+
+Top of the range at ss_cold
+    At ss_cold the model reads 200 mV peak 0.13 dB under the transistors,
+    where VCM falls to about 0.42 V and the input device is cut off over
+    part of each cycle. On the same dc drive the model and the
+    transistors agree within 0.022 dB from 30 to 220 mV, so the difference
+    comes from the rf reading. The fitted law accounts for about 0.06 dB of
+    it (the swept table in its place reads 0.074 dB under), and the rest is
+    not explained.

@@ -3,39 +3,44 @@
 module almos #(
     parameter real STEP_NS = 0.05,
 
+    // Defaults: the model bench's fit at tt on commit e0c1d3a, rounded. The
+    // thresholds keep 0.1 uV, since their differences are the pairs' offset.
+
     // input network
-    parameter real K_GATE = 0.94,
+    parameter real K_GATE = 0.9371,
 
     // squarer devices
-    parameter real BETA = 6.2e-3,
-    parameter real THETA = -0.19,
-    parameter real V_EDGE = 0.064,
-    parameter real VT_INPUT_A = 0.213,
-    parameter real VT_INPUT_B = 0.213,
-    parameter real VT_REFERENCE_A = 0.213,
-    parameter real VT_REFERENCE_B = 0.213,
+    parameter real BETA = 6.154e-3,
+    parameter real THETA = -0.1947,
+    parameter real V_EDGE = 64.09e-3,
+    parameter real VT_INPUT_A = 0.2127489,
+    parameter real VT_INPUT_B = 0.2127489,
+    parameter real VT_REFERENCE_A = 0.2127467,
+    parameter real VT_REFERENCE_B = 0.2127467,
 
     // common mode
-    parameter real VCM_ZERO = 0.44,
-    parameter real I_CM_ZERO = 333e-6,
-    parameter real R_CM = 1.0e3,
-    parameter real TAU_CM = 20e-9,
+    parameter real VCM_ZERO = 0.4392,
+    parameter real I_CM_ZERO = 335.1e-6,
+    parameter real R_CM = 1022.0,
+    parameter real TAU_CM = 55.3e-9,
 
     // integrator
-    parameter real I_OFFSET = 0.0,
-    parameter real G_OFFSET_CM = 0.0,
-    parameter real G_STATIC = 2.06e-6,
-    parameter real G_STATIC_CM = 2.9e-3,
-    parameter real G_STATIC_2 = 5e-9,
-    parameter real POLE_HZ = 10.8e3,
+    parameter real I_OFFSET = -0.11e-9,
+    parameter real G_OFFSET_CM = 0.28e-6,
+    parameter real G_STATIC = 2.056e-6,
+    parameter real G_STATIC_CM = 2.934e-3,
+    parameter real G_STATIC_2 = 5.1e-9,
+    parameter real POLE_HZ = 10.78e3,
 
-    // sign guard
-    parameter real U_GUARD = -5.5e-3,
+    // sign guard, its current the injector's design value
+    parameter real U_GUARD = -10.71e-3,
     parameter real I_GUARD = 60e-6,
 
-    // test mode
-    parameter real TEST_STEP = 4e-3,
-    parameter real I_LAW = 20e-6,
+    // Test mode: the step is the test DAC's at tt (its bench on e0c1d3a). No
+    // law-check current is designed yet, so I_LAW stands at 40 uA, which
+    // raises u squared about as much as code 28 does.
+    parameter real TEST_STEP = 5.58e-3,
+    parameter real I_LAW = 40e-6,
 
     parameter real VOUT_START = 0.0
 ) (

@@ -126,3 +126,12 @@ def test_model_test_mode_reads_the_code_and_the_law_current(tmp_path):
     # without TEST the law current stays off and the output stays near zero
     values = runner.run("test", 4e-6, 100e-9, 0.0, 0, ("+law",))
     assert abs(values["second"]) < 1e-3
+
+
+def test_model_defaults_read_the_typical_fit(tmp_path):
+    # The model bench at tt on e0c1d3a read 57.163 mV at 63.2 mV peak, with
+    # 0.97510 V at RFIN per volt of level; the defaults are that fit, rounded.
+    level = 0.0632
+    runner = model_bench.ModelRunner(tmp_path, {}, 1.2)
+    values = runner.start("defaults", [(0.97510 * level, 2e9, 0.0)], 3e-6, 100e-9, 0.057)
+    assert (values["first"] + values["second"]) / 2 == pytest.approx(0.057163, rel=2e-3)

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench of the ALMOS macro, run by signoff as a command bench.
-
-usage: model_bench.py
-"""
+"""Model bench of the ALMOS macro, run by signoff as a command bench."""
 
 import concurrent.futures
 import math
