@@ -36,11 +36,9 @@ module almos #(
     parameter real U_GUARD = -10.71e-3,
     parameter real I_GUARD = 60e-6,
 
-    // Test mode: the step is the test DAC's at tt (its bench on e0c1d3a). No
-    // law-check current is designed yet, so I_LAW stands at 40 uA, which
-    // raises u squared about as much as code 28 does.
-    parameter real TEST_STEP = 5.58e-3,
-    parameter real I_LAW = 40e-6,
+    // test mode, the test DAC's step and law current at tt (testdac bench on e48106a)
+    parameter real TEST_STEP = 3.165e-3,
+    parameter real I_LAW = 13.9e-6,
 
     parameter real VOUT_START = 0.0
 ) (
