@@ -93,7 +93,10 @@ and are open.
      - Benches set through the DAC print the level reached and refer their
        figures to it.
      - loop and noise benches
-     - Built.
+     - Built. The test DAC's step is now set by VDD over an rppd matched
+       to R_B and tracks VDD within 1.2 %: 2.81, 3.17 and 3.52 mV a code at
+       ss_cold, tt and ff_hot (testmode bench on 7e65d2a); the testmode
+       bench prints the level reached at every code.
    * - R8
      - Leakage of the DAC into GA or GB moves the 20 mV reading by 2.7 dB.
      - serious
@@ -101,7 +104,13 @@ and are open.
        the gate common mode while TEST is high.
      - linearity at ff_hot with the DAC present; test-DAC bench printing the
        common-mode error at codes 5 and 50
-     - Built.
+     - Built. With TEST low the DAC's outputs are tied to VCMREF and leak
+       3 pA at tt and 41 pA at ff_hot into VMID. With TEST high the servo
+       holds the gates' mean within 2.1 uV of VMID at codes 5 and 50 at
+       every corner, judged by the testmode rows (testmode bench on
+       7e65d2a). Under mismatch its own offset, 0.67 mV of one sigma,
+       reaches the pairs eleven times larger through the midpoint divider
+       (pending, testmode-mismatch).
    * - R9
      - Quasi-static squarer models cannot show the transit-time loss at
        3 GHz.
@@ -154,16 +163,23 @@ and are open.
      - serious
      - A fixed test current at one fold node, switched by the sequencer,
        with the rise of VOUT squared compared at three codes.
-     - the sequencer's bench
-     - Not built yet (sequencer).
+     - the sequencer's bench; the testmode rows at every corner
+     - Built. LAW moves half of a 13.9 uA copy of the DAC reference from
+       FOLDR to FOLDI (tt); the rises of VOUT² at codes 28, 50 and 63
+       spread 3.8, 7.7 and 2.0 % at tt, ss_cold and ff_hot on the
+       transistors (testmode bench on 7e65d2a) and must stay within 10 %,
+       in the sequencer's bench too, where a cosh-law part spreads them by
+       about 100 %.
    * - S3
      - The sequencer's first code and its exit from test mode can each be
        read two ways.
      - serious
      - TEST is TEST_EN and RST_N, unclocked; either low clears CODE and DONE;
        strobes 1 to 6 give codes 5 to 63 and strobe 7 raises DONE.
-     - the sequencer's bench
-     - Not built yet (sequencer).
+     - the sequencer's bench and its reset test
+     - Built. The bench checks both exits at once and the restart from
+       code 5, and the reset test counts no unknown output (sequencer
+       bench on 349735e).
    * - R12
      - The sinks under INTN sit below VDSsat at 200 mV peak, so the loop's
        DC gain falls to 17.9 dB at ff_hot and 20 mV peak reads 5.1 dB below
@@ -239,8 +255,12 @@ and are open.
      - Partly built. Every device that must saturate in normal operation
        keeps 50 mV at 200 mV peak at every corner; the CMFB tail runs from its
        own diode at a sixteenth of the unit density and keeps 52.6 mV at
-       ss_cold (``make op`` on 974b70c). The DAC's repeated units belong to
-       the test-mode work.
+       ss_cold (``make op`` on 974b70c). The DAC's push side is 14 instances,
+       units of one LSB and of eight, each drawing its own mismatch with the
+       spread of its count of single units; over 30 samples at tt the code
+       ratios err by at most 0.089 dB (``make testdac-mismatch`` on
+       4fee7b0). The pull side is one device per bit, trimmed to the push
+       side by the servo.
    * - R18
      - The gate factor k spreads from 0.79 to 0.92 over the corners.
      - moderate

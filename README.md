@@ -20,6 +20,7 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
                  +--- midpoint of OUTP, OUTN -->| CMFB |<-- VCMREF (bias)
                                                 +------+
  TEST, CODE[5:0] --> test DAC --> GA, GB (isolated while TEST is low)
+ LAW ----------------> law-check current --> FOLDI, FOLDR (test mode only)
 ```
 
 ## Results
@@ -64,20 +65,26 @@ Run the tests (the measurement code's unit tests, the drawn cells' GDS and extra
 
 `.ci/run` installs what is missing and runs the same command.
 
+Other targets: `make model` (the model bench at tt), `make sequencer` (the sequencer's testbench and reset test), `make flow` and `make flow-picture` (the sequencer through the stock OpenROAD flow and its picture), `make testdac-mismatch` (the test DAC's code ratios over 30 mismatch samples), and `make datasheet` (the datasheet's plots, from the last sign-off run of signoff/almos.toml). The datasheet is doc/datasheet.rst.
+
 ## Requirements
 
 - `signoff`, the project's sign-off tool. Each configuration in signoff/ ends in a verdict line, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - KLayout's Python module (`$PYTHON_EXE`) for the layout script, and Magic and Netgen, which signoff runs for extraction and LVS.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with pytest.
+- Icarus Verilog 13 (the sequencer's benches, the model, and the sequencer inside ngspice through d_cosim), Yosys with read_slang, and OpenROAD-flow-scripts in `$FLOW_HOME` with the ihp-sg13g2 platform.
+- Python 3 with pytest and matplotlib.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; almos.spice is the top level |
-| benches/ | ngspice decks for the benches without RF |
-| tools/ | RF benches, with secant presets and the start-up cases (rfbench.py), and the measurement code (rfmeas.py) |
+| benches/ | ngspice decks for the benches without RF, the test-mode deck with the sequencer, and the sequencer's SystemVerilog testbench and reset test |
+| rtl/ | the test-mode sequencer in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the macro and its testbench |
+| flow/ | the sequencer's run through the stock OpenROAD flow |
+| tools/ | RF benches, with secant presets and the start-up cases (rfbench.py), the measurement code (rfmeas.py), the model bench and its fit (model_bench.py, modelfit.py), the sequencer and flow benches, and the datasheet's plots (datasheet.py) |
 | tests/ | unit tests of the measurement code, test cases, planted faults |
 | layout/ | KLayout script that draws the squarers and the fold devices, and the step that gives the squarers' extracted netlist its rfmode |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
