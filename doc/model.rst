@@ -70,9 +70,9 @@ Parameters
 
 The defaults are the fit at tt of the model bench on commit e0c1d3a,
 rounded, and the model bench overrides them at each corner. I_GUARD is the
-sign guard injector's design current, TEST_STEP the test DAC's step at tt
-from its own bench, and I_LAW stands for a law-check current that is not
-designed yet.
+sign guard injector's design current, and TEST_STEP and I_LAW are the test
+DAC's step and law-check current at tt from its own bench (testdac bench on
+e48106a).
 
 ================  ==========================================  ==========  =========
 parameter         meaning                                     unit        tt
@@ -96,8 +96,8 @@ G_STATIC_2        curvature of the load                       A/V²        5.1e-
 POLE_HZ           integrator pole                             Hz          10.78e3
 U_GUARD           sign guard floor, in u                      V           −10.71e-3
 I_GUARD           sign guard current                          A           60e-6
-TEST_STEP         test drive per code, GA − GB                V           5.58e-3
-I_LAW             law-check current                           A           40e-6
+TEST_STEP         test drive per code, GA − GB                V           3.165e-3
+I_LAW             law-check current                           A           13.9e-6
 STEP_NS           sampling step                               ns          0.05
 VOUT_START        VOUT at time zero                           V           0
 ================  ==========================================  ==========  =========
@@ -190,3 +190,21 @@ model.loop_mhz_20, _200     the model's closed-loop pole at the 20 and 200 mV pe
 
 ``make model`` runs the model bench at tt. The bench exits with an error
 when a simulation, a fit or a model run fails.
+
+The bench ``modelfit`` runs the same block benches and fit alone
+(``tools/model_bench.py parameters``) and prints the fitted parameters
+under modelfit.*. It costs about a minute of one core at each corner, where
+the model bench's transistor side costs the lin bench's, so the model's
+parameter rows stand on it. The row model_offset holds modelfit.offset_uv
+within ±25 uV at every corner: the circuit is symmetric by construction,
+and a systematic 50 uV between the pairs moves the 20 mV peak reading by
+about 1 dB. The fit at tt, ss_cold and ff_hot gave −2.18, −2.07 and
++0.89 uV (model bench runs on e0c1d3a).
+
+The planted fault ``tests/faults/sink_resistor_mismatched.patch`` gives the
+degeneration resistor of the FOLDR-side sink 9.5 um of length where its
+twin has 9.6 um. The fit then puts the offset at −61.6 uV at tt and
+−81.6 uV at ff_hot (modelfit on a patched copy of 6fca242), and the row
+fails. A 1 um slip of the same resistor moved the operating point so far
+that the integrator bench's common-mode sweep held no point, and the bench
+stopped with an error, which would not count as a catch.
