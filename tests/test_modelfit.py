@@ -260,3 +260,9 @@ def test_multitone_has_the_power_of_its_cw_tone():
     assert tones != modelfit.multitone(0.07, 16, 200e3, 2e9, 2)
     with pytest.raises(MeasureError, match="one or more"):
         modelfit.multitone(0.07, 0, 200e3, 2e9, 1)
+
+
+@pytest.mark.parametrize("volts", [[], [0.4]])
+def test_crossing_on_too_few_points_fails(volts):
+    with pytest.raises(MeasureError, match="too few"):
+        modelfit.crossing(volts, lambda v: 1.0, lambda v: 2.0)

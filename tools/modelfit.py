@@ -202,6 +202,8 @@ def crossing(volts, load, supply):
 
     volts is an ascending grid on which both functions are known.
     """
+    if len(volts) < 2:
+        raise MeasureError(f"{len(volts)} points are too few to find a crossing")
     differences = [supply(v) - load(v) for v in volts]
     for (v0, d0), (v1, d1) in zip(zip(volts, differences), zip(volts[1:], differences[1:])):
         if d0 == 0:
