@@ -838,3 +838,13 @@ Top of the range at ss_cold
     comes from the rf reading. The fitted law accounts for about 0.06 dB of
     it (the swept table in its place reads 0.074 dB under), and the rest is
     not explained.
+
+Integrator sweeps at ss_cold with the idle test DAC
+    With the test DAC of 7e65d2a in the macro, the model bench's
+    common-mode sweep at ss_cold fell back to gmin stepping at every point
+    and took minutes, where it had taken 8 s with the earlier DAC. While
+    TEST is low several of the DAC's internal nodes float between off
+    devices. The integrator decks now run with rshunt=1e12, 1 pA a volt
+    from every node to ground, far below the 20 nA that the static fit
+    resolves, and the same sweep takes seconds (modelfit at ss_cold on
+    51893d6 with the change, offset −2.08 uV against −2.07 uV on e0c1d3a).

@@ -198,13 +198,16 @@ the model bench's transistor side costs the lin bench's, so the model's
 parameter rows stand on it. The row model_offset holds modelfit.offset_uv
 within ±25 uV at every corner: the circuit is symmetric by construction,
 and a systematic 50 uV between the pairs moves the 20 mV peak reading by
-about 1 dB. The fit at tt, ss_cold and ff_hot gave −2.18, −2.07 and
-+0.89 uV (model bench runs on e0c1d3a).
+about 1 dB. The fit at tt, ss_cold and ff_hot gave −2.18, −2.08 and
++0.87 uV (modelfit on 51893d6).
 
 The planted fault ``tests/faults/sink_resistor_mismatched.patch`` gives the
-degeneration resistor of the FOLDR-side sink 9.5 um of length where its
-twin has 9.6 um. The fit then puts the offset at −61.6 uV at tt and
-−81.6 uV at ff_hot (modelfit on a patched copy of 6fca242), and the row
-fails. A 1 um slip of the same resistor moved the operating point so far
-that the integrator bench's common-mode sweep held no point, and the bench
-stopped with an error, which would not count as a catch.
+degeneration resistor of the FOLDI-side sink 9.5 um of length where its
+twin has 9.6 um. The fit then puts the offset at +34.5 uV at ss_cold
+(modelfit on a patched copy of 51893d6), +52.7 uV at tt and +78.7 uV at
+ff_hot, and the row fails. The
+same slip on the FOLDR side gives −61.6 uV at tt and −81.6 uV at ff_hot,
+but at ss_cold the gate bench's operating point then fell through gmin and
+source stepping for minutes, which in the faults check would be a crash and
+no catch. A 1 um slip stopped the integrator bench with an error for the
+same reason.

@@ -34,7 +34,10 @@ VIEW = ("real-number model model/almos.sv, its parameters fitted at this corner 
 # at ss_cold tighter tolerances than these left many of its points to
 # ngspice's transient fallback, which lands at a rail.
 DEVICE_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-10"
-INTEGRATOR_OPTIONS = "method=gear reltol=1e-4"
+# rshunt gives the nodes of the idle test DAC, which float while TEST is low,
+# 1 pA a volt to ground; without it every ss_cold sweep point fell back to
+# gmin stepping and the common-mode sweep took minutes.
+INTEGRATOR_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 GATE_OPTIONS = "method=gear reltol=1e-4"
 
 # gate network at the dc-drive point of this level, or of twice and four times it
