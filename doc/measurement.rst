@@ -6,7 +6,9 @@ command benches in ``tools/rfbench.py``. Each reading is one or more
 ngspice transient runs of the whole macro, with the squarers at rfmode=1,
 a 50 ohm source whose amplitude ramps up over 2 ns, and 2 pF on OUTP and
 OUTN. The measurement
-code is ``tools/rfmeas.py``, tested by ``tests/test_rfmeas.py``.
+code is ``tools/rfmeas.py``, tested by ``tests/test_rfmeas.py``. The model
+bench reads its transistor side at the five linearity levels through the
+same function as the lin bench (Real-number model page).
 
 Level and gain
 --------------

@@ -190,3 +190,55 @@ model.loop_mhz_20, _200     the model's closed-loop pole at the 20 and 200 mV pe
 
 ``make model`` runs the model bench at tt. The bench exits with an error
 when a simulation, a fit or a model run fails.
+
+Results
+-------
+
+Model bench on commit 07af111 (``signoff sim`` at each corner, squarers and
+fold devices extracted, the rest schematic). The transistor readings are
+the lin bench's. At 20 mV peak they were taken on the common-mode
+ring-down: runs of the same deck in gear steps of 1/40 period settle at
+17.630 mV (tt, 2.5 us) and about 16.48 mV (ff_hot, 3 us), against model
+readings of 17.632 and 16.445 mV (design notes, readings at 20 mV peak on
+the common-mode ring-down).
+
+================================  ===========  ===========  ===========
+figure                            tt           ss_cold      ff_hot
+================================  ===========  ===========  ===========
+model.agree_db (limit 0.3)        0.163        0.130        0.282
+level of the worst difference     20 mV        200 mV       20 mV
+model.conformance_db (stretch 1)  0.229        0.630        0.037
+model.multitone_db (stretch 0.5)  0.501        0.591        0.428
+model.k_gate                      0.9371       0.9446       0.9278
+model.rfin_gain                   0.9751       1.0153       0.9316
+model.beta_ma                     6.154        8.466        5.058
+model.vt_mv                       212.75       303.65       133.31
+model.offset_uv                   −2.18        −2.07        +0.89
+model.offset_na                   −0.11        +0.01        −8.59
+model.static_kohm                 486.4        651.8        386.4
+model.pole_khz                    10.78        7.42         14.81
+model.loop_mhz_20 / _200          0.35 / 3.46  0.46 / 4.35  0.28 / 2.74
+model.vcm_mv                      439.2        450.9        447.1
+model.icm_ua                      335.1        196.8        514.0
+model.guard_mv                    −10.71       −6.30        −15.37
+================================  ===========  ===========  ===========
+
+The differences at each level, in dB (model against transistors):
+
+=======  =======  =======  =======  =======  =======
+corner   20       35.6     63.2     112.5    200
+=======  =======  =======  =======  =======  =======
+tt       −0.163   +0.022   +0.019   +0.014   +0.006
+ss_cold  +0.022   +0.012   +0.006   −0.045   −0.130
+ff_hot   −0.282   −0.019   +0.027   +0.027   +0.020
+=======  =======  =======  =======  =======  =======
+
+With three ngspice at once the bench took 325 s (tt), 366 s (ss_cold) and
+285 s (ff_hot), and 801, 815 and 699 s of CPU. At tt the block benches took
+53 s, the five transistor levels 255 s and the model runs about 15 s. The lin
+bench at tt took 199 s and 567 s of CPU on the same terms.
+
+The 16-tone record reads 0.43 to 0.59 dB under CW, because the loop, at
+about 1 MHz at 70 mV peak, follows an envelope 3 MHz wide, and the mean of
+VOUT is then the mean of a square root (Limits of the range in the
+architecture).

@@ -123,8 +123,7 @@ def gate_bench(sim):
         f"ac lin 1 {CARRIER:g} {CARRIER:g}",
         "let rfin_ac = mag(v(rfin))",
         "let gate_a_ac = mag(v(xdut.ga))",
-        "let gate_b_ac = mag(v(xdut.gb))",
-        "print rfin_ac gate_a_ac gate_b_ac > @AC@",
+        "print rfin_ac gate_a_ac > @AC@",
     ])
     failures = []
     for scale in (1, 2, 4):
@@ -135,7 +134,7 @@ def gate_bench(sim):
             texts = run_deck(sim, f"gate{scale}", deck, ("point", "ac"))
             point = rfmeas.read_drive_point(texts["point"])
             point.update(rfmeas.read_values(texts["point"], tuple(probes)))
-            point.update(rfmeas.read_values(texts["ac"], ("rfin_ac", "gate_a_ac", "gate_b_ac")))
+            point.update(rfmeas.read_values(texts["ac"], ("rfin_ac", "gate_a_ac")))
             return point
         except MeasureError as error:
             failures.append(f"{GATE_LEVEL * scale * 1000:g} mV peak: {error}")
