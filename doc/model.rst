@@ -240,5 +240,4 @@ bench at tt took 199 s and 567 s of CPU on the same terms.
 
 The 16-tone record reads 0.43 to 0.59 dB under CW, because the loop, at
 about 1 MHz at 70 mV peak, follows an envelope 3 MHz wide, and the mean of
-VOUT is then the mean of a square root (Limits of the range in the
-architecture).
+VOUT is then the mean of a square root (design review, R28).
