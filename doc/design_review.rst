@@ -147,7 +147,8 @@ and are open.
        rests below zero, and 4, 5 and 5 samples settle within the two runs
        that the reading is given. On the first cut (commit 45cb468) it
        ranged from −13.5 to 80.4 mV at tt (27.4 mV), −9.9 to 64.8 mV at
-       ss_cold and −22.5 to 92.4 mV at ff_hot.
+       ss_cold and −22.5 to 92.4 mV at ff_hot. The datasheet states the
+       range with and without trim.
    * - S1
      - The loop follows envelopes slower than a few MHz, so a two-tone
        signal 1 MHz apart reads low and ripples.

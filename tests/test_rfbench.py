@@ -236,7 +236,8 @@ def test_stalled_run_is_made_again_with_gear_at_the_tighter_tolerance(tmp_path, 
     sim, decks = simulator_in(tmp_path, monkeypatch, [(1, "Timestep too small"), (0, "")])
     name, text = sim.run(DECK)
     assert name == "run01b" and text == "vout = 1\n"
-    assert ".options method=gear reltol=1e-4\n" in decks[1]
+    assert f".options {rfbench.FALLBACK_OPTIONS}\n" in decks[1]
+    assert "method=gear" in rfbench.FALLBACK_OPTIONS and "reltol=1e-4" in rfbench.FALLBACK_OPTIONS
     assert "trap" not in decks[1] and "reltol=1e-3" not in decks[1]
 
 

@@ -38,7 +38,7 @@ DEVICE_OPTIONS = "method=gear reltol=1e-7 abstol=1e-15 vntol=1e-10"
 # 1 pA a volt to ground; without it every ss_cold sweep point fell back to
 # gmin stepping and the common-mode sweep took minutes.
 INTEGRATOR_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
-GATE_OPTIONS = "method=gear reltol=1e-4"
+GATE_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 
 # gate network at the dc-drive point of this level, or of twice and four times it
 GATE_LEVEL = 0.0632

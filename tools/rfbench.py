@@ -61,9 +61,12 @@ MISMATCH_SHARES = switch("ALMOS_MISMATCH_SHARES", "0") == "1"
 TEST_CURRENT = 5e-6
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RF_OPTIONS = "method=trap reltol=1e-3"
-STARTUP_OPTIONS = "method=gear reltol=1e-3"
-FALLBACK_OPTIONS = "method=gear reltol=1e-4"
+# While TEST is low some nodes of the idle test DAC float between off
+# devices, and without rshunt (1 pA a volt to ground) the operating points
+# at ss_cold fell through gmin and source stepping to ngspice's transient op.
+RF_OPTIONS = "method=trap reltol=1e-3 rshunt=1e12"
+STARTUP_OPTIONS = "method=gear reltol=1e-3 rshunt=1e12"
+FALLBACK_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 
 
 class Simulator:
