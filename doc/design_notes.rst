@@ -848,3 +848,18 @@ Integrator sweeps at ss_cold with the idle test DAC
     from every node to ground, far below the 20 nA that the static fit
     resolves, and the same sweep takes seconds (modelfit at ss_cold on
     51893d6 with the change, offset −2.08 uV against −2.07 uV on e0c1d3a).
+
+Operating points at ss_cold with the idle test DAC
+    The clean-clone CI run of 5128a61 took the loop bench's operating point
+    at ss_cold through gmin stepping, source stepping and ngspice's
+    transient op, which then failed, so the loop row had no value there;
+    the same bench had taken 0.3 minutes on bfecc71 and took 7.8 here. One
+    mismatch sample at ss_cold stopped on a drift that implied a
+    non-positive time constant, and the mismatch samples took 122 job
+    minutes against 71. While TEST is low several nodes of the test DAC of
+    7e65d2a float between off devices. Every whole-macro deck now runs with
+    rshunt=1e12 (signoff/almos.toml, the rf and start-up options, the model
+    bench's gate and integrator decks). The loop bench at ss_cold then
+    converges by dynamic gmin stepping alone in 29 s and prints the same
+    63.94 degrees, and noise at tt reads 0.418 mV rms as before (runs on
+    92f07ed). The floating nodes themselves are not tied off yet.
