@@ -1,29 +1,67 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs what is missing (make and patch from Debian, pytest from
-PyPI), then runs ``make test``: the unit tests of the RF measurement code,
-the layout and the sign-off. It prints ``signoff/pending``.
+``.ci/run`` installs what is missing (make and patch from Debian, pytest
+and matplotlib from PyPI), checks that ngspice, signoff, Icarus, Yosys and
+OpenROAD are there, then runs ``make test``: the unit tests, the layout and
+the sign-off. It prints ``signoff/pending``.
 
 ``make test`` first builds the drawn cells' GDS and the squarers' extracted
 netlist (``make netlist``), then runs ``signoff run`` on every configuration
 in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The run of commit bfecc71 in a fresh clone with an empty HOME on 8 cores,
-with nothing else running, took 21.3 minutes (``.ci/run`` prints 21). It
-ended in SIGNOFF OPEN for almos.toml and almos_fold.toml and SIGNOFF PASS
-for almos_squarers.toml. The spec check of almos.toml took 1033 s and its
-faults check 221 s; the unit tests, the layout, the squarers' extraction
-and the two drawn cells' configurations took about 1.5 minutes together.
+The run of commit 92f07ed in a fresh clone with an empty HOME on 8 cores,
+with nothing else running, took 32.1 minutes, over the 30 minutes
+that CI aims at (signoff/pending, ci-time). It ended in SIGNOFF FAIL for
+almos.toml, SIGNOFF OPEN for almos_fold.toml and SIGNOFF PASS for
+almos_squarers.toml. The spec check of almos.toml took 1586 s and its
+faults check 307 s. The one failing item was the planted fault that leaves
+the start-up hold switch out, which no longer fails the startup row; it is
+now a listed miss in signoff/pending, and the spec check's two failing
+rows (mismatch and model agreement) are pending.
 
 The spec check runs one job per corner or mismatch sample, eight at a time,
-in the order of the rows in the locked limits (linearity first, start-up
-last), whatever the order of the benches in the configuration: a run with
-the bench tables reordered (commit 2e912df, stopped after 10 minutes) ran
-the lin, band, twotone, noise and mismatch jobs first all the same. The lin
-and band benches read their levels in parallel within a job, and the
-start-up bench runs its four cases side by side:
+in the order of the rows: the locked limits' rows first (linearity first,
+the model's rows after start-up), then the project's own (the model's
+offset and the test mode), whatever the order of the benches in the
+configuration. The lin, band and model benches read their levels in
+parallel within a job, and the start-up bench runs its four cases side by
+side:
+
+=========  ====  ===================  ===========
+bench      jobs  job minutes, summed  longest job
+=========  ====  ===================  ===========
+lin           3                 23.9      8.4 min
+band          3                 23.6      9.8 min
+twotone       1                  7.1      7.1 min
+noise         1                  1.1      1.1 min
+mismatch     60                 83.4      4.9 min
+supply        1                  3.4      3.4 min
+loop          3                  0.9      0.4 min
+buffer        3                  0.2      0.1 min
+cmfb          3                  1.6      1.1 min
+startup       3                 11.5      6.3 min
+model         3                 22.7      8.6 min
+modelfit      3                  5.4      3.3 min
+testmode      3                  1.8      0.6 min
+sequencer     1                  0.6      0.6 min
+flow          1                  1.9      1.9 min
+=========  ====  ===================  ===========
+
+Against the run of bfecc71 (table below), the model bench adds 22.7 job
+minutes at the end of the row order, where fewer jobs are left to share
+the cores, and the start-up bench at ss_cold takes 6.3 minutes against
+2.9. Every job is also slower: the RF runs of the test DAC of 7e65d2a,
+whose idle devices are simulated in every run, cost 3 % more on one core,
+and the lin jobs' spans grew by 14 %. The run of 5128a61, before the
+whole-macro decks got rshunt, took the loop bench's ss_cold operating
+point through ngspice's transient op (7.8 minutes, no value) and one
+mismatch sample to an error; it was stopped during its faults check after
+2049 s of spec check (design notes, operating points at ss_cold with the
+idle test DAC).
+
+The run of bfecc71, 21.3 minutes in all (spec 1033 s, faults 221 s):
 
 =========  ====  ===================  ===========
 bench      jobs  job minutes, summed  longest job
@@ -41,11 +79,12 @@ startup       3                  5.2      2.7 min
 =========  ====  ===================  ===========
 
 The times are the spans of the file times in each job's folder, with eight
-jobs sharing the cores, so a lone job runs faster. The mismatch samples
-took 23.8 job minutes at tt, 29.1 at ss_cold and 14.3 at ff_hot. Each
-sample solves one dc-drive point and then makes one rf run at 200 mV peak,
-continued in pauses of 25 ns until its residual is under 0.008 dB (RF
-measurement page); every one of the 60 samples was read from that one run:
+jobs sharing the cores, so a lone job runs faster. In the run of bfecc71
+the mismatch samples took 23.8 job minutes at tt, 29.1 at ss_cold and 14.3
+at ff_hot. Each sample solves one dc-drive point and then makes one rf run
+at 200 mV peak, continued in pauses of 25 ns until its residual is under
+0.008 dB (RF measurement page); every one of the 60 samples was read from
+that one run:
 
 =======  ============================================  =======
 corner   samples stopped at 350, 375, 400, 425, 450,   rf runs
@@ -61,14 +100,16 @@ At tt they were read to 7, 5.5, 5.5 and 6.01 us (power-up, low rail, high
 rail, overload), at ss_cold to 7, 14, 14 and 6.01 us and at ff_hot to 8,
 6.5, 5 and 7.01 us, against 18, 14, 14 and 15 us before.
 
-The faults check reruns the start-up bench at three corners for each of the
-two planted faults, six jobs of three or four ngspice each on the 8 cores;
-the longest took 3.6 minutes. A case that ends off the positive branch
-runs to its stop: with the hold switch left out the power-up case at ff_hot
-ran 18 us and ended at −24.9 mV, and with the sign guard's inputs swapped
-the low rail case ran 14 us at each corner. With the guard's inputs
-swapped the overload case has no dc-drive point on the positive branch at
-tt and ff_hot and fails without a run.
+The faults check plants four faults and reruns each one's row at every
+corner. In the run of 92f07ed the sign guard's swapped inputs failed the
+startup row (1000 us at every corner), the sink slip failed the model's
+offset row (34.5 to 78.7 uV), and the reset slip failed the sequencer's
+reset test (14 unknown bits). With the hold switch left out, power-up
+settled on the positive branch at every corner (11.6 to 15.8 mV), so that
+fault was not caught. In the run of bfecc71 the two start-up faults took
+six jobs of three or four ngspice each; the longest took 3.6 minutes, and
+with the hold switch left out the power-up case at ff_hot ran 18 us and
+ended at −24.9 mV.
 
 Earlier runs: b94db85 took 31.4 minutes (spec 1460 s, faults 398 s), with
 111.2 job minutes of mismatch: a sample's second run at 200 mV peak, from
@@ -90,7 +131,12 @@ The first cut's CI run, of commit 659cb2f, took 23 minutes, and the run of
 c3212c7 19 minutes, with a loop twice as slow at 200 mV peak, 150 ns of
 settling and no drawn cells.
 
-Sweeps longer than CI are make targets: ``make op`` (operating point at
+Sweeps longer than CI are make targets: ``make model`` (the model bench at
+tt), ``make sequencer``, ``make flow`` and ``make flow-picture`` (the
+sequencer's benches, the stock flow and its picture), ``make
+testdac-mismatch`` (the test DAC over 30 mismatch samples at tt, recorded
+in ``doc/runs``), ``make datasheet`` (the datasheet's plots from the last
+sign-off run), ``make op`` (operating point at
 three corners, writes the tables of the operating-point page),
 ``make blocks`` (bias and test-DAC benches at three corners),
 ``make sweep-rfmode`` (rfmode 1 against 0) and ``make mismatch-low`` (the

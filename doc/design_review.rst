@@ -315,6 +315,11 @@ and are open.
        held by the guard (VOUT −24.5 mV) and never reaches the positive
        branch; at tt it settles in 3.12 us against 4.36 us with the switch,
        and the lowest VOUT falls from −42 to −220 mV.
+       Open again since the test DAC of 7e65d2a: its idle outputs are tied to
+       VCMREF and leak nothing into VMID, and without the hold switch
+       power-up now settles at every corner (11.6 to 15.8 mV, faults check
+       of the CI run of 92f07ed), so that fault is a listed miss and the
+       guard fault alone fails the startup row.
    * - R23
      - The loop and cmfb benches' operating points converged only through
        the transient fallback.
@@ -377,6 +382,9 @@ and are open.
        The clean-clone CI run of bfecc71 took 21.3 minutes, every mismatch
        sample read in one rf run, and both faults still fail the startup
        row. Exact presets (R24) were measured and not kept.
+       With the model bench, the test-mode bench, the flow and two more
+       faults, the CI run of 92f07ed took 32.1 minutes (CI page), over the
+       aim again.
    * - R27
      - Below 200 mV peak the untrimmed reading of a mismatch sample is the
        squarers' offset (−22 to 92 mV at 20 mV peak on the first cut).

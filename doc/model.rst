@@ -150,7 +150,7 @@ The fit then takes each part from its bench:
   at 2 GHz, taken as the mean of the two levels.
 * The held current's five coefficients by least squares over the grid.
 * POLE_HZ from the integration capacitance C (model.capacitance_pf), the
-  median of √(1/|Z|² − G²)/(2πf) from 20 kHz to 1 MHz, as G_STATIC/(2πC).
+  median of √(1/\|Z\|² − G²)/(2πf) from 20 kHz to 1 MHz, as G_STATIC/(2πC).
 * TAU_CM from the −3 dB point of VMID against the common current. That path
   falls off as a pair of poles past a little peaking, so one lag stands for it.
 * U_GUARD as half the first VOUT of the downward sweep where the held current

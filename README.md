@@ -27,29 +27,39 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The squarers and the integrator's fold devices are drawn, and every bench simulates their extracted netlists (each cell also has its own sign-off configuration, see the layout page). The other blocks are simulated from their schematics with estimated wiring between the blocks, so each figure below is of that mixed view: extracted core, schematic rest. G0, the nominal conversion gain, is 0.905 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-Every row below comes from the CI run of commit bfecc71 (`signoff run signoff/almos.toml` in a clean clone). Its view is the extracted squarers and fold devices with the rest from the schematic ("mixed"). Worst is over the corners that the row names.
+Every row below comes from the CI run of commit 92f07ed (`signoff run signoff/almos.toml` in a clean clone). Its view is the extracted squarers and fold devices with the rest from the schematic ("mixed"), or the real-number model fitted to that view ("model"). Worst is over the corners that the row names. The datasheet (doc/datasheet.rst) gives each figure's least, typical and greatest value.
 
 | row | limit | worst | corner | view | run | state |
 |---|---|---|---|---|---|---|
-| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.19 dB | ss_cold | mixed | CI bfecc71 | met (tt 0.05 dB, ff_hot 0.15 dB); intercept −0.21, +0.29 and −0.47 mV at tt, ss_cold and ff_hot |
-| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | mixed | CI bfecc71 | met |
-| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | mixed | CI bfecc71 | met |
-| transfer against G0, every corner | within 1 dB | −0.52 dB | ff_hot | mixed | CI bfecc71 | met (ss_cold +0.47 dB) |
-| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | mixed | CI bfecc71 | met |
-| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.42 mV rms | tt | mixed | CI bfecc71 | met |
-| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | mixed | CI bfecc71 | missed, 1 of 60 samples (tt 0.43 dB, ss_cold 0.58 dB); four attempts in the design notes |
-| supply current | at most 1.2 mA | 1.09 mA | tt | mixed | CI bfecc71 | met |
-| loop phase margin at 200 mV peak | at least 50° | 63.9° | ss_cold | mixed | CI bfecc71 | met |
-| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | mixed | CI bfecc71 | met |
-| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.5° | ss_cold | mixed | CI bfecc71 | met |
-| start-up settling, worst of four cases | at most 20 us | 4.87 us | ss_cold | mixed | CI bfecc71 | met (tt 4.33 us, ff_hot 4.76 us) |
-| model agreement, sequencer, flow | | not built | | | | open |
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.20 dB | ff_hot | mixed | CI 92f07ed | met (tt 0.05 dB, ss_cold 0.19 dB); intercept −0.13, +0.28 and −0.38 mV at tt, ss_cold and ff_hot |
+| flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | mixed | CI 92f07ed | met |
+| transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | mixed | CI 92f07ed | met |
+| transfer against G0, every corner | within 1 dB | −0.49 dB | ff_hot | mixed | CI 92f07ed | met (ss_cold +0.47 dB) |
+| two tones 10 MHz apart against CW, 100 mV peak | at most 0.5 dB | 0.12 dB | tt | mixed | CI 92f07ed | met |
+| noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.42 mV rms | tt | mixed | CI 92f07ed | met |
+| mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | mixed | CI 92f07ed | missed, 1 of 60 samples (tt 0.43 dB, ss_cold 0.59 dB); four attempts in the design notes |
+| supply current | at most 1.2 mA | 1.09 mA | tt | mixed | CI 92f07ed | met |
+| loop phase margin at 200 mV peak | at least 50° | 63.9° | ss_cold | mixed | CI 92f07ed | met |
+| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | mixed | CI 92f07ed | met |
+| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.4° | ss_cold | mixed | CI 92f07ed | met |
+| start-up settling, worst of four cases | at most 20 us | 4.82 us | ss_cold | mixed | CI 92f07ed | met (tt 4.24 us, ff_hot 4.40 us) |
+| model against transistors, five levels | at most 0.3 dB | 0.38 dB | ff_hot, 20 mV peak | model and mixed | CI 92f07ed | missed at ff_hot (tt 0.21 dB, ss_cold 0.13 dB); the transistors' 20 mV reading is taken on the common-mode ring-down (pending) |
+| model conformance, 10 to 200 mV peak (stretch) | at most 1 dB | 0.63 dB | ss_cold | model | CI 92f07ed | met |
+| model, 16 tones against CW at 70 mV peak (stretch) | at most 0.5 dB | 0.59 dB | ss_cold | model | CI 92f07ed | missed at tt and ss_cold, tones 200 kHz apart, which the loop follows |
+| model's systematic offset between the pairs | within ±25 uV | −2.18 uV | tt | model parameters | CI 92f07ed | met |
+| test mode, codes 16, 28 and 63 against code 50 | within ±0.25 dB | −0.13 dB | ff_hot, code 16 | mixed | CI 92f07ed | met; codes 5 and 9 read −0.69 and −0.28 dB at tt, not judged |
+| test mode, square-law check spread | at most 10 % | 7.7 % | ss_cold | mixed | CI 92f07ed | met |
+| test mode, gates' common mode at codes 5 and 50 | within ±10 uV | +2.04 uV | ss_cold | mixed | CI 92f07ed | met |
+| test mode, sequence read back, DONE, branch | 0 errors, DONE | 0 | every corner | mixed with the sequencer in Icarus | CI 92f07ed | met |
+| sequencer bench around the model, failures | 0 | 0 | | logic and model | CI 92f07ed | met |
+| sequencer reset test, unknown outputs | 0 | 0 | | logic | CI 92f07ed | met |
+| sequencer through the stock flow: route violations, slack slow / fast | 0, at least 0 ns | 0; 0.42 / 0.18 ns (hold) | | routed | CI 92f07ed | met |
 
 Figures that no row judges come from make targets on the schematic: the saturation margins and the gate divider from `make op` on 974b70c (operating-point page), the crossing corners from `make crossings` on 974b70c.
 
 The drawn cells' own rows, each on its extracted cell alone: the squarers' square-law error at 2 GHz is −0.058 dB at worst, at tt, against ±0.25 dB (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (0.444 uA at ff_hot) (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
 
-The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. The planted fault that swaps the sign guard's inputs fails the row at every corner, and the one that removes the start-up hold switch fails it at ff_hot, where power-up then ends on the point held by the sign guard.
+The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. Four planted faults are listed in signoff/almos.toml: the sign guard's inputs swapped (caught by the startup row), a 0.1 um slip in one sink's degeneration resistor (caught by the model's offset row), the sequencer's clear left out of its sensitivity list (caught by the reset test), and the start-up hold switch left out, which the startup row no longer catches since the test DAC stopped leaking into VMID; it stands in signoff/pending as a listed miss. The drawn cells carry a layout fault each (an LVS fault in the squarers, a DRC fault in the fold cell).
 
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
