@@ -11,6 +11,12 @@ netlist (``make netlist``), then runs ``signoff run`` on every configuration
 in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
+The run of commit 07348c0 (pending list and documents only, after
+92f07ed) in a fresh clone took 30.2 minutes and ended in SIGNOFF OPEN for
+almos.toml (spec 1511 s, faults 272 s, the hold-switch fault a listed
+miss), SIGNOFF OPEN for almos_fold.toml and SIGNOFF PASS for
+almos_squarers.toml.
+
 The run of commit 92f07ed in a fresh clone with an empty HOME on 8 cores,
 with nothing else running, took 32.1 minutes, over the 30 minutes
 that CI aims at (signoff/pending, ci-time). It ended in SIGNOFF FAIL for
