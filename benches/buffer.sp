@@ -1,16 +1,22 @@
 almos_buffer loop gains, bandwidth, supply current, step and headroom
 
-.options method=gear reltol=1e-4
+* The configuration's 1 Tohm shunt also lands on the reference squarers'
+* non-quasi-static internal nodes, where it gave a false resonance near 13 Hz
+* at tt that crossed the loop gain's unity line. The bench has no test DAC,
+* so a thousand times more is enough.
+.options method=gear reltol=1e-4 rshunt=1e15
 .param vin_cm=0.36 vin_dm=0.03
 
 vsupply vdd 0 {vdd}
 vbuffer vddbuf 0 {vdd}
 
-* bias fixture
-ibn vdd vbn 10u
-xbn vbn vbn 0 0 sg13_lv_nmos w=5u l=2u
-ibp vbp 0 10u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=10u l=2u
+* bias as in the macro
+* The buffer takes VBN and VBP from the bias block itself, because its
+* reference follows the corner and ideal sources hid the fast corner's
+* higher tail current.
+xbias vdd 0 vbn vbp vbq vcmref pg almos_bias
+.nodeset v(vbn)=0.36 v(vbp)={vdd-0.56} v(vbq)=0.27 v(vcmref)=0.40
+.nodeset v(xbias.timer)={vdd} v(xbias.timer_n)=0 v(xbias.kick)=0 v(pg)={vdd}
 
 * integrator outputs, a 20 mV differential step at 50 ns
 vcm cm 0 dc {vin_cm}
