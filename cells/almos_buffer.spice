@@ -41,4 +41,12 @@ xrfn OUTN FBN VSS rppd w=0.5u l=38.5u                          ; matched to xrfp
 xrdp FBP FBC VSS rppd w=0.5u l=19.25u                          ; half of rd, 10 kohm
 xrdn FBN FBC VSS rppd w=0.5u l=19.25u                          ; matched to xrdp
 xrc FBC VSS VSS rppd w=0.5u l=86.6u                            ; rc, 45 kohm
+
+* lead across rf
+* In common mode each tap sees about 17 kohm against 0.1 pF of input gate, a
+* pole near 100 MHz that the crossover approaches when the bias runs fast
+* (64 MHz at ff_hot). The capacitors put a zero under it, each with its
+* bottom plate on the output.
+xcfp FBP OUTP cap_cmim w=8.2u l=8.2u                           ; 0.1 pf, zero near 80 mhz
+xcfn FBN OUTN cap_cmim w=8.2u l=8.2u                           ; matched to xcfp
 .ends almos_buffer

@@ -863,3 +863,57 @@ Operating points at ss_cold with the idle test DAC
     converges by dynamic gmin stepping alone in 29 s and prints the same
     63.94 degrees, and noise at tt reads 0.418 mV rms as before (runs on
     92f07ed). The floating nodes themselves are not tied off yet.
+
+Output buffer
+-------------
+
+These failures were met when the buffer testbench was given the macro's own
+bias. Figures are from the buffer testbench, run through ``signoff sim`` or
+as the decks that it wrote with the buffer cell changed, and from the cmfb
+and loop testbenches at ss_cold, all on d742e4f with the cell named.
+
+Common-mode margin under the macro's bias
+    The buffer testbench biased the buffers from ideal 10 uA sources at
+    every corner. With the bias block in their place, as in the macro, the
+    common-mode margin read 53.5 degrees at ff_hot against 60, at a 64 MHz
+    crossover, and 66.1 and 78.6 degrees at tt and ss_cold, while the
+    difference loop kept 89 to 92 degrees. Fast devices at low supply
+    (ff, 1.08 V, 85 °C) gave 57.6 degrees and at cold (ff, 1.32 V,
+    −40 °C) 55.6 degrees. The reference carries 15.3 uA at ff_hot against
+    10.1 uA at tt, and the input pairs run near weak inversion, so their
+    transconductance and the crossover follow it. In common mode each
+    feedback tap sees rf against rd/2 + 2 rc, about 17 kohm, loaded by the
+    input gate (cgg of 0.1 pF at ff_hot), a pole near 100 MHz that takes
+    about 30 degrees at 64 MHz. A 0.1 pF cmim across each rf puts a zero
+    near 80 MHz under it. The variants tried, common-mode margin in
+    degrees:
+
+    ==================================  ======  =====  =======  =============
+    buffer cell                         ff_hot  tt     ss_cold  cmfb, ss_cold
+    ==================================  ======  =====  =======  =============
+    as before                           53.5    66.1   78.6     51.41
+    0.9 pF Miller capacitors            67.9    82.4   95.0
+    feedback resistors halved           62.0    74.7   85.0     51.33
+    0.1 pF from each output to FBC      67.1    77.1   85.7     50.91
+    0.1 pF across each rf (kept)        70.5    78.9   85.7     51.11
+    ==================================  ======  =====  =======  =============
+
+    The larger Miller capacitors cut the difference loop's crossover at
+    ss_cold from 9.9 to 6.8 MHz, and the zero resistor at 20 or 40 um
+    (5.2 or 10.4 kohm) gave 54.1 and 40.4 degrees at ff_hot. The capacitors
+    to FBC act on the common mode alone but cost the common-mode loop more.
+    With the lead across rf the loop margin at ss_cold is 62.6 degrees
+    (63.9 before), and the fast crossings read 71.5 degrees (1.08 V) and
+    71.6 degrees (−40 °C).
+
+Shunt resistance on the non-quasi-static nodes
+    With the configuration's rshunt of 1e12 ohm, the buffer testbench's
+    loop gain at tt showed a sharp resonance near 12.6 Hz, and the unity
+    crossing was found there (2.8 degrees). ngspice adds the shunt to every
+    node, also to the internal nodes of the reference squarers'
+    non-quasi-static model (rfmode=1), and near that frequency the ac
+    solution grew without bound at those nodes and even at the held fold
+    nodes. With 1e15 ohm the loop gain is smooth from 10 Hz and the margins
+    equal those without a shunt. The buffer testbench has no test DAC and
+    sets 1e15 ohm itself. The noise testbench, the other small-signal bench
+    with rfmode=1 squarers, was not checked for the same effect.

@@ -6,7 +6,8 @@ had only the specification and the plan, and again by a second reading of
 the plan (cases S1 to S3). Each finding below was worked as a concrete case.
 The first cut was then reviewed in turn (cases R12 to R23), the drawn core
 on a clean clone (R24 to R28) and the plan revised after it by one more
-reader (R29 to R33). The states of R1 to R11 are those of the first cut;
+reader (R29 to R33). R34 was found when the buffer testbench took the
+macro's own bias. The states of R1 to R11 are those of the first cut;
 R12 onwards give the state after the repairs, with the squarers and the fold
 devices drawn and the rest on the schematic. R25 and R27 to R33 belong to
 later work (the mismatch redesign, the offset trim and the averaging mode)
@@ -445,3 +446,10 @@ and are open.
        a make target.
      - model rows; the recorded make target
      - Open, with the averaging mode and the model.
+   * - R34
+     - Biased by the bias block (15.3 uA at ff_hot), the buffers'
+       common-mode margin is 53.5°.
+     - serious
+     - 0.1 pF lead across each rf.
+     - buffer row, with the macro's bias
+     - Met.
