@@ -11,6 +11,38 @@ netlist (``make netlist``), then runs ``signoff run`` on every configuration
 in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
+The run of commit 08a3839 in a fresh clone with an empty HOME on 8 cores
+took 39.9 minutes and ended in SIGNOFF OPEN for almos.toml (spec 1954 s,
+faults 385 s, the hold-switch fault a listed miss), SIGNOFF OPEN for
+almos_fold.toml and SIGNOFF PASS for almos_squarers.toml. Against the run of
+92f07ed (table below) the rf jobs' spans grew by 26 to 32 %, while the loop,
+noise, supply, buffer and flow jobs kept theirs:
+
+=========  ====  ===================  ===========
+bench      jobs  job minutes, summed  longest job
+=========  ====  ===================  ===========
+lin           3                 31.4     10.8 min
+band          3                 30.8     12.6 min
+twotone       1                  9.4      9.4 min
+noise         1                  1.1      1.1 min
+mismatch     60                 95.5      6.3 min
+supply        1                  3.3      3.3 min
+loop          3                  0.9      0.5 min
+buffer        3                  0.2      0.1 min
+cmfb          3                  3.3      1.6 min
+startup       3                 15.2      8.5 min
+model         3                 28.5     10.6 min
+modelfit      3                  7.1      4.4 min
+testmode      3                  2.1      0.7 min
+sequencer     1                  0.8      0.8 min
+flow          1                  2.0      2.0 min
+=========  ====  ===================  ===========
+
+The lead capacitors of 08a3839 do not account for it: the lin bench at tt
+of 08a3839 and of d742e4f, which lacks them, took 242 and 264 s when run
+side by side outside CI, with the same readings within 0.05 mV. The cause
+of the longer spans was not found.
+
 The run of commit 07348c0 (pending list and documents only, after
 92f07ed) in a fresh clone took 30.2 minutes and ended in SIGNOFF OPEN for
 almos.toml (spec 1511 s, faults 272 s, the hold-switch fault a listed

@@ -189,24 +189,25 @@ matched load, at 2 GHz CW unless stated.
      - mA
      - 1.2
    * - Loop phase margin
-     - 200 mV peak
-     - 63.9
-     - 67.1
-     - 73.6
+     - 200 mV peak, CI run of 08a3839
+     - 62.6
+     - 66.0
+     - 72.8
      - °
      - 50 min
    * - Buffer phase margin
-     - difference and common mode
-     - 62.6
-     - 66.7
-     - 66.7
+     - worse of difference and common mode, biased by the bias block, 2 pF,
+       CI run of 08a3839
+     - 70.5
+     - 78.9
+     - 85.7
      - °
      - 60 min
    * - Common-mode phase margin
-     - no input and 200 mV peak
-     - 51.4
-     - 56.0
-     - 57.4
+     - worse of no input and 200 mV peak, CI run of 08a3839
+     - 51.1
+     - 53.3
+     - 53.3
      - °
      - 50 min
    * - Start-up settling

@@ -452,4 +452,4 @@ and are open.
      - serious
      - 0.1 pF lead across each rf.
      - buffer row, with the macro's bias
-     - Met.
+     - Met, 70.5° at ff_hot (CI run of 08a3839).

@@ -27,7 +27,7 @@ The input drives one gate of a tail-less NMOS pair. A matched pair, driven symme
 
 The squarers and the integrator's fold devices are drawn, and every bench simulates their extracted netlists (each cell also has its own sign-off configuration, see the layout page). The other blocks are simulated from their schematics with estimated wiring between the blocks, so each figure below is of that mixed view: extracted core, schematic rest. G0, the nominal conversion gain, is 0.905 V per volt of CW peak from the 50 ohm source (the typical schematic at 100 mV peak and 2 GHz, rounded).
 
-Every row below comes from the CI run of commit 92f07ed (`signoff run signoff/almos.toml` in a clean clone). Its view is the extracted squarers and fold devices with the rest from the schematic ("mixed"), or the real-number model fitted to that view ("model"). Worst is over the corners that the row names. The datasheet (doc/datasheet.rst) gives each figure's least, typical and greatest value.
+Every row below comes from the CI run of commit 92f07ed (`signoff run signoff/almos.toml` in a clean clone), except the three phase-margin rows, which come from the CI run of 08a3839. The view is the extracted squarers and fold devices with the rest from the schematic ("mixed"), or the real-number model fitted to that view ("model"). Worst is over the corners that the row names. The datasheet (doc/datasheet.rst) gives each figure's least, typical and greatest value.
 
 | row | limit | worst | corner | view | run | state |
 |---|---|---|---|---|---|---|
@@ -39,9 +39,9 @@ Every row below comes from the CI run of commit 92f07ed (`signoff run signoff/al
 | noise 1 kHz to 1 MHz at 20 mV peak, input-referred | at most 1 mV rms | 0.42 mV rms | tt | mixed | CI 92f07ed | met |
 | mismatch at 200 mV peak, 20 samples at each corner | at most 1 dB | 1.14 dB | ff_hot, sample 16 | mixed | CI 92f07ed | missed, 1 of 60 samples (tt 0.43 dB, ss_cold 0.59 dB); four attempts in the design notes |
 | supply current | at most 1.2 mA | 1.09 mA | tt | mixed | CI 92f07ed | met |
-| loop phase margin at 200 mV peak | at least 50° | 63.9° | ss_cold | mixed | CI 92f07ed | met |
-| buffer phase margin, difference and common mode | at least 60° | 62.6° | ff_hot | mixed | CI 92f07ed | met |
-| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.4° | ss_cold | mixed | CI 92f07ed | met |
+| loop phase margin at 200 mV peak | at least 50° | 62.6° | ss_cold | mixed | CI 08a3839 | met |
+| buffer phase margin, difference and common mode, biased by the bias block | at least 60° | 70.5° | ff_hot | mixed | CI 08a3839 | met; common mode is the worse at each corner (tt 78.9°, ss_cold 85.7°) |
+| common-mode phase margin, no input and 200 mV peak | at least 50° | 51.1° | ss_cold | mixed | CI 08a3839 | met |
 | start-up settling, worst of four cases | at most 20 us | 4.82 us | ss_cold | mixed | CI 92f07ed | met (tt 4.24 us, ff_hot 4.40 us) |
 | model against transistors, five levels | at most 0.3 dB | 0.38 dB | ff_hot, 20 mV peak | model and mixed | CI 92f07ed | missed at ff_hot (tt 0.21 dB, ss_cold 0.13 dB); the transistors' 20 mV reading is taken on the common-mode ring-down (pending) |
 | model conformance, 10 to 200 mV peak (stretch) | at most 1 dB | 0.63 dB | ss_cold | model | CI 92f07ed | met |
