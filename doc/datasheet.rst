@@ -39,7 +39,7 @@ Pins
    * - OUTP, OUTN
      - output
      - differential output VOUT = OUTP − OUTN, common mode near VCMREF
-       (0.40 to 0.60 V over the corners), 2 pF load each
+       (0.40 to 0.60 V over the corners), load at most 2 pF each
    * - TEST
      - input
      - test mode, active high, 1.2 V CMOS
@@ -87,8 +87,8 @@ Operating conditions
      - mV
    * - Load on OUTP and OUTN, each to VSS
      -
-     - 2
      -
+     - 2
      - pF
 
 The corners are tt (27 °C, 1.20 V), ss_cold (slow devices, −40 °C, 1.08 V,
@@ -133,21 +133,22 @@ matched load, at 2 GHz CW unless stated.
      - dB
      - ±1 (±0.5 at tt)
    * - Deviation from the fitted line
-     - five levels, 20 to 200 mV peak
+     - five levels, 20 to 200 mV peak; 20 mV peak read on the common-mode
+       ring-down, 0.19 to 0.26 dB high (signoff/pending, lin-20mv-reading)
      - 0.05
      - 0.05
      - 0.20
      - dB
      - 1
    * - Intercept of the fitted line
-     - 
+     - the same fit
      - −0.38
      - −0.13
      - +0.28
      - mV
      - 
    * - Slope of the fitted line
-     - 
+     - the same fit
      - 0.858
      - 0.906
      - 0.945

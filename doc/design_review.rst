@@ -199,7 +199,8 @@ and are open.
        beta·G_D·R_INT is about 1680. The intercept is −0.26, +0.05 and
        −0.47 mV at tt, ss_cold and ff_hot, within ±1 mV, and 20 mV peak
        reads −0.07 dB from G0 times its level at tt and −0.55 dB at ff_hot,
-       against 0.5 dB (CI run of b94db85; pending low-level-gain). The CI run
+       against 0.5 dB, read on the common-mode ring-down (CI run of b94db85;
+       settled figures in pending low-level-gain). The CI run
        of bfecc71, whose 200 mV peak readings are continued runs (R26),
        reads intercepts of −0.21, +0.29 and −0.47 mV and the same 20 mV
        peak readings. Sinks at 10 uA raised beta·G_D·R_INT at

@@ -31,7 +31,7 @@ Every row below comes from the CI run of commit 92f07ed (`signoff run signoff/al
 
 | row | limit | worst | corner | view | run | state |
 |---|---|---|---|---|---|---|
-| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.20 dB | ff_hot | mixed | CI 92f07ed | met (tt 0.05 dB, ss_cold 0.19 dB); intercept −0.13, +0.28 and −0.38 mV at tt, ss_cold and ff_hot |
+| linearity, five levels 20 to 200 mV peak, 2 GHz | at most 1 dB | 0.20 dB as read | not named | mixed | CI 92f07ed | met as read (tt 0.05 dB, ss_cold 0.19 dB, ff_hot 0.20 dB); 20 mV peak read on the common-mode ring-down, 0.19 to 0.26 dB high (signoff/pending, lin-20mv-reading); intercept −0.13, +0.28 and −0.38 mV at tt, ss_cold and ff_hot |
 | flatness, 1 to 3 GHz at 100 mV peak | at most 1 dB | 0.12 dB | tt | mixed | CI 92f07ed | met |
 | transfer against G0, tt | within 0.5 dB | +0.01 dB | tt | mixed | CI 92f07ed | met |
 | transfer against G0, every corner | within 1 dB | −0.49 dB | ff_hot | mixed | CI 92f07ed | met (ss_cold +0.47 dB) |
