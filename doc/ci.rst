@@ -11,6 +11,12 @@ netlist (``make netlist``), then runs ``signoff run`` on every configuration
 in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
 
+The run of commit c8dac22 (documents and the pending list only, after
+08a3839) in a fresh clone with an empty HOME took 38.8 minutes and ended in
+SIGNOFF OPEN for almos.toml (spec 1901 s, faults 382 s, the same two
+pending rows and the same listed miss), SIGNOFF OPEN for almos_fold.toml
+and SIGNOFF PASS for almos_squarers.toml.
+
 The run of commit 08a3839 in a fresh clone with an empty HOME on 8 cores
 took 39.9 minutes and ended in SIGNOFF OPEN for almos.toml (spec 1954 s,
 faults 385 s, the hold-switch fault a listed miss), SIGNOFF OPEN for
