@@ -7,9 +7,9 @@ SHARES_OUT ?= build/mismatch-shares
 TESTDAC_OUT ?= build/testdac-mismatch
 TESTDAC_SAMPLES = 30
 
-.PHONY: test unit signoff transfer model op blocks sweep-rfmode mismatch-low mismatch-shares testdac-mismatch crossings layout netlist picture sequencer flow flow-picture datasheet clean
+.PHONY: test unit signoff transfer model op blocks sweep-rfmode mismatch-low mismatch-shares testdac-mismatch crossings layout ties netlist picture sequencer flow flow-picture datasheet clean
 
-test: unit netlist signoff
+test: unit netlist ties signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -114,6 +114,11 @@ crossings:
 
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+# every part of the drawn cells' N+ Activ outside the n-well within the kit's
+# LU.b of a substrate tie, which the kit's deck judges per shape only
+ties: layout
+	$(PYTHON_EXE) layout/ties.py build/gds/almos_squarers.gds build/gds/almos_fold.gds
 
 # magic's netlist of the drawn squarers, given the schematic's rfmode
 netlist: layout

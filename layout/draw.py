@@ -325,6 +325,12 @@ def draw_fold(layout):
     for (y, up, rail), pattern in zip(rows, reversed(SINKS)):
         span = island_row(sink, 4.0, 10.0, pattern, y, up, SINK_BUSES, "sink", "int", rail)
     rect(cell, "metal1", sink_ring[0], 23.5, sink_ring[2], 24.5)
+
+    # the middle of the sink rows lies more than 20 um from the ring (LU.b),
+    # so a strip of p+ ties runs under the VSS bar, clear of the dummies' plates
+    rect(cell, "activ", span[0], 23.7, span[1], 24.3)
+    rect(cell, "psd", span[0] - 0.03, 23.67, span[1] + 0.03, 24.33)
+    cuts(cell, "cont", span[0] + 0.07, 23.92, span[1] - 0.07, 24.08, 0.16, 0.18)
     for bottom, label in [(11.9, False), (35.1, True)]:
         strap("VBS", *span, bottom, bottom + 1.0, sink_ring[0], label)
     rect(cell, "metal2", sink_ring[0], 11.9, sink_ring[0] + 0.6, 36.1)
