@@ -917,3 +917,19 @@ Shunt resistance on the non-quasi-static nodes
     equal those without a shunt. The buffer testbench has no test DAC and
     sets 1e15 ohm itself. The noise testbench, the other small-signal bench
     with rfmode=1 squarers, was not checked for the same effect.
+
+Drawn cells
+-----------
+
+Substrate ties of the sink rows
+    The fold cell's sinks were tied to the substrate by their ring alone,
+    and the middle of the second and third sink rows lay up to 22.60 um
+    from it, over the 20 um of the kit's latch-up rule LU.b. ``signoff
+    run`` passed the cell, because the kit's KLayout deck keeps a whole N+
+    Activ shape once any part of it lies within reach of a tie, and part of
+    every sink island lies within 20 um of the ring. A strip of p+ ties now runs
+    under the VSS bar between those two rows, and ``make ties``, which
+    measures every part of the N+ Activ, reads 11.00 um (commit 5860c9f).
+    The strip lies under a bar that was already at VSS, and the sign-off of
+    the cell on the same commit read the same wiring capacitance (513.5 fF)
+    and match figures as before.

@@ -7,7 +7,8 @@ the plan (cases S1 to S3). Each finding below was worked as a concrete case.
 The first cut was then reviewed in turn (cases R12 to R23), the drawn core
 on a clean clone (R24 to R28) and the plan revised after it by one more
 reader (R29 to R33). R34 was found when the buffer testbench took the
-macro's own bias. The states of R1 to R11 are those of the first cut;
+macro's own bias, and R35 by a latch-up check of the drawn fold cell that
+measures every part of its N+ Activ. The states of R1 to R11 are those of the first cut;
 R12 onwards give the state after the repairs, with the squarers and the fold
 devices drawn and the rest on the schematic. R25 and R27 to R33 belong to
 later work (the mismatch redesign, the offset trim and the averaging mode)
@@ -454,3 +455,12 @@ and are open.
      - 0.1 pF lead across each rf.
      - buffer row, with the macro's bias
      - Met, 70.5° at ff_hot (CI run of 08a3839).
+   * - R35
+     - The middle of the fold cell's second and third sink rows lies
+       22.60 um from the substrate ring, over LU.b's 20 um, and the kit's
+       deck, which judges each N+ Activ shape as a whole, passes it.
+     - serious
+     - A strip of p+ ties under the VSS bar between those rows.
+     - ``make ties`` in ``make test``; the planted fault no_sink_strip in
+       the unit tests
+     - Met, 11.00 um (``make ties`` on 5860c9f).

@@ -92,7 +92,8 @@ dummy gates are contacted into the same bars. Both bars join a p+ substrate
 ring (Activ with pSD, 0.6 um wide, one row of contacts, metal1 over it)
 around the cell, 0.5 um from the diffusion at the ends of the row. The ring
 is the VSS port and the only substrate tie, and every point of the row's
-diffusion lies within 5.5 um of it.
+diffusion lies within 5.5 um of it (``make ties`` on commit 5860c9f, see the
+tie check below).
 
 Ports
 -----
@@ -199,7 +200,7 @@ guard ring by hand, with the helpers that the squarers use.
 .. image:: almos_fold.png
    :width: 60%
 
-The picture is made by ``make picture`` from the GDS of commit e368492.
+The picture is made by ``make picture`` from the GDS of commit 5860c9f.
 
 Floorplan
 ---------
@@ -281,9 +282,36 @@ steered rows run into that bar and into a second bar above the upper fixed
 row, and both bars join the ring.
 
 The sinks sit in a p+ substrate ring (Activ with pSD, 0.6 um wide), which
-is the VSS port and the only substrate tie of the cell. A metal1 bar at VSS
-runs between the second and third sink rows, and the dummies' metal1 plates
-run to the ring or to that bar.
+is the VSS port. A metal1 bar at VSS runs between the second and third sink
+rows, and the dummies' metal1 plates run to the ring or to that bar. The
+middle of those two rows lies more than 20 um from the ring, which breaks
+the kit's latch-up rule LU.b, so a strip of p+ ties (0.6 um wide, one row of
+contacts) runs under the bar from the first to the last gate of the rows,
+clear of the dummies' gate contacts. The ring and the strip are the cell's
+substrate ties.
+
+The kit's KLayout deck judges LU.b per shape of N+ Activ: a shape passes
+once any part of it lies within reach of a tie, so the deck, and with it
+``signoff run``, passes the cell without the strip. ``layout/ties.py``
+measures every part instead. It grows the ties by a disc, a polygon
+inscribed in the circle so that the growth never reaches past the radius,
+and finds the smallest radius, to 0.01 um, at which the growth covers all
+of the N+ Activ outside the n-well; the limit is the kit's LU.b value.
+``make ties`` runs it on both drawn cells, and ``make test`` runs it after
+the netlist. On commit 5860c9f it gave:
+
+==============  ============================  =====
+cell            farthest N+ Activ from a tie  limit
+==============  ============================  =====
+almos_squarers  5.50 um                       20 um
+almos_fold      11.00 um                      20 um
+==============  ============================  =====
+
+Without the strip the fold cell reads 22.60 um, in the middle of the second
+and third sink rows. The planted fault ``tests/faults/no_sink_strip.patch``
+leaves the strip out; the unit tests apply it to a copy of the layout
+script, draw the cell and expect the check to fail, since ``signoff run``
+would not catch it.
 
 Ports
 -----
@@ -317,7 +345,8 @@ Building
 --------
 
 ``make layout`` writes ``build/gds/almos_fold.gds`` together with the
-squarers' GDS, in 0.5 s for both. ``make picture`` redraws both pictures.
+squarers' GDS, in 0.5 s for both. ``make ties`` draws both cells and checks
+their substrate ties in 1.3 s. ``make picture`` redraws both pictures.
 The sign-off of the cell is ``signoff run signoff/almos_fold.toml``, after
 ``make layout``.
 
@@ -337,6 +366,13 @@ area                   6359.5 um² (66.78 um × 95.23 um)
 wiring                 513.5 fF
 fault no_well_strip    caught by drc (LU.a in the middle of the fixed rows)
 =====================  =================================================
+
+The same run on commit 5860c9f, with the strip of p+ ties, gave the same
+figures: no drc violation, 8 devices and 12 ports matched, 6359.5 um²,
+513.5 fF, the fault caught by LU.a, and fold_match from 0.444 to 0.541 uA
+over the corners. The substrate ties are judged apart from the sign-off, by
+the tie check above (11.00 um against 20 um, with the planted fault
+no_sink_strip caught at 22.60 um).
 
 The row ``fold_match`` holds the four signal nodes near their operating
 point at 200 mV peak (FOLDI and FOLDR at 0.69 VDD, INTP and INTN at 0.33 V),

@@ -57,9 +57,9 @@ Every row below comes from the CI run of commit 92f07ed (`signoff run signoff/al
 
 Figures that no row judges come from make targets on the schematic: the saturation margins and the gate divider from `make op` on 974b70c (operating-point page), the crossing corners from `make crossings` on 974b70c.
 
-The drawn cells' own rows, each on its extracted cell alone: the squarers' square-law error at 2 GHz is −0.058 dB at worst, at tt, against ±0.25 dB (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (0.444 uA at ff_hot) (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
+The drawn cells' substrate ties meet the kit's latch-up rule LU.b at every part of their N+ Activ, which the kit's deck judges only per shape: the farthest point is 11.00 um from a tie in the fold cell and 5.50 um in the squarers, against 20 um (`make ties` on 5860c9f, layout page). The drawn cells' own rows, each on its extracted cell alone: the squarers' square-law error at 2 GHz is −0.058 dB at worst, at tt, against ±0.25 dB (signoff/almos_squarers.toml, SIGNOFF PASS), and the fold devices' match is 0.541 uA of one sigma at ss_cold against 0.5 uA (0.444 uA at ff_hot) (signoff/almos_fold.toml, SIGNOFF OPEN), both in the same CI run.
 
-The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. Four planted faults are listed in signoff/almos.toml: the sign guard's inputs swapped (caught by the startup row), a 0.1 um slip in one sink's degeneration resistor (caught by the model's offset row), the sequencer's clear left out of its sensitivity list (caught by the reset test), and the start-up hold switch left out, which the startup row no longer catches since the test DAC stopped leaking into VMID; it stands in signoff/pending as a listed miss. The drawn cells carry a layout fault each (an LVS fault in the squarers, a DRC fault in the fold cell).
+The start-up row runs power-up, recovery from either rail and recovery from 0 dBm, each at 20 mV peak; every case must settle where the power-up case does. Four planted faults are listed in signoff/almos.toml: the sign guard's inputs swapped (caught by the startup row), a 0.1 um slip in one sink's degeneration resistor (caught by the model's offset row), the sequencer's clear left out of its sensitivity list (caught by the reset test), and the start-up hold switch left out, which the startup row no longer catches since the test DAC stopped leaking into VMID; it stands in signoff/pending as a listed miss. The drawn cells carry a layout fault each in their configurations (an LVS fault in the squarers, a DRC fault in the fold cell). The fold cell has a second, the strip of substrate ties between its sink rows left out, which the unit tests apply and the tie check catches.
 
 Rows that are not met, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -69,7 +69,7 @@ Simulate the detector at the typical corner and print its transfer (VOUT at the 
 
     make transfer
 
-Run the tests (the measurement code's unit tests, the drawn cells' GDS and extracted netlist, then the sign-off of every configuration):
+Run the tests (the measurement code's unit tests, the drawn cells' GDS and extracted netlist, the tie check of the drawn cells, then the sign-off of every configuration):
 
     make test
 
@@ -95,7 +95,7 @@ Other targets: `make model` (the model bench at tt), `make sequencer` (the seque
 | model/ | the real-number SystemVerilog model of the macro and its testbench |
 | flow/ | the sequencer's run through the stock OpenROAD flow |
 | tools/ | RF benches, with secant presets and the start-up cases (rfbench.py), the measurement code (rfmeas.py), the model bench and its fit (model_bench.py, modelfit.py), the sequencer and flow benches, and the datasheet's plots (datasheet.py) |
-| tests/ | unit tests of the measurement code, test cases, planted faults |
-| layout/ | KLayout script that draws the squarers and the fold devices, and the step that gives the squarers' extracted netlist its rfmode |
+| tests/ | unit tests of the measurement code and the tie check, test cases, planted faults |
+| layout/ | KLayout script that draws the squarers and the fold devices, the tie check of their substrate ties, and the step that gives the squarers' extracted netlist its rfmode |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, operating point, design notes and run records |
