@@ -3,13 +3,25 @@ Continuous integration
 
 ``.ci/run`` installs what is missing (make and patch from Debian, pytest
 and matplotlib from PyPI), checks that ngspice, signoff, Icarus, Yosys and
-OpenROAD are there, then runs ``make test``: the unit tests, the layout and
-the sign-off. It prints ``signoff/pending``.
+OpenROAD are there, then runs ``make test``: the unit tests, the layout, the
+tie check and the sign-off. It prints ``signoff/pending``.
 
 ``make test`` first builds the drawn cells' GDS and the squarers' extracted
-netlist (``make netlist``), then runs ``signoff run`` on every configuration
-in ``signoff/``: almos.toml, almos_fold.toml and almos_squarers.toml.
+netlist (``make netlist``), checks the drawn cells' substrate ties (``make
+ties``), then runs ``signoff run`` on every configuration in ``signoff/``:
+almos.toml, almos_fold.toml and almos_squarers.toml.
 ``.ci/run`` fails unless each of them ends in SIGNOFF PASS or SIGNOFF OPEN.
+
+The run of commit c1cf95b (the strip of p+ ties in the fold cell and the
+tie check) in a fresh clone with an empty HOME took 45.2 minutes, with no
+other simulation running on the machine. The tie check read 5.50 um for
+the squarers and 11.00 um for the fold cell against 20 um, and the unit
+tests' planted tie fault was caught. It ended in SIGNOFF OPEN for
+almos.toml (spec 2257 s, faults 417 s, the same two pending rows at 1.141
+and 0.374 dB and the same listed miss), SIGNOFF OPEN for almos_fold.toml
+(fold_match 0.541 uA at ss_cold, as before) and SIGNOFF PASS for
+almos_squarers.toml. The spec and faults checks took 19 and 9 % longer than
+in the run of c8dac22; the cause was not found.
 
 The run of commit c8dac22 (documents and the pending list only, after
 08a3839) in a fresh clone with an empty HOME took 38.8 minutes and ended in

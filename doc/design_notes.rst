@@ -927,8 +927,8 @@ Substrate ties of the sink rows
     from it, over the 20 um of the kit's latch-up rule LU.b. ``signoff
     run`` passed the cell, because the kit's KLayout deck keeps a whole N+
     Activ shape once any part of it lies within reach of a tie, and part of
-    every sink island lies within 20 um of the ring. A strip of p+ ties now runs
-    under the VSS bar between those two rows, and ``make ties``, which
+    every sink island lies within 20 um of the ring. A strip of p+ ties now
+    runs under the VSS bar between those two rows, and ``make ties``, which
     measures every part of the N+ Activ, reads 11.00 um (commit 5860c9f).
     The strip lies under a bar that was already at VSS, and the sign-off of
     the cell on the same commit read the same wiring capacitance (513.5 fF)

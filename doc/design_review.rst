@@ -8,9 +8,9 @@ The first cut was then reviewed in turn (cases R12 to R23), the drawn core
 on a clean clone (R24 to R28) and the plan revised after it by one more
 reader (R29 to R33). R34 was found when the buffer testbench took the
 macro's own bias, and R35 by a latch-up check of the drawn fold cell that
-measures every part of its N+ Activ. The states of R1 to R11 are those of the first cut;
-R12 onwards give the state after the repairs, with the squarers and the fold
-devices drawn and the rest on the schematic. R25 and R27 to R33 belong to
+measures every part of its N+ Activ. The states of R1 to R11 are those of
+the first cut; R12 onwards give the state after the repairs, with the
+squarers and the fold devices drawn and the rest on the schematic. R25 and R27 to R33 belong to
 later work (the mismatch redesign, the offset trim and the averaging mode)
 and are open.
 
