@@ -67,8 +67,6 @@ def growth(ties, radius, dbu):
 
 def farthest(nplus, ties, dbu):
     """Smallest radius in STEP that covers nplus, or None without ties."""
-    if nplus.is_empty():
-        return 0.0
     if ties.is_empty():
         return None
     box = nplus.bbox() + ties.bbox()

@@ -5,7 +5,6 @@ import subprocess
 import sys
 
 import klayout.db as db
-import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
